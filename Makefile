@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, test and sign-off targets of rhbd
+# ----------------------------------------------------------------------------
+
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+BASE     ?= python3
+CELLS    := $(sort $(notdir $(wildcard cells/rhbd_*)))
+CONFIG   := signoff/rhbd.toml
+LOCK_DIR ?= ../shared/lock
+
+.PHONY: all venv cells views unit signoff test lock clean
+
+all: signoff
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Cells and views
+# ----------------------------------------------------------------------------
+
+cells: venv
+	$(PYTHON) -m rhbd.layout --site build/lef/rhbd_site.lef $(CELLS)
+
+views: cells
+	cp build/lef/*.lef lef/
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+unit: venv
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: cells
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+# The lock is copied by a developer, never by CI, which compares it instead.
+lock:
+	rsync -rl --exclude pending $(LOCK_DIR)/ .
+
+clean:
+	rm -rf build

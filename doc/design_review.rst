@@ -1,0 +1,98 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings of the rhbd plan and their cover
+.. ----------------------------------------------------------------------------
+
+====================
+rhbd design review
+====================
+
+1. First review of the plan
+===========================
+
+The plan was reviewed before any design work, by three reviewers who had only the
+specification and the plan. Each finding came with a failing case (a DRC run of a drawn mock,
+an ngspice deck, or arithmetic on the plan's numbers), and the plan was corrected. The table
+below keeps each finding with the test or run that now covers it. Where that part is not built
+yet, the row of ``signoff/pending`` that holds it open is named.
+
+.. list-table:: First review findings
+   :header-rows: 1
+   :widths: 6 7 35 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - high
+     - An inverter drawn to the first template fails the maximal deck with pSD.i and pSD.j
+       twice each, because the pSD bands stood 0.18 and 0.26 um from the NMOS gate and enclosed
+       a 1.12 um PMOS by less than 0.30 um. The main deck alone is clean.
+     - pSD bands at y = -0.18 to 0.39, 2.19 to 2.76 and 3.56 to 5.46 um, held in
+       ``rules/rhbd.toml`` (section ``wells``).
+     - ``signoff run`` drc on rhbd_inv_x1, with both the main and the maximal deck. The
+       full-height finger cells and rhbd_nand2_x1 are open under ``library:template:proofs``
+       and ``library:cell:rhbd_nand2_x1``.
+   * - DR-2
+     - high
+     - A bare ring 11.52 um wide (and a mock 8.16 um wide) fails LU.d and LU.d1, because the
+       inner ring segments were reached only through the side segments, more than 6.0 um of
+       Activ from a contact.
+     - Cross segments 0.36 um wide without contacts, so that vertical segments stand at most
+       6.72 um apart.
+     - Not built yet. The generator refuses a ring wider than the cross segment spacing until
+       cross segments are placed. Open under ``library:template:proofs``,
+       ``library:template:lu_check`` and ``library:cell:rhbd_dffdice_x1``.
+   * - DR-3
+     - high
+     - With X1 sizes for every device, the DICE master is never written when D is driven by an
+       X1 inverter. D stops near 0.3 to 0.4 V at tt and ss, and Q keeps its old value. An ideal
+       ramp on D does not show it.
+     - D drives only gates, D and D_N are buffered inside the cell, and the storage devices
+       are weaker than the write path. Locked spec row dice_write (no missed capture).
+     - Not built yet. Open under ``rhbd:spec:dice_write`` and ``library:bench:write``.
+   * - DR-4
+     - high
+     - With only the inverter, NAND2, tap, tie cells and flip-flops, OpenROAD stops at
+       repair_design with RSZ-0022 (no buffers found).
+     - rhbd_buf_x2 moved into the central group and named as the flow's buffer and clock
+       buffer.
+     - Not built yet. Open under ``library:cell:rhbd_buf_x2`` and ``library:block:rhbd_demo``.
+   * - DR-5
+     - high
+     - By the plan's own numbers CI overran 60 minutes on 2 cores (characterisation from 6 to
+       24 minutes, the critical-charge study about 55 minutes).
+     - Budget in core-minutes with a 2-core column, one 1000 fC screen per storage node at
+       every corner, full bisections at tt only, one ngspice process per search.
+     - Partly. The CI run of each landing is timed. The 2-core timing of every step is recorded
+       in the datasheet once characterisation and the study exist (``library:view:lib_tt``,
+       ``library:study:report``).
+   * - DR-6
+     - medium
+     - 14 bisection steps resolve 0.06 %, but a 10 fF capacitor struck with 6 fC at a 10 ps
+       step ends at 0.604 V (0.65 % high), so a test of exactly C VDD / 2 fails by 12 steps.
+     - 10 steps (0.9 %), a time step of at most 5 ps for 1 ns after the strike, and a
+       capacitor test within 1 %.
+     - Not built yet. Open under ``library:study:qcrit_nodes``.
+   * - DR-7
+     - medium
+     - rhbd_fill_x1 fails Act.b twice (a 0.12 um hole inside each ring) and rhbd_fill_x2 fails
+       pSD.b (a 0.24 um pSD gap). Every cell narrower than 1.03 um fails pSD.b.
+     - Cells narrower than 1.08 um draw each ring as one solid Activ block under one pSD block.
+     - rhbd_tap (0.48 um wide) is drawn this way and passes drc and abutment in
+       ``signoff run``. The fill cells are open under ``library:cell:rhbd_fill_x1``,
+       ``_x2`` and ``_x4``.
+   * - DR-8
+     - medium
+     - A 90 fC strike on the shared clock inverter upsets the DICE flip-flop when D differs
+       from Q and CLK is high. With D equal to Q even 1000 fC shows nothing.
+     - The single-node limit applies to storage nodes only. Clock nodes are struck with D
+       opposite to the stored value and reported as numbers.
+     - Not built yet. Open under ``library:study:qcrit_nodes``.
+   * - DR-9
+     - medium
+     - The aoi21_swap patch with a full rebuild makes the characteriser fail (a crash, not a
+       catch). With no rebuild, lvs fails instead of logic.
+     - The fault entry rebuilds only the layout of rhbd_aoi21_x1.
+     - Not built yet. Open under ``library:fault:aoi21_swap``.

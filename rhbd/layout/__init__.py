@@ -1,0 +1,36 @@
+# ----------------------------------------------------------------------------
+# layout  cell generator: place, draw, route, write
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+from rhbd import ROOT, RhbdError, lef, netlist, recipe as recipes, rules as rule_table
+from rhbd.layout import draw, place, route, write
+
+ENGINE = "klayout.db"
+
+
+def outputs(cell, build):
+    return {"gds": build / "gds" / f"{cell}.gds", "lef": build / "lef" / f"{cell}.lef",
+            "record": build / "cells" / f"{cell}.json"}
+
+
+def generate(cell, root=ROOT, build=None, rules=None):
+    root = Path(root)
+    build = Path(build) if build else root / "build"
+    paths = outputs(cell, build)
+    for path in paths.values():
+        path.unlink(missing_ok=True)
+
+    rules = rules or rule_table.load()
+    folder = root / "cells" / cell
+    subckt = netlist.read(folder / f"{cell}.spice", cell)
+    recipe = recipes.read(folder / "cell.toml", cell, subckt)
+
+    placement = place.place(rules, subckt, recipe)
+    drawing = draw.draw(rules, placement, recipe)
+    route.route(drawing, rules, recipe)
+
+    write.gds(drawing, paths["gds"])
+    lef.macro(drawing, subckt, recipe, rules, paths["lef"])
+    write.record(drawing, placement, subckt, recipe, ENGINE, paths["record"])
+    return paths

@@ -1,0 +1,203 @@
+# ----------------------------------------------------------------------------
+# draw.py  devices, rings, rails, wells and implants
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+from rhbd import RhbdError
+from rhbd.layout.place import nm
+
+LAYERS = {
+    "Activ":      (1, 0),
+    "GatPoly":    (5, 0),
+    "Cont":       (6, 0),
+    "Metal1":     (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2":     (10, 0),
+    "Metal2.pin": (10, 2),
+    "pSD":        (14, 0),
+    "Via1":       (19, 0),
+    "NWell":      (31, 0),
+    "prBoundary": (189, 4),
+}
+
+
+@dataclass
+class Shape:
+    net: str
+    box: tuple
+    role: str
+
+
+@dataclass
+class Drawing:
+    cell: str
+    width: int
+    height: int
+    boxes: dict = field(default_factory=dict)
+    metal: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    ties: list = field(default_factory=list)
+
+    def add(self, layer, box):
+        x0, y0, x1, y1 = box
+        if x1 <= x0 or y1 <= y0:
+            raise RhbdError(f"{self.cell}: empty {layer} box {box}")
+        self.boxes.setdefault(layer, []).append((x0, y0, x1, y1))
+
+    def wire(self, net, box, role, layer="Metal1"):
+        self.add(layer, box)
+        self.metal.append(Shape(net, box, role))
+
+
+def _span(pair):
+    return nm(pair[0]), nm(pair[1])
+
+
+def _contact_row(drawing, kit, x0, x1, y0, y1):
+    size, space, margin = nm(kit["Cnt_a"]), nm(kit["Cnt_b"]), nm(kit["Cnt_b"]) // 2
+    room = (x1 - margin) - (x0 + margin)
+    count = (room + space) // (size + space)
+    if count < 1:
+        return
+    used = count * size + (count - 1) * space
+    start = x0 + margin + ((room - used) // 10) * 5
+    middle = (y0 + y1) // 2
+    for index in range(count):
+        left = start + index * (size + space)
+        drawing.add("Cont", (left, middle - size // 2, left + size, middle + size // 2))
+
+
+def rings(drawing, rules):
+    ring = rules["rings"]
+    kit = rules.kit
+    width, inset = drawing.width, nm(ring["side_inset"])
+    p_low, p_up = _span(ring["p_lower_y"]), _span(ring["p_upper_y"])
+    n_low, n_up = _span(ring["n_lower_y"]), _span(ring["n_upper_y"])
+    solid = width < nm(ring["solid_below_width"])
+
+    # Activ of both rings
+    if solid:
+        drawing.add("Activ", (0, p_low[0], width, p_up[1]))
+        drawing.add("Activ", (0, n_low[0], width, n_up[1]))
+    else:
+        for low, high in ((p_low, p_up), (n_low, n_up)):
+            drawing.add("Activ", (0, low[0], width, low[1]))
+            drawing.add("Activ", (0, high[0], width, high[1]))
+            drawing.add("Activ", (0, low[0], inset, high[1]))
+            drawing.add("Activ", (width - inset, low[0], width, high[1]))
+        span = width - inset
+        if span > nm(ring["cross_max_spacing"]):
+            raise RhbdError(f"{drawing.cell}: ring side segments stand {span / 1000:.2f} um apart, "
+                            "and cross segments are not placed yet")
+
+    # rail contacts along the outer segments
+    _contact_row(drawing, kit, 0, width, *p_low)
+    _contact_row(drawing, kit, 0, width, *n_up)
+    drawing.ties.append(("P", (0, p_low[0], width, p_low[1])))
+    drawing.ties.append(("N", (0, n_up[0], width, n_up[1])))
+
+
+def wells(drawing, rules, has_pmos):
+    well = rules["wells"]
+    width = drawing.width
+    overhang = nm(well["nwell_overhang"])
+    nwell = _span(well["nwell_y"])
+    drawing.add("NWell", (-overhang, nwell[0], width + overhang, nwell[1]))
+
+    side = _span(well["psd_side_x"])
+    lower, upper = _span(well["psd_lower_y"]), _span(well["psd_upper_y"])
+    if width < nm(rules["rings"]["solid_below_width"]):
+        drawing.add("pSD", (side[0], lower[0], width - side[0], upper[1]))
+    else:
+        drawing.add("pSD", (side[0], lower[0], width - side[0], lower[1]))
+        drawing.add("pSD", (side[0], upper[0], width - side[0], upper[1]))
+        drawing.add("pSD", (side[0], lower[0], side[1], upper[1]))
+        drawing.add("pSD", (width - side[1], lower[0], width - side[0], upper[1]))
+    if has_pmos:
+        inset = nm(well["psd_pmos_inset"])
+        pmos = _span(well["psd_pmos_y"])
+        drawing.add("pSD", (inset, pmos[0], width - inset, pmos[1]))
+
+
+def rails(drawing, rules):
+    for net, key in (("VSS", "vss_y"), ("VDD", "vdd_y")):
+        low, high = _span(rules["rails"][key])
+        drawing.wire(net, (0, low, drawing.width, high), "rail")
+
+
+def devices(drawing, rules, placement):
+    kit = rules.kit
+    zones = rules["zones"]
+    size, space = nm(kit["Cnt_a"]), nm(kit["Cnt_b"])
+    enclosure, endcap = nm(kit["Cnt_c"]), nm(kit["M1_c1"])
+    half = size // 2
+    pad_half = half + nm(kit["Cnt_d"])
+    metal_space = nm(kit["M1_b"])
+
+    for island in placement.islands:
+        drawing.add("Activ", (island.x0, island.y0, island.x1, island.y1))
+        nmos = island.kind == "nmos"
+        pad_low, pad_high = _span(zones["nmos_pad_y" if nmos else "pmos_pad_y"])
+        pad_middle = (pad_low + pad_high) // 2
+
+        # gates, pads and pad contacts
+        for finger in island.fingers:
+            cap = nm(kit["Gat_c"])
+            if nmos:
+                stripe = (finger.x0, island.y0 - cap, finger.x1, pad_high)
+            else:
+                stripe = (finger.x0, pad_low, finger.x1, island.y1 + cap)
+            drawing.add("GatPoly", stripe)
+            drawing.add("GatPoly", (finger.centre - pad_half, pad_low, finger.centre + pad_half, pad_high))
+            drawing.add("Cont", (finger.centre - half, pad_middle - half, finger.centre + half, pad_middle + half))
+            drawing.wire(finger.gate, (finger.centre - half - endcap, pad_middle - half,
+                                       finger.centre + half + endcap, pad_middle + half), "pad")
+            drawing.gates.append((finger.device, stripe))
+
+        # diffusion contacts, kept clear of the pad metal
+        low = island.y0 + enclosure
+        high = island.y1 - enclosure
+        if nmos:
+            high = min(high, pad_middle - half - metal_space - endcap)
+        else:
+            low = max(low, pad_middle + half + metal_space + endcap)
+        count = (high - low + space) // (size + space)
+        if count < 1:
+            raise RhbdError(f"{drawing.cell}: {island.fingers[0].device}: no room for a diffusion contact")
+        used = count * size + (count - 1) * space
+        start = low + ((high - low - used) // 10) * 5
+        for region in island.regions:
+            if not region.contacted:
+                continue
+            for index in range(count):
+                bottom = start + index * (size + space)
+                drawing.add("Cont", (region.centre - half, bottom, region.centre + half, bottom + size))
+            drawing.wire(region.net, (region.centre - half, start - endcap,
+                                      region.centre + half, start + used + endcap), "diffusion")
+
+
+def pins(drawing, rules, recipe):
+    site = rules["site"]
+    pin = rules["pins"]
+    half = nm(pin["min_width"]) // 2
+    low, high = _span(pin["band_y"])
+    if high - low < nm(pin["min_length"]):
+        raise RhbdError(f"{drawing.cell}: pin band is shorter than pins.min_length")
+    for net, track in sorted(recipe.pins.items()):
+        x = nm(site["metal2_offset"]) + track * nm(site["metal2_pitch"])
+        if x - half < 0 or x + half > drawing.width:
+            raise RhbdError(f"{drawing.cell}: pin {net} on track {track} lies outside the cell")
+        drawing.wire(net, (x - half, low, x + half, high), "pin")
+
+
+def draw(rules, placement, recipe):
+    height = nm(rules["site"]["height"])
+    drawing = Drawing(cell=placement.cell, width=placement.width, height=height)
+    drawing.add("prBoundary", (0, 0, placement.width, height))
+    rings(drawing, rules)
+    wells(drawing, rules, any(island.kind == "pmos" for island in placement.islands))
+    rails(drawing, rules)
+    devices(drawing, rules, placement)
+    pins(drawing, rules, recipe)
+    return drawing

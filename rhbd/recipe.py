@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------------
+# recipe.py  cell recipe reader and cross-checks
+# ----------------------------------------------------------------------------
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from rhbd import RhbdError
+
+POWER = ("VDD", "VSS")
+CLASSES = ("core", "welltap", "tiehigh", "tielow", "fill")
+ANCHORS = ("outer", "inner", "centre")
+
+
+@dataclass
+class Recipe:
+    cell: str
+    function: str
+    drive: int
+    kit_match: str
+    cell_class: str
+    sites: int
+    pins: dict
+    rows: dict
+    anchor: str
+    gaps: dict = field(default_factory=dict)
+    route_order: list = field(default_factory=list)
+    sensitive_pairs: list = field(default_factory=list)
+
+
+def read(path, cell, subckt):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise RhbdError(f"{cell}: recipe {path} not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RhbdError(f"{cell}: recipe {path} is garbled ({error})") from None
+
+    head = data.get("cell")
+    if not isinstance(head, dict):
+        raise RhbdError(f"{cell}: recipe {path} has no [cell] table")
+    cell_class = head.get("class", "core")
+    if cell_class not in CLASSES:
+        raise RhbdError(f"{cell}: recipe class '{cell_class}' is not one of {', '.join(CLASSES)}")
+
+    nets = subckt.nets()
+    names = {device.name: device for device in subckt.devices}
+    for port in POWER:
+        if port not in subckt.ports:
+            raise RhbdError(f"{cell}: schematic has no port {port}")
+
+    pins = data.get("pins", {})
+    if not isinstance(pins, dict):
+        raise RhbdError(f"{cell}: recipe [pins] must be a table of track numbers")
+    for net, track in pins.items():
+        if net not in nets:
+            raise RhbdError(f"{cell}: recipe pin {net} is not a net of the schematic")
+        if net not in subckt.ports:
+            raise RhbdError(f"{cell}: recipe pin {net} is not a port of the schematic")
+        if not isinstance(track, int) or isinstance(track, bool) or track < 0:
+            raise RhbdError(f"{cell}: recipe pin {net} needs a Metal2 track number >= 0")
+    for port in subckt.ports:
+        if port not in POWER and port not in pins:
+            raise RhbdError(f"{cell}: port {port} has no pin place in the recipe")
+
+    place = data.get("place", {})
+    rows = {}
+    used = []
+    for kind in ("nmos", "pmos"):
+        islands = place.get(kind, [])
+        if not isinstance(islands, list) or not all(isinstance(i, list) and i for i in islands):
+            raise RhbdError(f"{cell}: recipe place.{kind} must be a list of device lists")
+        for island in islands:
+            for entry in island:
+                name = str(entry).lstrip("!")
+                if name not in names:
+                    raise RhbdError(f"{cell}: recipe places {name}, which is not in the schematic")
+                if names[name].kind != kind:
+                    raise RhbdError(f"{cell}: recipe places {name} in the {kind} row, "
+                                    f"but it is {names[name].kind}")
+                used.append(name)
+        rows[kind] = islands
+    if len(used) != len(set(used)):
+        raise RhbdError(f"{cell}: recipe places a device twice")
+    missing = sorted(set(names) - set(used))
+    if missing:
+        raise RhbdError(f"{cell}: recipe leaves devices unplaced: {', '.join(missing)}")
+
+    anchor = place.get("anchor", "outer")
+    if anchor not in ANCHORS:
+        raise RhbdError(f"{cell}: recipe place.anchor '{anchor}' is not one of {', '.join(ANCHORS)}")
+    gaps = place.get("gaps", {})
+    route = data.get("route", {})
+    order = route.get("order", [])
+    for net in order:
+        if net not in nets:
+            raise RhbdError(f"{cell}: recipe route order names {net}, which is not in the schematic")
+
+    pairs = data.get("sensitive", {}).get("pairs", [])
+    for pair in pairs:
+        for net in pair:
+            if net not in nets:
+                raise RhbdError(f"{cell}: recipe sensitive pair names {net}, which is not in the schematic")
+
+    sites = head.get("sites", 0)
+    if not isinstance(sites, int) or sites < 0:
+        raise RhbdError(f"{cell}: recipe cell.sites must be a whole number of sites")
+    return Recipe(cell=cell, function=str(head.get("function", "")), drive=int(head.get("drive", 0)),
+                  kit_match=str(head.get("kit_match", "")), cell_class=cell_class, sites=sites,
+                  pins=dict(pins), rows=rows, anchor=anchor, gaps=dict(gaps),
+                  route_order=list(order), sensitive_pairs=[list(p) for p in pairs])

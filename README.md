@@ -1,0 +1,58 @@
+# rhbd
+
+rhbd is a radiation-hardened standard-cell library for the IHP SG13G2 130 nm process, made for
+detector front-end logic. Every cell is generated in Python from its transistor netlist and a
+rule table. The generator draws guard rings around both device rows, spaces devices wider than
+the kit's minimum rules, keeps each gate a straight poly stripe and places the cells on a row
+template 5.88 um high, taller than the kit's 3.78 um rows. The library's area, delay, power and
+critical charge are reported beside the kit's own cells (sg13g2_stdcell).
+
+## Quick start
+
+Two commands do all of the set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make` | makes the Python environment in build/venv, builds every cell and view into build/ and runs the sign-off |
+| `make test` | runs the unit tests, rebuilds every cell and view from source and runs `signoff run signoff/rhbd.toml` |
+
+`make test` is the test command of this project, and `.ci/run` calls it. Other targets are
+`make cells` (layouts, LEF and device records of every cell), `make views` (copies the built LEF
+into lef/ for commit) and `make lock`, which copies the locked limits file into signoff/ and is
+never called by CI.
+
+## Tools
+
+The project needs the tools below on PATH and the IHP SG13G2 kit under `$PDK_ROOT`
+(default /opt/pdk).
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification rows and the routed block |
+| KLayout, Magic, Netgen, ngspice | run by `signoff` |
+| Python 3.11 | the rhbd package, with klayout and numpy from PyPI in build/venv |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+every failing item is listed in signoff/pending with its reason. That list also holds every cell,
+view, bench, fault and study row of the specification that is not built yet, and CI prints it at
+the end of every run. No release is cut while it holds a row.
+
+## Layout engine
+
+Cells are drawn by the project's own klayout.db engine (`python -m rhbd.layout NAME`). It places
+the devices of each row in islands at the hardening pitches, draws the rings, rails, wells and
+implants of the template, and joins every net with a maze router on a 20 nm Metal1 grid that keeps
+the kit's Metal1 spacing to every other net. The plan named LibreCell's lclayout 0.0.18, which is
+served by PyPI; the reason it was not taken is given in doc/datasheet.rst (section 3).
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| rhbd/ | the Python package (rule loader, netlist and recipe readers, layout generator, LEF writer) |
+| rules/rhbd.toml | row template and hardening rules |
+| cells/NAME/ | schematic, recipe and functional Verilog model of each cell |
+| lef/ | committed LEF views, written by `make views` and compared with build/lef by signoff |
+| signoff/ | rhbd.toml, the locked rhbd.limits.toml and the pending list |
+| tests/ | unit tests, with inputs written here in tests/cases |
+| doc/ | datasheet.rst and design_review.rst |
