@@ -9,7 +9,7 @@ CELLS    := $(sort $(notdir $(wildcard cells/rhbd_*)))
 CONFIG   := signoff/rhbd.toml
 LOCK_DIR ?= ../shared/lock
 
-.PHONY: all venv cells views unit signoff test lock clean
+.PHONY: all venv cells views unit signoff test lock lclayout-trial clean
 
 all: signoff
 
@@ -45,6 +45,13 @@ signoff: cells
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# The engine trial of the datasheet, in a venv of its own so that CI never
+# depends on lclayout.
+lclayout-trial:
+	$(BASE) -m venv build/venv-lclayout
+	build/venv-lclayout/bin/pip install --quiet --disable-pip-version-check -e '.[lclayout]'
+	build/venv-lclayout/bin/python -m rhbd.lclayout_trial build/lclayout
 
 # The lock is copied by a developer, never by CI, which compares it instead.
 lock:

@@ -96,3 +96,50 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        catch). With no rebuild, lvs fails instead of logic.
      - The fault entry rebuilds only the layout of rhbd_aoi21_x1.
      - Not built yet. Open under ``library:fault:aoi21_swap``.
+
+2. Second review of the plan
+============================
+
+A second review of the plan and the specification raised three cases by reading alone. The two
+circuit cases were run as plain schematic decks at tt (1.20 V, 25 C) with the kit's models,
+storage devices of 0.42/0.42 um and X1 write paths. The decks are in ``tests/cases`` and run in
+CI by ``tests/test_review_cases.py``, which holds each result below. The figures come from
+``bash tests/cases/run_review_cases.sh`` on commit 9ca2a3c. All three cases held for the plan.
+
+.. list-table:: Second review cases
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - ID
+     - Case and result
+     - Fix
+     - Covered by
+   * - RC-1
+     - Neighbouring DICE nodes are sensitive pairs too. With the master holding 1, 0, 1, 0, a
+       strike that pulls mn1 down and mn4 up together upsets the latch to 0, 1, 0, 1 from about
+       8.5 fC on each node (bisection between 8.43 and 8.49 fC), while mn1 alone with 1000 fC
+       does not. By symmetry each of the four neighbouring pairs of a latch is sensitive in one
+       stored value.
+     - The four neighbouring pairs of each latch join the study. They are struck together,
+       the node at 1 downwards and the node at 0 upwards, and their NMOS to PMOS drain spacing
+       is reported. The same-type pair spacing rule stays as it is.
+     - ``review_case1_neighbour_pair.sp``. The study rows are open under
+       ``library:study:qcrit_neighbours`` and ``library:study:spacing_neighbours``.
+   * - RC-2
+     - A slave written from one master node through a shared pair of inverters stores a
+       master strike when CLK falls during it. With 1000 fC on mn1, Q is wrong 2 ns later for a
+       CLK fall 100 ps and 300 ps after the strike, and right with CLK held high, so a screen
+       with a still clock passes.
+     - Each slave node is written through its own non-inverting buffer from the master node
+       of the same number, with no shared driver. With that fix Q stays right in all three
+       clock cases. The screen gains master strikes just before CLK falls.
+     - ``review_case2_slave_capture.sp`` and ``review_case2_fixed_buffers.sp``. The
+       flip-flop and the screen row are open under ``library:cell:rhbd_dffdice_x1`` and
+       ``library:study:screen_clock_edge``.
+   * - RC-3
+     - The diffusion sharing rule forbade, in both flip-flops, the source sharing that defines
+       the common-topology reference, so a generator that enforces it would draw two separated
+       layouts and the study would lose its reference.
+     - The rule applies to rhbd_dffdice_x1 only (``topology.sharing_rule_cells`` in
+       ``rules/rhbd.toml``).
+     - Not built yet. Open under ``library:cell:rhbd_dffdicecom_x1``.

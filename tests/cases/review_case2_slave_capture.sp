@@ -54,6 +54,7 @@ foreach delay 0 100 300
   meas tran sn2_high max v(sn2) from=1.5n to=2n
   meas tran sn3_low  min v(sn3) from=1.5n to=2n
   meas tran sn4_high max v(sn4) from=1.5n to=2n
+  meas tran q_start  find v(q)   at=1.45n
   meas tran q_end    find v(q)   at=3.5n
   meas tran mn1_end  find v(mn1) at=3.5n
   let disturbed = (sn1_low lt 0.6) + (sn2_high gt 0.6) + (sn3_low lt 0.6) + (sn4_high gt 0.6)
@@ -61,6 +62,7 @@ foreach delay 0 100 300
   let mn_wrong  = mn1_end lt 0.6
   echo "slave_nodes_disturbed_clk_{$name} = $&disturbed"
   echo "master_wrong_clk_{$name} = $&mn_wrong"
+  echo "q_before_strike_clk_{$name}_v = $&q_start"
   echo "q_clk_{$name}_v = $&q_end"
   echo "q_wrong_clk_{$name} = $&q_wrong"
   destroy all

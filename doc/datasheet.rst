@@ -1,0 +1,121 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  rhbd library datasheet
+.. ----------------------------------------------------------------------------
+
+==================
+rhbd datasheet
+==================
+
+1. Design
+=========
+
+rhbd is a radiation-hardened standard-cell library for IHP SG13G2. Each cell is one row of the
+RhbdSite template, 5.88 um high and a whole number of 0.48 um sites wide. The NMOS devices
+stand inside a p+ guard ring tied to VSS and the PMOS devices inside an n+ guard ring tied to
+VDD. Every gate is a straight GatPoly stripe that ends on a poly pad inside its own ring, so no
+poly crosses a ring, and the NMOS and PMOS gates of one input are joined in Metal1. Each cell
+is tapped through its own rings, and rhbd_tap stands at both row ends.
+
+2. Row template
+===============
+
+The numbers below are the ones two cells must agree on to abut. They are held in
+``rules/rhbd.toml`` and drawn by the generator. All values are in um from the cell's lower left
+corner, with y = 0 on the VSS rail.
+
+.. list-table:: Row template
+   :header-rows: 1
+   :widths: 30 40
+
+   * - Item
+     - Value
+   * - Site
+     - RhbdSite, 0.48 x 5.88, symmetry Y
+   * - VSS and VDD rails
+     - Metal1, y = -0.36 to 0.36 and 5.52 to 6.24
+   * - P-ring segments
+     - y = 0.00 to 0.36 (contacted) and 2.22 to 2.58
+   * - N-ring segments
+     - y = 3.06 to 3.42 and 5.52 to 5.88 (contacted)
+   * - Ring width and side segments
+     - 0.36, side segments 0.18 inside each cell edge
+   * - NMOS and PMOS zones
+     - y = 0.72 to 1.78 and 3.86 to 5.16
+   * - Gate pads
+     - y = 1.85 to 2.15 (NMOS) and 3.49 to 3.79 (PMOS)
+   * - NWell
+     - y = 2.82 to 6.12, 0.24 beyond each cell edge
+   * - Signal pins
+     - Metal1 bars 0.26 wide, y = 2.31 to 3.33, centred on x = 0.24 + 0.48 k
+   * - Narrow cells
+     - below 1.08 wide, each ring is one solid Activ block under one pSD block
+
+3. Layout engine
+================
+
+Every cell is drawn by the project's klayout.db engine. It places the devices of each row in
+islands at the hardening pitches (0.60 um between gates with a contact between them, 0.50 um
+in a series stack), draws the template, and routes each net in Metal1 with a maze router on a
+20 nm grid. The router keeps every wire 0.18 um from other nets and 0.22 um from the rails.
+
+LibreCell's lclayout 0.0.18 was tried first on INV_X1 and NAND2_X1, with a technology file
+written from the rule table (``rhbd/lclayout_tech.py``) and no poly routing layer. The trial is
+``make lclayout-trial``, which installs lclayout in a separate environment. The trial module of
+commit 9ca2a3c, run with lclayout 0.0.18, printed the lines below.
+
+.. code-block:: text
+
+   INV_X1: not served: exit 1: networkx.exception.NetworkXPointlessConcept: Connectivity is undefined for the null graph.
+   NAND2_X1: not served: exit 1: networkx.exception.NetworkXPointlessConcept: Connectivity is undefined for the null graph.
+
+lclayout takes a device as NMOS only where its model name begins with n, so every
+sg13_lv_nmos became a PMOS and the placer found an empty NMOS row. A side run with the models
+renamed to nmos and pmos went further and showed that the template cannot be met in either cell.
+
+.. list-table:: lclayout side run with renamed models
+   :header-rows: 1
+   :widths: 15 60
+
+   * - Cell
+     - Result
+   * - INV_X1
+     - Routed, then failed in its notch filling against klayout 0.30.12. With that step reduced
+       and LVS ignored, it wrote a 0.96 um cell with no guard rings, gate contacts off the pad
+       rows, Activ from x = 0.075 (the template needs 0.54), pins off the Metal2 tracks, and
+       the kit's DRC found pSD.c, pSD.i, Cnt.g2, M1.d, LU.a and LU.b errors.
+   * - NAND2_X1
+     - ``ERROR: Net 'MID' has no routing terminal``, because lclayout spaces gates at the unit
+       width of 0.48 um, where no contact fits between two gates at the 0.60 um hardening pitch.
+
+The engine of each cell is written in its device record (``build/cells/NAME.json``).
+
+4. Cells
+========
+
+The cells drawn so far are listed below with their area beside the kit cell of the same
+function. Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/rhbd.toml`` in the
+CI run of commit 9ca2a3c (``bash .ci/run`` on a fresh clone), and the kit's area is the one in
+its typical Liberty file.
+
+.. list-table:: Cell areas
+   :header-rows: 1
+   :widths: 20 12 12 18 12 10
+
+   * - Cell
+     - Width (um)
+     - Area (um2)
+     - Kit match
+     - Kit area (um2)
+     - Ratio
+   * - rhbd_inv_x1
+     - 1.92
+     - 11.29
+     - sg13g2_inv_1
+     - 5.44
+     - 2.07
+   * - rhbd_tap
+     - 0.48
+     - 2.82
+     - none
+     -
+     -
