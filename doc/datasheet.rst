@@ -69,23 +69,12 @@ commit 9ca2a3c, run with lclayout 0.0.18, printed the lines below.
    NAND2_X1: not served: exit 1: networkx.exception.NetworkXPointlessConcept: Connectivity is undefined for the null graph.
 
 lclayout takes a device as NMOS only where its model name begins with n, so every
-sg13_lv_nmos became a PMOS and the placer found an empty NMOS row. A side run with the models
-renamed to nmos and pmos went further and showed that the template cannot be met in either cell.
-
-.. list-table:: lclayout side run with renamed models
-   :header-rows: 1
-   :widths: 15 60
-
-   * - Cell
-     - Result
-   * - INV_X1
-     - Routed, then failed in its notch filling against klayout 0.30.12. With that step reduced
-       and LVS ignored, it wrote a 0.96 um cell with no guard rings, gate contacts off the pad
-       rows, Activ from x = 0.075 (the template needs 0.54), pins off the Metal2 tracks, and
-       the kit's DRC found pSD.c, pSD.i, Cnt.g2, M1.d, LU.a and LU.b errors.
-   * - NAND2_X1
-     - ``ERROR: Net 'MID' has no routing terminal``, because lclayout spaces gates at the unit
-       width of 0.48 um, where no contact fits between two gates at the 0.60 um hardening pitch.
+sg13_lv_nmos became a PMOS and the placer found an empty NMOS row. Past that, lclayout places
+gates at its unit width. A unit of 0.48 um leaves no room for a contact between two gates at the
+0.60 um hardening pitch, and a unit of 0.96 um would hold series stacks at that pitch too. It
+draws its own wells and implants and no guard rings, and it can make a pin of any Metal1 grid
+point, so the pin tracks and pad rows of the template could not be held from its technology
+file. These points were read from its source, not run.
 
 The engine of each cell is written in its device record (``build/cells/NAME.json``).
 

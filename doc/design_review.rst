@@ -104,7 +104,7 @@ A second review of the plan and the specification raised three cases by reading 
 circuit cases were run as plain schematic decks at tt (1.20 V, 25 C) with the kit's models,
 storage devices of 0.42/0.42 um and X1 write paths. The decks are in ``tests/cases`` and run in
 CI by ``tests/test_review_cases.py``, which holds each result below. The figures come from
-``bash tests/cases/run_review_cases.sh`` on commit 9ca2a3c. All three cases held for the plan.
+``bash tests/cases/run_review_cases.sh`` on commit 59f95a5. All three cases held for the plan.
 
 .. list-table:: Second review cases
    :header-rows: 1
