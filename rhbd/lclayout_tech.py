@@ -6,26 +6,7 @@ from pprint import pformat
 
 from rhbd import RhbdError
 from rhbd import rules as rule_table
-
-# ----------------------------------------------------------------------------
-# Kit layers
-# ----------------------------------------------------------------------------
-
-KIT_LAYERS = {
-    "Activ":        (1, 0),
-    "GatPoly":      (5, 0),
-    "Cont":         (6, 0),
-    "Metal1":       (8, 0),
-    "Metal1.pin":   (8, 2),
-    "Metal1.label": (8, 25),
-    "Metal2":       (10, 0),
-    "Metal2.pin":   (10, 2),
-    "Metal2.label": (10, 25),
-    "pSD":          (14, 0),
-    "Via1":         (19, 0),
-    "NWell":        (31, 0),
-    "prBoundary":   (189, 4),
-}
+from rhbd.layers import LAYERS as KIT_LAYERS
 
 # No nSD is drawn. Every Activ outside pSD is n+ in this kit, and the kit's
 # own cells carry no nSD either. The pwell layer of lclayout has no kit

@@ -46,7 +46,7 @@ def macro(drawing, subckt, recipe, rules, path):
 
     metal = {}
     for shape in drawing.metal:
-        metal.setdefault(shape.net, {}).setdefault("Metal1" if shape.box else "", []).append(shape.box)
+        metal.setdefault(shape.net, {}).setdefault(shape.layer, []).append(shape.box)
 
     for port in subckt.ports:
         lines.append(f"  PIN {port}")
@@ -59,15 +59,22 @@ def macro(drawing, subckt, recipe, rules, path):
             area = sum(d.width * d.length for d in subckt.devices if d.gate == port)
             if area:
                 lines.append(f"    ANTENNAGATEAREA {area:.4f} ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        _rects(lines, metal.get(port, {}).get("Metal1", []), "        ")
+        lines.append("    PORT")
+        for layer, boxes in sorted(metal.get(port, {}).items()):
+            lines.append(f"      LAYER {layer} ;")
+            _rects(lines, boxes, "        ")
         lines += ["    END", f"  END {port}"]
 
-    inner = [box for net, layers in metal.items() if net not in subckt.ports
-             for box in layers.get("Metal1", [])]
+    inner = {}
+    for net, layers in metal.items():
+        if net not in subckt.ports:
+            for layer, boxes in layers.items():
+                inner.setdefault(layer, []).extend(boxes)
     if inner:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        _rects(lines, inner, "      ")
+        lines.append("  OBS")
+        for layer, boxes in sorted(inner.items()):
+            lines.append(f"    LAYER {layer} ;")
+            _rects(lines, boxes, "      ")
         lines.append("  END")
     lines += [f"END {name}", "", "END LIBRARY", ""]
     _write(path, lines)

@@ -6,27 +6,13 @@ from dataclasses import dataclass, field
 from rhbd import RhbdError
 from rhbd.layout.place import nm
 
-LAYERS = {
-    "Activ":      (1, 0),
-    "GatPoly":    (5, 0),
-    "Cont":       (6, 0),
-    "Metal1":     (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2":     (10, 0),
-    "Metal2.pin": (10, 2),
-    "pSD":        (14, 0),
-    "Via1":       (19, 0),
-    "NWell":      (31, 0),
-    "prBoundary": (189, 4),
-}
-
 
 @dataclass
 class Shape:
     net: str
     box: tuple
     role: str
+    layer: str = "Metal1"
 
 
 @dataclass
@@ -47,7 +33,7 @@ class Drawing:
 
     def wire(self, net, box, role, layer="Metal1"):
         self.add(layer, box)
-        self.metal.append(Shape(net, box, role))
+        self.metal.append(Shape(net, box, role, layer))
 
 
 def _span(pair):

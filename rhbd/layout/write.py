@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rhbd.layout.draw import LAYERS
+from rhbd.layers import LAYERS
 
 
 def gds(drawing, path):
@@ -20,7 +20,7 @@ def gds(drawing, path):
             top.shapes(layer).insert(db.Box(*box))
 
     pin = layout.layer(*LAYERS["Metal1.pin"])
-    text = layout.layer(*LAYERS["Metal1.text"])
+    text = layout.layer(*LAYERS["Metal1.label"])
     labelled = set()
     for shape in drawing.metal:
         if shape.role not in ("pin", "rail") or shape.net in labelled:
