@@ -14,14 +14,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 @pytest.fixture
 def case_root(tmp_path):
     """A project root holding a copy of one test cell, to be edited by the test."""
-    def make(name="case_inv", edit=None):
+    def make(name="case_inv", edit=None, source="case_inv"):
         folder = tmp_path / "cells" / name
-        shutil.copytree(CASES / "case_inv", folder)
+        shutil.copytree(CASES / source, folder)
         for path in folder.iterdir():
-            text = path.read_text().replace("case_inv", name)
+            text = path.read_text().replace(source, name)
             if edit:
                 text = edit(path.name, text)
-            target = folder / path.name.replace("case_inv", name)
+            target = folder / path.name.replace(source, name)
             path.unlink()
             target.write_text(text)
         return tmp_path

@@ -105,3 +105,11 @@ def test_too_few_sites_fails(case_root):
     root = case_root(edit=lambda name, text: text.replace("drive    = 1", "drive    = 1\nsites    = 3"))
     with pytest.raises(RhbdError, match="asks for 3 sites, but the devices need 4"):
         run(root)
+
+
+# Listed miss: the router joins nets one after the other with no rip-up, and
+# in this series stack the first gate net walls in the second.
+@pytest.mark.xfail(strict=True, raises=RhbdError, reason="listed miss: series stack left unrouted")
+def test_series_stack_routes(case_root):
+    root = case_root("case_nand2", source="case_nand2")
+    assert run(root, "case_nand2")["gds"].exists()

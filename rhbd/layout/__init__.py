@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
-from rhbd import ROOT, RhbdError, lef, netlist, recipe as recipes, rules as rule_table
+from rhbd import ROOT, lef, netlist, recipe as recipes, rules as rule_table
 from rhbd.layout import draw, place, route, write
 
 ENGINE = "klayout.db"

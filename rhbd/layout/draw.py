@@ -22,8 +22,6 @@ class Drawing:
     height: int
     boxes: dict = field(default_factory=dict)
     metal: list = field(default_factory=list)
-    gates: list = field(default_factory=list)
-    ties: list = field(default_factory=list)
 
     def add(self, layer, box):
         x0, y0, x1, y1 = box
@@ -80,8 +78,6 @@ def rings(drawing, rules):
     # rail contacts along the outer segments
     _contact_row(drawing, kit, 0, width, *p_low)
     _contact_row(drawing, kit, 0, width, *n_up)
-    drawing.ties.append(("P", (0, p_low[0], width, p_low[1])))
-    drawing.ties.append(("N", (0, n_up[0], width, n_up[1])))
 
 
 def wells(drawing, rules, has_pmos):
@@ -139,7 +135,6 @@ def devices(drawing, rules, placement):
             drawing.add("Cont", (finger.centre - half, pad_middle - half, finger.centre + half, pad_middle + half))
             drawing.wire(finger.gate, (finger.centre - half - endcap, pad_middle - half,
                                        finger.centre + half + endcap, pad_middle + half), "pad")
-            drawing.gates.append((finger.device, stripe))
 
         # diffusion contacts, kept clear of the pad metal
         low = island.y0 + enclosure

@@ -20,8 +20,6 @@ def up(value, step=GRID):
 @dataclass
 class Region:
     net: str
-    x0: int
-    x1: int
     centre: int
     contacted: bool
 
@@ -130,7 +128,7 @@ def place(rules, subckt, recipe):
             x0 = centre - end_to_contact
             length = nm(0.13)
             island = Island(kind=kind, x0=x0, x1=0, y0=0, y1=0)
-            island.regions.append(Region(sides[0][1], x0, 0, centre, True))
+            island.regions.append(Region(sides[0][1], centre, True))
             gate = centre + contact_to_gate
             for index, (device, left, right) in enumerate(sides):
                 island.fingers.append(Finger(device.name, kind, device.gate, left, right,
@@ -139,14 +137,13 @@ def place(rules, subckt, recipe):
                 if index + 1 < len(sides):
                     if _internal(right, subckt, subckt.ports):
                         step = up(length + nm(hard["gate_space_stacked"]))
-                        island.regions.append(Region(right, gate + length // 2, gate + step - length // 2,
-                                                     gate + step // 2, False))
+                        island.regions.append(Region(right, gate + step // 2, False))
                     else:
                         step = pitch_contacted
-                        island.regions.append(Region(right, 0, 0, gate + step // 2, True))
+                        island.regions.append(Region(right, gate + step // 2, True))
                     gate += step
             last = gate + contact_to_gate
-            island.regions.append(Region(sides[-1][2], 0, 0, last, True))
+            island.regions.append(Region(sides[-1][2], last, True))
             island.x1 = last + end_to_contact
 
             if recipe.anchor == "inner":
