@@ -46,7 +46,7 @@ corner, with y = 0 on the VSS rail.
    * - NWell
      - y = 2.82 to 6.12, 0.24 beyond each cell edge
    * - Signal pins
-     - Metal1 bars 0.26 wide, y = 2.31 to 3.33, centred on x = 0.24 + 0.48 k
+     - Metal1 bars 0.28 wide (0.26 at least), y = 2.30 to 3.34, centred on x = 0.24 + 0.48 k
    * - Narrow cells
      - below 1.08 wide, each ring is one solid Activ block under one pSD block
 
@@ -57,6 +57,12 @@ Every cell is drawn by the project's klayout.db engine. It places the devices of
 islands at the hardening pitches (0.60 um between gates with a contact between them, 0.50 um
 in a series stack), draws the template, and routes each net in Metal1 with a maze router on a
 20 nm grid. The router keeps every wire 0.18 um from other nets and 0.22 um from the rails.
+Nets are joined one after another, and a net that finds no path is moved to the front of the
+order and every net is routed again, at most once for each net. Every Metal1 edge of a terminal
+lies on the route grid, because a wire that meets a terminal 10 nm off its edge leaves a notch
+that M1.b flags. Where both diffusion nets of the first device in an island are shared with the
+next device, the supply net is put in the middle, so that the outputs at the island ends can
+leave past the gate pads.
 
 LibreCell's lclayout 0.0.18 was tried first on INV_X1 and NAND2_X1, with a technology file
 written from the rule table (``rhbd/lclayout_tech.py``) and no poly routing layer. The trial is

@@ -107,9 +107,18 @@ def test_too_few_sites_fails(case_root):
         run(root)
 
 
-# Listed miss: the router joins nets one after the other with no rip-up, and
-# in this series stack the first gate net walls in the second.
-@pytest.mark.xfail(strict=True, raises=RhbdError, reason="listed miss: series stack left unrouted")
-def test_series_stack_routes(case_root):
+def test_series_stack_with_pins_in_gate_order_routes(case_root):
+    root = case_root("case_nand2", source="case_nand2",
+                     edit=lambda name, text: text.replace("A = 1\nB = 3", "A = 3\nB = 1"))
+    record = json.loads(run(root, "case_nand2")["record"].read_text())
+    pmos = sorted((d for d in record["devices"] if d["kind"] == "pmos"), key=lambda d: d["gate_um"][0])
+    assert [pmos[0]["left_net"], pmos[0]["right_net"], pmos[1]["right_net"]] == ["Y", "VDD", "Y"]
+
+
+# Listed miss: pins that cross the gate order (A on the left track, B on the
+# right, with B's gates on the left) leave a gate net walled in by the other
+# in every net order the router tries.
+@pytest.mark.xfail(strict=True, raises=RhbdError, reason="listed miss: pins across the gate order")
+def test_series_stack_with_crossed_pins_routes(case_root):
     root = case_root("case_nand2", source="case_nand2")
     assert run(root, "case_nand2")["gds"].exists()

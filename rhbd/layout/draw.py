@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 from rhbd import RhbdError
-from rhbd.layout.place import nm
+from rhbd.layout.place import GRID, nm, up
 
 
 @dataclass
@@ -115,6 +115,7 @@ def devices(drawing, rules, placement):
     enclosure, endcap = nm(kit["Cnt_c"]), nm(kit["M1_c1"])
     half = size // 2
     pad_half = half + nm(kit["Cnt_d"])
+    pad_metal = up(half + endcap)
     metal_space = nm(kit["M1_b"])
 
     for island in placement.islands:
@@ -133,8 +134,8 @@ def devices(drawing, rules, placement):
             drawing.add("GatPoly", stripe)
             drawing.add("GatPoly", (finger.centre - pad_half, pad_low, finger.centre + pad_half, pad_high))
             drawing.add("Cont", (finger.centre - half, pad_middle - half, finger.centre + half, pad_middle + half))
-            drawing.wire(finger.gate, (finger.centre - half - endcap, pad_middle - half,
-                                       finger.centre + half + endcap, pad_middle + half), "pad")
+            drawing.wire(finger.gate, (finger.centre - pad_metal, pad_middle - half,
+                                       finger.centre + pad_metal, pad_middle + half), "pad")
 
         # diffusion contacts, kept clear of the pad metal
         low = island.y0 + enclosure
@@ -143,11 +144,19 @@ def devices(drawing, rules, placement):
             high = min(high, pad_middle - half - metal_space - endcap)
         else:
             low = max(low, pad_middle + half + metal_space + endcap)
+
+        # Strip ends sit on the route grid, because a wire that meets a strip
+        # 10 nm off its end leaves a notch that M1.b flags.
         count = (high - low + space) // (size + space)
         if count < 1:
             raise RhbdError(f"{drawing.cell}: {island.fingers[0].device}: no room for a diffusion contact")
         used = count * size + (count - 1) * space
         start = low + ((high - low - used) // 10) * 5
+        snapped = up(start - endcap) + endcap
+        if snapped > high - used:
+            snapped -= GRID
+        if snapped >= low:
+            start = snapped
         for region in island.regions:
             if not region.contacted:
                 continue
@@ -161,7 +170,7 @@ def devices(drawing, rules, placement):
 def pins(drawing, rules, recipe):
     site = rules["site"]
     pin = rules["pins"]
-    half = nm(pin["min_width"]) // 2
+    half = up(nm(pin["min_width"]) / 2)
     low, high = _span(pin["band_y"])
     if high - low < nm(pin["min_length"]):
         raise RhbdError(f"{drawing.cell}: pin band is shorter than pins.min_length")

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from rhbd import RhbdError
 
 GRID = 20
+SUPPLIES = ("VDD", "VSS")
 
 
 def nm(value):
@@ -71,6 +72,8 @@ def _orient(cell, chain, devices):
                 if not shared:
                     raise RhbdError(f"{cell}: {name} and {after.name} share no diffusion net")
                 if pair[0] in shared and pair[1] not in shared:
+                    pair = pair[::-1]
+                elif len(shared) == 2 and pair[0] in SUPPLIES:
                     pair = pair[::-1]
         else:
             left = sides[-1][2]

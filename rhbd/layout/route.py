@@ -97,54 +97,76 @@ def _segments(grid, path):
     return boxes
 
 
+def _route_net(grid, net, terminals, others, cell):
+    blocked = grid.outside.copy()
+    for box in others:
+        blocked |= grid.keepout(box)
+
+    reach = []
+    for shape in terminals:
+        cells = grid.inside(shape.box) & ~blocked
+        if not cells.any():
+            raise RhbdError(f"{cell}: net {net}: no route grid point inside its "
+                            f"{shape.role} at {tuple(v / 1000 for v in shape.box)}")
+        reach.append(cells)
+
+    wires = []
+    tree = reach[0].copy()
+    joined = [0]
+    while len(joined) < len(reach):
+        waiting = numpy.zeros_like(tree)
+        for index, cells in enumerate(reach):
+            if index not in joined:
+                waiting |= cells
+        if (tree & waiting).any():
+            path = [tuple(numpy.argwhere(tree & waiting)[0])]
+        else:
+            sources = [tuple(node) for node in numpy.argwhere(tree)]
+            path = _search(grid, blocked, sources, waiting)
+            if path is None:
+                return None
+        end = path[-1]
+        for index, cells in enumerate(reach):
+            if index not in joined and cells[end]:
+                joined.append(index)
+                tree |= cells
+        for node in path:
+            tree[node] = True
+        if len(path) > 1:
+            wires += _segments(grid, path)
+    return wires
+
+
 def route(drawing, rules, recipe):
     grid = Grid(drawing, rules)
     nets = {}
     for shape in drawing.metal:
         nets.setdefault(shape.net, []).append(shape)
+    routed = [net for net, terminals in nets.items() if len(terminals) > 1]
 
-    order = list(recipe.route_order) + sorted(
-        (net for net in nets if net not in recipe.route_order),
+    # A net that fails is moved to the front and every net is routed again,
+    # at most once for each net, so the result depends on the netlist alone.
+    order = [net for net in recipe.route_order if net in routed] + sorted(
+        (net for net in routed if net not in recipe.route_order),
         key=lambda net: (net in ("VDD", "VSS"), len(nets[net]), net))
-    for net in order:
-        terminals = nets.get(net, [])
-        if len(terminals) < 2:
-            continue
-        blocked = grid.outside.copy()
-        for shape in drawing.metal:
-            if shape.net != net:
-                blocked |= grid.keepout(shape.box)
-
-        reach = []
-        for shape in terminals:
-            cells = grid.inside(shape.box) & ~blocked
-            if not cells.any():
-                raise RhbdError(f"{drawing.cell}: net {net}: no route grid point inside its "
-                                f"{shape.role} at {tuple(v / 1000 for v in shape.box)}")
-            reach.append(cells)
-
-        tree = reach[0].copy()
-        joined = [0]
-        while len(joined) < len(reach):
-            waiting = numpy.zeros_like(tree)
-            for index, cells in enumerate(reach):
-                if index not in joined:
-                    waiting |= cells
-            if (tree & waiting).any():
-                path = [tuple(numpy.argwhere(tree & waiting)[0])]
-            else:
-                sources = [tuple(node) for node in numpy.argwhere(tree)]
-                path = _search(grid, blocked, sources, waiting)
-                if path is None:
-                    raise RhbdError(f"{drawing.cell}: net {net} is left unrouted")
-            end = path[-1]
-            for index, cells in enumerate(reach):
-                if index not in joined and cells[end]:
-                    joined.append(index)
-                    tree |= cells
-            for node in path:
-                tree[node] = True
-            if len(path) > 1:
-                for box in _segments(grid, path):
+    for attempt in range(len(order) + 1):
+        wires = {}
+        failed = None
+        for net in order:
+            others = [shape.box for shape in drawing.metal if shape.net != net]
+            others += [box for other, boxes in wires.items() if other != net for box in boxes]
+            found = _route_net(grid, net, nets[net], others, drawing.cell)
+            if found is None:
+                failed = net
+                break
+            wires[net] = found
+        if failed is None:
+            for net in order:
+                for box in wires[net]:
                     drawing.wire(net, box, "wire")
-    return drawing
+            return drawing
+        if order[0] == failed:
+            break
+        order.remove(failed)
+        order.insert(0, failed)
+    raise RhbdError(f"{drawing.cell}: net {failed} is left unrouted after {attempt + 1} orders")
