@@ -89,7 +89,7 @@ The engine of each cell is written in its device record (``build/cells/NAME.json
 
 The cells drawn so far are listed below with their area beside the kit cell of the same
 function. Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/rhbd.toml`` in the
-CI run of commit 9ca2a3c (``bash .ci/run`` on a fresh clone), and the kit's area is the one in
+CI run of commit a212272 (``bash .ci/run`` on a fresh clone), and the kit's area is the one in
 its typical Liberty file.
 
 .. list-table:: Cell areas
