@@ -58,7 +58,7 @@ islands at the hardening pitches (0.60 um between gates with a contact between t
 in a series stack), draws the template, and routes each net in Metal1 with a maze router on a
 20 nm grid. The router keeps every wire 0.18 um from other nets and 0.22 um from the rails.
 Nets are joined one after another, and a net that finds no path is moved to the front of the
-order and every net is routed again, at most once for each net. Every Metal1 edge of a terminal
+order and every net is routed again, with no more retries than there are nets. Every Metal1 edge of a terminal
 lies on the route grid, because a wire that meets a terminal 10 nm off its edge leaves a notch
 that M1.b flags. Where both diffusion nets of the first device in an island are shared with the
 next device, the supply net is put in the middle, so that the outputs at the island ends can

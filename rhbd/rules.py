@@ -131,13 +131,15 @@ def load(path=None, kit_path=None, limits_path=LIMITS):
                             f"{entry['kit']} = {bound}")
         hard[name] = value
 
-    ring = table["rings"]["width"]
-    if ring < kit["Act_a"] or table["rings"]["side_inset"] < kit["Act_a"]:
-        raise RhbdError(f"rule table {path}: rings.width below the kit minimum Act_a = {kit['Act_a']}")
-    if table["pins"]["min_width"] < kit["M1_a"]:
-        raise RhbdError(f"rule table {path}: pins.min_width below the kit minimum M1_a = {kit['M1_a']}")
-    if table["metal"]["wire_width"] < kit["M1_a"]:
-        raise RhbdError(f"rule table {path}: metal.wire_width below the kit minimum M1_a = {kit['M1_a']}")
+    for key, rule in (("rings.width", "Act_a"), ("rings.side_inset", "Act_a"),
+                      ("pins.min_width", "M1_a"), ("metal.wire_width", "M1_a")):
+        section, name = key.split(".")
+        value = table[section][name]
+        if not isinstance(value, (int, float)):
+            raise RhbdError(f"rule table {path}: {key} must be a number")
+        if value < kit[rule] - 1e-9:
+            raise RhbdError(f"rule table {path}: {key} = {value} is below the kit minimum "
+                            f"{rule} = {kit[rule]}")
 
     spacing = read_pair_spacing(limits_path, table["topology"]["pair_spacing_spec"])
     return Rules(table=table, kit=kit, hard=hard, pair_spacing=spacing, source=path)

@@ -106,3 +106,25 @@ def test_limits_without_pair_spacing_fail(tmp_path):
     path.write_text('kind = "cells"\n')
     with pytest.raises(RhbdError, match="pair_spacing not found"):
         rules.load(limits_path=path)
+
+
+@pytest.mark.parametrize("key, line, rule", [
+    ("rings.width", "width              = 0.36", "Act_a"),
+    ("rings.side_inset", "side_inset         = 0.18", "Act_a"),
+    ("pins.min_width", "min_width   = 0.26", "M1_a"),
+    ("metal.wire_width", "wire_width      = 0.16", "M1_a"),
+])
+def test_template_width_just_below_kit_minimum_fails(rule_copy, key, line, rule):
+    name = line.split("=")[0]
+    path = rule_copy(line, f"{name}= {round(kit_value(rule) - 0.005, 3)}")
+    with pytest.raises(RhbdError, match=f"{key} = .* below the kit minimum {rule}"):
+        rules.load(path)
+
+
+@pytest.mark.parametrize("line, rule", [
+    ("width              = 0.36", "Act_a"),
+    ("wire_width      = 0.16", "M1_a"),
+])
+def test_template_width_at_kit_minimum_passes(rule_copy, line, rule):
+    name = line.split("=")[0]
+    rules.load(rule_copy(line, f"{name}= {kit_value(rule)}"))

@@ -97,17 +97,24 @@ def _segments(grid, path):
     return boxes
 
 
-def _route_net(grid, net, terminals, others, cell):
+def _route_net(grid, net, terminals, fixed, routed, cell):
     blocked = grid.outside.copy()
-    for box in others:
+    for box in fixed:
         blocked |= grid.keepout(box)
 
+    # A terminal walled in by drawn metal is a layout error; one walled in by
+    # wires of other nets only asks for another net order.
     reach = []
+    for shape in terminals:
+        if not (grid.inside(shape.box) & ~blocked).any():
+            raise RhbdError(f"{cell}: net {net}: no route grid point inside its "
+                            f"{shape.role} at {tuple(v / 1000 for v in shape.box)}")
+    for box in routed:
+        blocked |= grid.keepout(box)
     for shape in terminals:
         cells = grid.inside(shape.box) & ~blocked
         if not cells.any():
-            raise RhbdError(f"{cell}: net {net}: no route grid point inside its "
-                            f"{shape.role} at {tuple(v / 1000 for v in shape.box)}")
+            return None
         reach.append(cells)
 
     wires = []
@@ -144,8 +151,9 @@ def route(drawing, rules, recipe):
         nets.setdefault(shape.net, []).append(shape)
     routed = [net for net, terminals in nets.items() if len(terminals) > 1]
 
-    # A net that fails is moved to the front and every net is routed again,
-    # at most once for each net, so the result depends on the netlist alone.
+    # A net that fails is moved to the front and every net is routed again.
+    # The retries are bounded by the net count, so the result depends on the
+    # cell's inputs alone.
     order = [net for net in recipe.route_order if net in routed] + sorted(
         (net for net in routed if net not in recipe.route_order),
         key=lambda net: (net in ("VDD", "VSS"), len(nets[net]), net))
@@ -153,9 +161,9 @@ def route(drawing, rules, recipe):
         wires = {}
         failed = None
         for net in order:
-            others = [shape.box for shape in drawing.metal if shape.net != net]
-            others += [box for other, boxes in wires.items() if other != net for box in boxes]
-            found = _route_net(grid, net, nets[net], others, drawing.cell)
+            fixed = [shape.box for shape in drawing.metal if shape.net != net]
+            routed_boxes = [box for other, boxes in wires.items() if other != net for box in boxes]
+            found = _route_net(grid, net, nets[net], fixed, routed_boxes, drawing.cell)
             if found is None:
                 failed = net
                 break
