@@ -6,10 +6,11 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 BASE     ?= python3
 CELLS    := $(sort $(notdir $(wildcard cells/rhbd_*)))
+PROOFS   := proof_inv_full proof_inv_inner proof_ring
 CONFIG   := signoff/rhbd.toml
 LOCK_DIR ?= ../shared/lock
 
-.PHONY: all venv cells views unit signoff test lock lclayout-trial clean
+.PHONY: all venv cells views proofs unit signoff test lock lclayout-trial clean
 
 all: signoff
 
@@ -34,6 +35,12 @@ cells: venv
 views: cells
 	cp build/lef/*.lef lef/
 
+# Template proofs: cells at the extremes of the row template, in the kit's
+# DRC decks only.
+proofs: cells
+	$(PYTHON) -m rhbd.layout --source tests/cases --build build/proofs $(PROOFS)
+	signoff run signoff/template.toml --only drc
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -44,7 +51,7 @@ unit: venv
 signoff: cells
 	signoff run $(CONFIG)
 
-test: unit signoff
+test: unit proofs signoff
 
 # The engine trial of the datasheet, in a venv of its own so that CI never
 # depends on lclayout.

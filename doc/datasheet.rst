@@ -47,10 +47,87 @@ corner, with y = 0 on the VSS rail.
      - y = 2.82 to 6.12, 0.24 beyond each cell edge
    * - Signal pins
      - Metal1 bars 0.28 wide (0.26 at least), y = 2.30 to 3.34, centred on x = 0.24 + 0.48 k
+   * - Ring cross segments
+     - 0.36 wide, centres at most 6.72 apart with the cell edges counted as centres, and at
+       least 1.08 from a cell edge
    * - Narrow cells
      - below 1.08 wide, each ring is one solid Activ block under one pSD block
 
-3. Layout engine
+A cross segment joins the two horizontal segments of one ring where a cell is wider than the
+cross segment spacing. It stands where a cell edge could stand, in a column free of devices of
+its row by at least the 0.36 um ring clearance, and it carries the implants of two abutted side
+segments (a pSD band across a P-ring cross segment, a gap in the PMOS pSD band at an N-ring cross
+segment). The generator takes the farthest legal place within reach of the previous vertical
+segment, and stops with an error naming the cell where no column is free.
+
+3. Template proofs
+==================
+
+The template was proved in the kit's DRC decks at its extremes before wider cells were drawn.
+The proof cells below are test inputs in ``tests/cases`` and are built by ``make proofs`` with the
+same generator as the library. ``signoff run signoff/template.toml --only drc`` runs the kit's
+main deck and its maximal deck on each of them, together with rhbd_tap, in every CI run.
+
+.. list-table:: Template proof cells
+   :header-rows: 1
+   :widths: 20 50 15
+
+   * - Cell
+     - What it holds at its limit
+     - Covers
+   * - proof_inv_full
+     - inverter with fingers at the full zone heights (NMOS 1.06 um, PMOS 1.30 um)
+     - DR-1
+   * - proof_inv_inner
+     - X1 inverter with both fingers at the inner zone edges, next to the gate pads (rhbd_inv_x1
+       stands at the outer edges)
+     - DR-1
+   * - proof_ring
+     - bare ring 20.16 um wide (42 sites) with two cross segments in each ring
+     - DR-2
+
+The generator also refuses any layout in which tie Activ lies farther from a contact than the
+kit's LU.d value (6.0 um, read from the kit's rule values). The distance is walked inside the tie
+Activ in x and y steps on the 20 nm route grid, from the pixels wholly inside a contact, so it can
+only overstate the distance that the kit's deck measures. The reach of each cell is written in its
+device record as ``tie_reach_um``. The 20.16 um proof ring reaches 5.80 um, and rhbd_inv_x1 and
+rhbd_nand2_x1 reach 3.38 um and 3.84 um.
+
+The check was compared with the kit's maximal deck on bare rings with no cross segment, drawn by
+the generator from a rule table copy with the cross segment spacing raised to 30 um. The
+scratch configuration and its cells were written under ``build/`` and are not committed. The own
+check is stricter than the deck by one to two sites of ring width, as the table below shows.
+
+.. list-table:: Bare rings without cross segments
+   :header-rows: 1
+   :widths: 15 15 30 30
+
+   * - Sites
+     - Width (um)
+     - Own check
+     - Kit maximal deck (LU.d, LU.d1)
+   * - 15
+     - 7.20
+     - passes, 5.98 um
+     - clean
+   * - 16
+     - 7.68
+     - refused
+     - clean
+   * - 17
+     - 8.16
+     - refused
+     - clean
+   * - 18
+     - 8.64
+     - refused
+     - LU.d
+   * - 19 and 20
+     - 9.12 and 9.60
+     - refused
+     - LU.d and LU.d1
+
+4. Layout engine
 ================
 
 Every cell is drawn by the project's klayout.db engine. It places the devices of each row in
@@ -84,7 +161,7 @@ file. These points were read from its source, not run.
 
 The engine of each cell is written in its device record (``build/cells/NAME.json``).
 
-4. Cells
+5. Cells
 ========
 
 The cells drawn so far are listed below with their area beside the kit cell of the same

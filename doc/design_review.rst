@@ -31,9 +31,9 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        a 1.12 um PMOS by less than 0.30 um. The main deck alone is clean.
      - pSD bands at y = -0.18 to 0.39, 2.19 to 2.76 and 3.56 to 5.46 um, held in
        ``rules/rhbd.toml`` (section ``wells``).
-     - ``signoff run`` drc on rhbd_inv_x1, with both the main and the maximal deck. The
-       full-height finger cells and rhbd_nand2_x1 are open under ``library:template:proofs``
-       and ``library:cell:rhbd_nand2_x1``.
+     - ``signoff run`` drc with both the main and the maximal deck on rhbd_inv_x1 and
+       rhbd_nand2_x1, and the template proofs proof_inv_full (fingers at the full zone heights)
+       and proof_inv_inner (X1 fingers at the inner zone edges) in ``signoff/template.toml``.
    * - DR-2
      - high
      - A bare ring 11.52 um wide (and a mock 8.16 um wide) fails LU.d and LU.d1, because the
@@ -41,9 +41,10 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        Activ from a contact.
      - Cross segments 0.36 um wide without contacts, so that vertical segments stand at most
        6.72 um apart.
-     - Not built yet. The generator refuses a ring wider than the cross segment spacing until
-       cross segments are placed. Open under ``library:template:proofs``,
-       ``library:template:lu_check`` and ``library:cell:rhbd_dffdice_x1``.
+     - The template proof proof_ring, a bare ring 20.16 um wide with two cross segments in each
+       ring, clean in both decks in ``signoff/template.toml``. The generator's own tie reach
+       check refuses a layout past 6.0 um (``tests/test_latchup.py``). The flip-flops are open
+       under ``library:cell:rhbd_dffdice_x1`` and ``library:cell:rhbd_dffdicecom_x1``.
    * - DR-3
      - high
      - With X1 sizes for every device, the DICE master is never written when D is driven by an

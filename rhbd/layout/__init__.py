@@ -4,7 +4,7 @@
 from pathlib import Path
 
 from rhbd import ROOT, lef, netlist, recipe as recipes, rules as rule_table
-from rhbd.layout import draw, place, route, write
+from rhbd.layout import draw, latchup, place, route, write
 
 ENGINE = "klayout.db"
 
@@ -14,23 +14,25 @@ def outputs(cell, build):
             "record": build / "cells" / f"{cell}.json"}
 
 
-def generate(cell, root=ROOT, build=None, rules=None):
+def generate(cell, root=ROOT, build=None, rules=None, source=None):
     root = Path(root)
     build = Path(build) if build else root / "build"
+    source = Path(source) if source else root / "cells"
     paths = outputs(cell, build)
     for path in paths.values():
         path.unlink(missing_ok=True)
 
     rules = rules or rule_table.load()
-    folder = root / "cells" / cell
+    folder = source / cell
     subckt = netlist.read(folder / f"{cell}.spice", cell)
     recipe = recipes.read(folder / "cell.toml", cell, subckt)
 
     placement = place.place(rules, subckt, recipe)
     drawing = draw.draw(rules, placement, recipe)
     route.route(drawing, rules, recipe)
+    reach = latchup.tie_reach(drawing, min(rules.kit["LU_d"], rules.hard["ring_tie_reach"]))
 
     write.gds(drawing, paths["gds"])
     lef.macro(drawing, subckt, recipe, rules, paths["lef"])
-    write.record(drawing, placement, subckt, recipe, ENGINE, paths["record"])
+    write.record(drawing, placement, subckt, recipe, ENGINE, reach, paths["record"])
     return paths

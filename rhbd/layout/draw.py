@@ -22,6 +22,7 @@ class Drawing:
     height: int
     boxes: dict = field(default_factory=dict)
     metal: list = field(default_factory=list)
+    crosses: dict = field(default_factory=dict)
 
     def add(self, layer, box):
         x0, y0, x1, y1 = box
@@ -52,10 +53,45 @@ def _contact_row(drawing, kit, x0, x1, y0, y1):
         drawing.add("Cont", (left, middle - size // 2, left + size, middle + size // 2))
 
 
-def rings(drawing, rules):
+def cross_centres(rules, placement, kind):
+    """Centres of the cross segments of one ring, the side segments counted at the cell edges."""
+    ring = rules["rings"]
+    width = placement.width
+    limit = nm(ring["cross_max_spacing"])
+    if width <= limit:
+        return []
+    half = nm(ring["cross_width"]) // 2
+    clear = nm(rules.hard["device_to_ring"])
+    narrowest = nm(ring["solid_below_width"])
+    busy = [(island.x0 - clear - half, island.x1 + clear + half)
+            for island in placement.islands if island.kind == kind]
+
+    # A cross segment stands where a cell edge could, so the ring and implant
+    # pieces on either side are never narrower than the narrowest ringed cell.
+    # The farthest legal centre within reach is taken, which keeps the count
+    # of cross segments low.
+    centres = []
+    last = 0
+    while width - last > limit:
+        candidate = (last + limit) // GRID * GRID
+        while candidate >= last + narrowest:
+            legal = candidate <= width - narrowest
+            if legal and all(not (left < candidate < right) for left, right in busy):
+                break
+            candidate -= GRID
+        if candidate < last + narrowest:
+            raise RhbdError(f"{placement.cell}: no room for a {kind} ring cross segment between "
+                            f"x = {last / 1000:.2f} and {min(width, last + limit) / 1000:.2f} um")
+        centres.append(candidate)
+        last = candidate
+    return centres
+
+
+def rings(drawing, rules, placement):
     ring = rules["rings"]
     kit = rules.kit
     width, inset = drawing.width, nm(ring["side_inset"])
+    half = nm(ring["cross_width"]) // 2
     p_low, p_up = _span(ring["p_lower_y"]), _span(ring["p_upper_y"])
     n_low, n_up = _span(ring["n_lower_y"]), _span(ring["n_upper_y"])
     solid = width < nm(ring["solid_below_width"])
@@ -65,15 +101,15 @@ def rings(drawing, rules):
         drawing.add("Activ", (0, p_low[0], width, p_up[1]))
         drawing.add("Activ", (0, n_low[0], width, n_up[1]))
     else:
-        for low, high in ((p_low, p_up), (n_low, n_up)):
+        for kind, low, high in (("nmos", p_low, p_up), ("pmos", n_low, n_up)):
             drawing.add("Activ", (0, low[0], width, low[1]))
             drawing.add("Activ", (0, high[0], width, high[1]))
             drawing.add("Activ", (0, low[0], inset, high[1]))
             drawing.add("Activ", (width - inset, low[0], width, high[1]))
-        span = width - inset
-        if span > nm(ring["cross_max_spacing"]):
-            raise RhbdError(f"{drawing.cell}: ring side segments stand {span / 1000:.2f} um apart, "
-                            "and cross segments are not placed yet")
+            centres = cross_centres(rules, placement, kind)
+            for centre in centres:
+                drawing.add("Activ", (centre - half, low[1], centre + half, high[0]))
+            drawing.crosses[kind] = centres
 
     # rail contacts along the outer segments
     _contact_row(drawing, kit, 0, width, *p_low)
@@ -87,6 +123,7 @@ def wells(drawing, rules, has_pmos):
     nwell = _span(well["nwell_y"])
     drawing.add("NWell", (-overhang, nwell[0], width + overhang, nwell[1]))
 
+    # A cross segment takes the implants of two abutted side segments.
     side = _span(well["psd_side_x"])
     lower, upper = _span(well["psd_lower_y"]), _span(well["psd_upper_y"])
     if width < nm(rules["rings"]["solid_below_width"]):
@@ -96,10 +133,14 @@ def wells(drawing, rules, has_pmos):
         drawing.add("pSD", (side[0], upper[0], width - side[0], upper[1]))
         drawing.add("pSD", (side[0], lower[0], side[1], upper[1]))
         drawing.add("pSD", (width - side[1], lower[0], width - side[0], upper[1]))
+        for centre in drawing.crosses.get("nmos", []):
+            drawing.add("pSD", (centre - side[1], lower[0], centre + side[1], upper[1]))
     if has_pmos:
         inset = nm(well["psd_pmos_inset"])
         pmos = _span(well["psd_pmos_y"])
-        drawing.add("pSD", (inset, pmos[0], width - inset, pmos[1]))
+        edges = [0] + drawing.crosses.get("pmos", []) + [width]
+        for left, right in zip(edges, edges[1:]):
+            drawing.add("pSD", (left + inset, pmos[0], right - inset, pmos[1]))
 
 
 def rails(drawing, rules):
@@ -185,7 +226,7 @@ def draw(rules, placement, recipe):
     height = nm(rules["site"]["height"])
     drawing = Drawing(cell=placement.cell, width=placement.width, height=height)
     drawing.add("prBoundary", (0, 0, placement.width, height))
-    rings(drawing, rules)
+    rings(drawing, rules, placement)
     wells(drawing, rules, any(island.kind == "pmos" for island in placement.islands))
     rails(drawing, rules)
     devices(drawing, rules, placement)

@@ -40,7 +40,7 @@ def gds(drawing, path):
     os.replace(partial, path)
 
 
-def record(drawing, placement, subckt, recipe, engine, path):
+def record(drawing, placement, subckt, recipe, engine, reach, path):
     devices = {device.name: device for device in subckt.devices}
     entries = []
     for island in placement.islands:
@@ -68,6 +68,8 @@ def record(drawing, placement, subckt, recipe, engine, path):
         "pins": recipe.pins,
         "sensitive_pairs": recipe.sensitive_pairs,
         "islands": len(placement.islands),
+        "cross_segments_um": {kind: [x / 1000 for x in xs] for kind, xs in sorted(drawing.crosses.items())},
+        "tie_reach_um": reach,
         "devices": entries,
         "nets": sorted(subckt.nets()),
     }

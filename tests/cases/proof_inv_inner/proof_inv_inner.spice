@@ -1,0 +1,5 @@
+* proof_inv_inner  X1 inverter with its fingers at the inner zone edges
+.subckt proof_inv_inner A Y VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ends proof_inv_inner

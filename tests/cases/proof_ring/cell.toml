@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# cell.toml  proof_ring recipe
+# ----------------------------------------------------------------------------
+
+[cell]
+function = ""
+class    = "welltap"
+sites    = 42

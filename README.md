@@ -14,12 +14,13 @@ Two commands do all of the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make` | makes the Python environment in build/venv, builds every cell and view into build/ and runs the sign-off |
-| `make test` | runs the unit tests, rebuilds every cell and view from source and runs `signoff run signoff/rhbd.toml` |
+| `make test` | runs the unit tests, rebuilds every cell and view from source, runs the template proofs and runs `signoff run signoff/rhbd.toml` |
 
 `make test` is the test command of this project, and `.ci/run` calls it. Other targets are
 `make cells` (layouts, LEF and device records of every cell), `make views` (copies the built LEF
-into lef/ for commit) and `make lock`, which copies the locked limits file into signoff/ and is
-never called by CI.
+into lef/ for commit), `make proofs` (the template proof cells of tests/cases, checked by
+`signoff run signoff/template.toml --only drc` in the kit's DRC decks) and `make lock`, which
+copies the locked limits file into signoff/ and is never called by CI.
 
 ## Tools
 
@@ -53,6 +54,6 @@ served by PyPI; the reason it was not taken is given in doc/datasheet.rst (secti
 | rules/rhbd.toml | row template and hardening rules |
 | cells/NAME/ | schematic, recipe and functional Verilog model of each cell |
 | lef/ | committed LEF views, written by `make views` and compared with build/lef by signoff |
-| signoff/ | rhbd.toml, the locked rhbd.limits.toml and the pending list |
-| tests/ | unit tests, with inputs written here in tests/cases |
+| signoff/ | rhbd.toml, template.toml (the template proofs), the locked rhbd.limits.toml and the pending list |
+| tests/ | unit tests, with inputs written here in tests/cases (test cells, template proof cells, review decks) |
 | doc/ | datasheet.rst and design_review.rst |
