@@ -94,8 +94,9 @@ device record as ``tie_reach_um``. The 20.16 um proof ring reaches 5.80 um, and 
 rhbd_nand2_x1 reach 3.38 um and 3.84 um.
 
 The check was compared with the kit's maximal deck on bare rings with no cross segment, drawn by
-the generator from a rule table copy with the cross segment spacing raised to 30 um. The
-scratch configuration and its cells were written under ``build/`` and are not committed. The own
+the generator of commit 3ef3214 from a rule table copy with the cross segment spacing raised to
+30 um, and checked by ``signoff run --only drc``. The scratch configuration and its cells were
+written under ``build/`` and are not committed. The own
 check is stricter than the deck by one to two sites of ring width, as the table below shows.
 
 .. list-table:: Bare rings without cross segments
@@ -165,9 +166,8 @@ The engine of each cell is written in its device record (``build/cells/NAME.json
 ========
 
 The cells drawn so far are listed below with their area beside the kit cell of the same
-function. Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/rhbd.toml`` in the
-CI run of commit a212272 (``bash .ci/run`` on a fresh clone), and the kit's area is the one in
-its typical Liberty file.
+function. Areas are the ``CELL.area_um2`` figures of ``make signoff`` on a fresh clone of commit
+3ef3214, and the kit's area is the one in its typical Liberty file.
 
 .. list-table:: Cell areas
    :header-rows: 1
@@ -185,9 +185,53 @@ its typical Liberty file.
      - sg13g2_inv_1
      - 5.44
      - 2.07
+   * - rhbd_nand2_x1
+     - 2.88
+     - 16.93
+     - sg13g2_nand2_1
+     - 7.26
+     - 2.33
    * - rhbd_tap
      - 0.48
      - 2.82
      - none
      -
      -
+
+rhbd_nand2_x1 has its NMOS series stack and its parallel PMOS pair on one island each, B's
+gates on the left. Its B pin takes the left track and A the right, because pins across the gate
+order leave one gate net walled in by the other (a listed miss of the generator).
+
+6. CI run time
+==============
+
+Each step of ``.ci/run`` was timed on a fresh clone of commit 3ef3214 with an empty HOME, once
+on this 8-core machine and once under ``taskset -c 0,1``. The steps were run one after another
+as the make targets that ``make test`` calls, and then ``bash .ci/run`` was run again as a
+whole with its environment in place.
+
+.. list-table:: CI steps (seconds)
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Step
+     - 8 cores
+     - 2 cores
+   * - Python environment (``make venv``)
+     - 20.0
+     - 18.1
+   * - Unit tests (``make unit``)
+     - 19.3
+     - 18.0
+   * - Cells (``make cells``)
+     - 4.1
+     - 3.1
+   * - Template proofs (``make proofs``)
+     - 18.5
+     - 21.1
+   * - Sign-off (``make signoff``)
+     - 19.8
+     - 30.8
+   * - ``bash .ci/run`` with the environment in place
+     - 51.6
+     - 81.1
