@@ -6,11 +6,13 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 BASE     ?= python3
 CELLS    := $(sort $(notdir $(wildcard cells/rhbd_*)))
+LOGIC    := $(filter-out rhbd_tap rhbd_fill%,$(CELLS))
+TT_LIB   := build/lib/rhbd_tt_1p20V_25C.lib
 PROOFS   := proof_inv_full proof_inv_inner proof_ring
 CONFIG   := signoff/rhbd.toml
 LOCK_DIR ?= ../shared/lock
 
-.PHONY: all venv cells views proofs unit signoff test lock lclayout-trial clean
+.PHONY: all venv cells lib views compare proofs unit signoff test lock lclayout-trial clean
 
 all: signoff
 
@@ -32,8 +34,22 @@ $(VENV)/.installed: pyproject.toml
 cells: venv
 	$(PYTHON) -m rhbd.layout --site build/lef/rhbd_site.lef $(CELLS)
 
-views: cells
+# Characterisation runs on the netlists that signoff extracts, because
+# signoff's arcs check simulates those same netlists again.
+lib: cells
+	signoff extract $(CONFIG)
+	$(PYTHON) -m rhbd.characterise $(LOGIC)
+	$(PYTHON) -m rhbd.liberty $(CELLS)
+	$(PYTHON) -m rhbd.verilog $(TT_LIB)
+
+views: lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/rhbd.v verilog/
+
+# The kit comparison table of the datasheet, from the committed Liberty files
+compare: venv
+	$(PYTHON) -m rhbd.compare
 
 # Template proofs: cells at the extremes of the row template, in the kit's
 # DRC decks only.
@@ -48,7 +64,7 @@ proofs: cells
 unit: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: cells
+signoff: lib
 	signoff run $(CONFIG)
 
 test: unit proofs signoff

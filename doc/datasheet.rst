@@ -160,14 +160,21 @@ draws its own wells and implants and no guard rings, and it can make a pin of an
 point, so the pin tracks and pad rows of the template could not be held from its technology
 file. These points were read from its source, not run.
 
+A recipe can widen the Metal1 gap between the gate pads and the diffusion contacts
+(``[place] gaps.pad``, at least the kit's M1.b). rhbd_buf_x2 takes 0.52 um, which leaves one
+wire track there, because the two ends of each output pair can be joined nowhere else without
+cutting the pair's gate pads off from the first stage. Its PMOS contact strips hold two contacts
+instead of three as a result.
+
 The engine of each cell is written in its device record (``build/cells/NAME.json``).
 
 5. Cells
 ========
 
 The cells drawn so far are listed below with their area beside the kit cell of the same
-function. Areas are the ``CELL.area_um2`` figures of ``make signoff`` on a fresh clone of commit
-3ef3214, and the kit's area is the one in its typical Liberty file.
+function. Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/rhbd.toml`` (those of
+rhbd_inv_x1, rhbd_nand2_x1 and rhbd_tap on a fresh clone of commit 3ef3214, the others in the CI
+step timing of Section 6), and the kit's area is the one in its typical Liberty file.
 
 .. list-table:: Cell areas
    :header-rows: 1
@@ -179,6 +186,12 @@ function. Areas are the ``CELL.area_um2`` figures of ``make signoff`` on a fresh
      - Kit match
      - Kit area (um2)
      - Ratio
+   * - rhbd_buf_x2
+     - 3.84
+     - 22.58
+     - sg13g2_buf_2
+     - 9.07
+     - 2.49
    * - rhbd_inv_x1
      - 1.92
      - 11.29
@@ -197,12 +210,117 @@ function. Areas are the ``CELL.area_um2`` figures of ``make signoff`` on a fresh
      - none
      -
      -
+   * - rhbd_tiehi
+     - 1.92
+     - 11.29
+     - sg13g2_tiehi
+     - 7.26
+     - 1.56
+   * - rhbd_tielo
+     - 1.92
+     - 11.29
+     - sg13g2_tielo
+     - 7.26
+     - 1.56
 
 rhbd_nand2_x1 has its NMOS series stack and its parallel PMOS pair on one island each, B's
 gates on the left. Its B pin takes the left track and A the right, because pins across the gate
 order leave one gate net walled in by the other (a listed miss of the generator).
 
-6. CI run time
+rhbd_buf_x2 has the kit's buf_2 sizes (first stage 0.64 um and 1.00 um, two output fingers of
+0.74 um and 1.12 um). The tie cells drive their output from the drain of an X1 transistor whose
+gate is held by a diode-connected 0.30 um transistor of the other type, so no gate and no rail
+is joined to the output pin. In signoff's logic check L_HI stands at the supply and L_LO within
+8 nV of ground at tt and ss.
+
+6. Characterisation
+===================
+
+Every cell with logic is characterised by ``rhbd.characterise`` (``make lib``) on the netlist that
+``signoff extract`` writes, which is the netlist that signoff's arcs check simulates again. The
+Liberty files (``rhbd.liberty``) and the Verilog models (``rhbd.verilog``) are written from its
+records, and committed copies in ``lib/`` and ``verilog/`` are compared with the rebuilt ones on
+every run. The method is summarised below.
+
+.. list-table:: Characterisation method
+   :header-rows: 1
+   :widths: 25 60
+
+   * - Item
+     - Method
+   * - Corners
+     - tt (1.20 V, 25 C) and ss (1.08 V, 125 C), from the locked limits file, with the kit's
+       mos_tt and mos_ss model sections
+   * - Index grid
+     - input transitions 0.0186 to 2.5074 ns and loads 0.001 to 0.3 pF, seven each, the grid of
+       the kit's own Liberty, shared by every cell and corner
+   * - Thresholds
+     - delay at 50 %, transition 20 % to 80 %, input driven by a straight ramp whose 20-80 % time
+       is the index transition
+   * - Side states
+     - every side state that sensitises an arc is simulated, and each table keeps the slowest
+       value point by point
+   * - Pin capacitance
+     - charge drawn from the input source over a rising and a falling ramp of 0.0966 ns,
+       divided by the supply
+   * - Internal energy
+     - supply charge over the event less the load's charge where the supply charges it, times
+       the supply, less leakage over the window
+   * - Leakage
+     - static power of every source (supply and inputs) in every input state, and their mean as
+       the cell's figure
+   * - Runs
+     - one single-threaded ngspice process per table, sweeping its 49 points in a ``.control``
+       loop, in its own folder, with as many workers as the process may use
+
+Each Verilog ``specify`` delay is the cell_rise or cell_fall entry of the typical Liberty table at
+0.0966 ns and 0.0234 pF. The time steps were checked against a run with a 25 times finer step and
+reltol 1e-5, whose worst delay or transition differs by 0.18 %. In ``signoff run`` every
+delay and transition that signoff simulates again lies within 1 % of the tables.
+
+One kit delay is simulated again as a check on the characteriser. sg13g2_inv_1, extracted by
+``signoff extract`` from the kit's layout, is characterised at tt at 0.0186 ns and 0.3 pF, where the
+kit's rise and fall delays differ by 24 %, so a tolerance of 10 % catches a swapped edge and a
+factor of 2. The test ``tests/test_kit_delay.py`` runs in ``make test``. The figures below come from
+the same characterisation run on the full grid at commit e81280e with the characteriser as now
+committed.
+
+.. list-table:: sg13g2_inv_1 at tt, 0.0186 ns and 0.3 pF
+   :header-rows: 1
+   :widths: 20 20 20 15
+
+   * - Delay
+     - rhbd.characterise (ns)
+     - Kit Liberty (ns)
+     - Ratio
+   * - cell_rise
+     - 0.8435
+     - 0.8495
+     - 0.99
+   * - cell_fall
+     - 0.6738
+     - 0.6824
+     - 0.99
+
+At the datasheet's comparison point (0.0966 ns, 0.0234 pF) the same run gives 0.1155 ns and
+0.1030 ns against the kit's 0.1274 ns and 0.1179 ns, 9 % and 13 % faster. The kit's tables are
+slower than its own extracted layout over the middle of the grid, so the comparison in Section 7
+favours the rhbd cells by about that much at that point.
+
+7. Kit comparison
+=================
+
+Each rhbd cell with a kit match is compared below with the kit's cell at the same corner.
+Delays, transitions and the rise plus fall internal energy are those of the arc from the first
+input, at an input transition of 0.0966 ns and a load of 0.0234 pF. Capacitance is the Liberty
+pin capacitance, leakage the cell's mean. The tables are written by ``make compare`` (module
+``rhbd.compare``) from the committed ``lib/`` files and the kit's sg13g2_stdcell Liberty, and a
+unit test holds them equal to what the committed libraries give. ``lib/`` was written by
+``make views`` at the commit that adds this section.
+
+.. include:: kit_comparison.rst
+
+8. CI run time
 ==============
 
 Each step of ``.ci/run`` was timed on a fresh clone of commit 3ef3214 with an empty HOME, once

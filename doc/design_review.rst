@@ -59,15 +59,17 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        repair_design with RSZ-0022 (no buffers found).
      - rhbd_buf_x2 moved into the central group and named as the flow's buffer and clock
        buffer.
-     - Not built yet. Open under ``library:cell:rhbd_buf_x2`` and ``library:block:rhbd_demo``.
+     - rhbd_buf_x2 is drawn, characterised and signed off with the other cells. The routed block
+       that proves the flow runs is open under ``library:block:rhbd_demo``.
    * - DR-5
      - high
      - By the plan's own numbers CI overran 60 minutes on 2 cores (characterisation from 6 to
        24 minutes, the critical-charge study about 55 minutes).
      - Budget in core-minutes with a 2-core column, one 1000 fC screen per storage node at
        every corner, full bisections at tt only, one ngspice process per search.
-     - Partly. The CI run of each landing is timed. The 2-core timing of every step is recorded
-       in the datasheet once characterisation and the study exist (``library:view:lib_tt``,
+     - Partly. Every step of ``.ci/run`` built so far, characterisation at both corners among
+       them, is timed on 8 cores and under ``taskset -c 0,1`` in the datasheet (section 8). The
+       routed block and the study are not built yet (``library:block:rhbd_demo``,
        ``library:study:report``).
    * - DR-6
      - medium

@@ -115,6 +115,44 @@ def test_series_stack_with_pins_in_gate_order_routes(case_root):
     assert [pmos[0]["left_net"], pmos[0]["right_net"], pmos[1]["right_net"]] == ["Y", "VDD", "Y"]
 
 
+def _pad_gap(value):
+    return lambda name, text: text.replace('pmos = [["XP0"]]', f'pmos = [["XP0"]]\ngaps = {{ pad = {value} }}')
+
+
+def test_pad_gap_at_metal1_space_builds(case_root):
+    root = case_root(edit=_pad_gap(rules.load().kit["M1_b"]))
+    assert run(root)["gds"].exists()
+
+
+def test_pad_gap_just_below_metal1_space_fails(case_root):
+    root = case_root(edit=_pad_gap(round(rules.load().kit["M1_b"] - 0.01, 3)))
+    with pytest.raises(RhbdError, match="case_inv: recipe place.gaps.pad 0.17 um is below the kit's M1.b"):
+        run(root)
+
+
+def test_garbled_pad_gap_fails(case_root):
+    root = case_root(edit=_pad_gap('"wide"'))
+    with pytest.raises(RhbdError, match="case_inv: recipe place.gaps.pad must be a length in um"):
+        run(root)
+
+
+def test_parallel_pair_with_pad_gap_builds(case_root):
+    root = case_root("case_buf2", source="case_buf2")
+    record = json.loads(run(root, "case_buf2")["record"].read_text())
+    ends = {(d["name"], d["left_net"], d["right_net"]) for d in record["devices"] if d["gate"] == "net1"}
+    assert ends == {("XN1", "X", "VSS"), ("XN2", "VSS", "X"), ("XP1", "X", "VDD"), ("XP2", "VDD", "X")}
+
+
+# Without the pad gap the two X ends of the PMOS pair can meet only between
+# the rows, where the wire cuts the pair's gate pads off from the first
+# stage, so no net order routes the cell.
+def test_parallel_pair_without_pad_gap_is_unrouted(case_root):
+    root = case_root("case_buf2", source="case_buf2",
+                     edit=lambda name, text: text.replace("gaps = { pad = 0.52 }\n", ""))
+    with pytest.raises(RhbdError, match="case_buf2: net X is left unrouted"):
+        run(root, "case_buf2")
+
+
 # Listed miss: pins that cross the gate order (A on the left track, B on the
 # right, with B's gates on the left) leave a gate net walled in by the other
 # in every net order the router tries.

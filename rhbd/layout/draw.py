@@ -157,7 +157,7 @@ def devices(drawing, rules, placement):
     half = size // 2
     pad_half = half + nm(kit["Cnt_d"])
     pad_metal = up(half + endcap)
-    metal_space = nm(kit["M1_b"])
+    pad_space = max(nm(kit["M1_b"]), placement.pad_clearance)
 
     for island in placement.islands:
         drawing.add("Activ", (island.x0, island.y0, island.x1, island.y1))
@@ -182,9 +182,9 @@ def devices(drawing, rules, placement):
         low = island.y0 + enclosure
         high = island.y1 - enclosure
         if nmos:
-            high = min(high, pad_middle - half - metal_space - endcap)
+            high = min(high, pad_middle - half - pad_space - endcap)
         else:
-            low = max(low, pad_middle + half + metal_space + endcap)
+            low = max(low, pad_middle + half + pad_space + endcap)
 
         # Strip ends sit on the route grid, because a wire that meets a strip
         # 10 nm off its end leaves a notch that M1.b flags.

@@ -55,6 +55,7 @@ class Placement:
     cell: str
     width: int
     islands: list
+    pad_clearance: int = 0
 
 
 def _orient(cell, chain, devices):
@@ -107,6 +108,18 @@ def place(rules, subckt, recipe):
     pitch_contacted = up(nm(hard["gate_pitch_contacted"]))
     island_gap = max(nm(kit["Act_b"]), nm(recipe.gaps.get("island", 0.0)))
     first = nm(zones["first_activ_x"])
+
+    # A wider pad gap leaves a Metal1 track between the gate pads and the
+    # diffusion contacts, the only path that can join the two outer ends of a
+    # parallel pair without crossing its gate net.
+    metal_space = nm(kit["M1_b"])
+    pad_gap = recipe.gaps.get("pad", kit["M1_b"])
+    if not isinstance(pad_gap, (int, float)) or isinstance(pad_gap, bool):
+        raise RhbdError(f"{cell}: recipe place.gaps.pad must be a length in um")
+    pad_clearance = nm(pad_gap)
+    if pad_clearance < metal_space:
+        raise RhbdError(f"{cell}: recipe place.gaps.pad {pad_gap} um is below the kit's "
+                        f"M1.b ({kit['M1_b']} um)")
 
     islands = []
     right_edge = 0
@@ -168,4 +181,4 @@ def place(rules, subckt, recipe):
         if recipe.sites < sites:
             raise RhbdError(f"{cell}: recipe asks for {recipe.sites} sites, but the devices need {sites}")
         sites = recipe.sites
-    return Placement(cell=cell, width=sites * site, islands=islands)
+    return Placement(cell=cell, width=sites * site, islands=islands, pad_clearance=pad_clearance)

@@ -1,0 +1,269 @@
+.. Written by rhbd.compare from lib/ and the kit's sg13g2_stdcell Liberty. Do not edit.
+
+rhbd_buf_x2 beside sg13g2_buf_2.
+
+.. list-table:: rhbd_buf_x2 and sg13g2_buf_2
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 22.6
+     - 9.07
+     - 2.49
+     - 22.6
+     - 9.07
+     - 2.49
+   * - Leakage (pW)
+     - 167
+     - 182
+     - 0.92
+     - 873
+     - 882
+     - 0.99
+   * - A capacitance (fF)
+     - 3.07
+     - 2.62
+     - 1.17
+     - 2.96
+     - 2.45
+     - 1.21
+   * - A to X rise delay (ps)
+     - 124
+     - 128
+     - 0.97
+     - 177
+     - 182
+     - 0.97
+   * - A to X fall delay (ps)
+     - 126
+     - 128
+     - 0.98
+     - 179
+     - 180
+     - 0.99
+   * - A to X rise transition (ps)
+     - 60.4
+     - 60.6
+     - 1.00
+     - 94.2
+     - 91.9
+     - 1.02
+   * - A to X fall transition (ps)
+     - 51
+     - 49.9
+     - 1.02
+     - 83.2
+     - 78.9
+     - 1.05
+   * - A to X rise plus fall energy (fJ)
+     - 22.7
+     - 19.4
+     - 1.17
+     - 18.6
+     - 15.4
+     - 1.20
+
+rhbd_inv_x1 beside sg13g2_inv_1.
+
+.. list-table:: rhbd_inv_x1 and sg13g2_inv_1
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 11.3
+     - 5.44
+     - 2.07
+     - 11.3
+     - 5.44
+     - 2.07
+   * - Leakage (pW)
+     - 58
+     - 63
+     - 0.92
+     - 303
+     - 307
+     - 0.99
+   * - A capacitance (fF)
+     - 3.32
+     - 2.87
+     - 1.16
+     - 3.2
+     - 2.7
+     - 1.18
+   * - A to Y rise delay (ps)
+     - 116
+     - 127
+     - 0.91
+     - 161
+     - 172
+     - 0.93
+   * - A to Y fall delay (ps)
+     - 104
+     - 118
+     - 0.88
+     - 145
+     - 162
+     - 0.89
+   * - A to Y rise transition (ps)
+     - 103
+     - 110
+     - 0.93
+     - 158
+     - 159
+     - 0.99
+   * - A to Y fall transition (ps)
+     - 77.3
+     - 88.9
+     - 0.87
+     - 126
+     - 132
+     - 0.95
+   * - A to Y rise plus fall energy (fJ)
+     - 3.82
+     - 3.46
+     - 1.10
+     - 3.24
+     - 2.97
+     - 1.09
+
+rhbd_nand2_x1 beside sg13g2_nand2_1.
+
+.. list-table:: rhbd_nand2_x1 and sg13g2_nand2_1
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 16.9
+     - 7.26
+     - 2.33
+     - 16.9
+     - 7.26
+     - 2.33
+   * - Leakage (pW)
+     - 73.7
+     - 81.2
+     - 0.91
+     - 312
+     - 316
+     - 0.99
+   * - A capacitance (fF)
+     - 3.88
+     - 2.89
+     - 1.35
+     - 3.76
+     - 2.72
+     - 1.38
+   * - B capacitance (fF)
+     - 3.89
+     - 2.98
+     - 1.30
+     - 3.76
+     - 2.79
+     - 1.35
+   * - A to Y rise delay (ps)
+     - 122
+     - 130
+     - 0.94
+     - 171
+     - 175
+     - 0.97
+   * - A to Y fall delay (ps)
+     - 158
+     - 166
+     - 0.95
+     - 238
+     - 241
+     - 0.99
+   * - A to Y rise transition (ps)
+     - 109
+     - 112
+     - 0.98
+     - 168
+     - 162
+     - 1.04
+   * - A to Y fall transition (ps)
+     - 147
+     - 146
+     - 1.01
+     - 244
+     - 232
+     - 1.05
+   * - A to Y rise plus fall energy (fJ)
+     - 6.7
+     - 4.41
+     - 1.52
+     - 5.66
+     - 3.7
+     - 1.53
+
+rhbd_tiehi beside sg13g2_tiehi.
+
+.. list-table:: rhbd_tiehi and sg13g2_tiehi
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 11.3
+     - 7.26
+     - 1.56
+     - 11.3
+     - 7.26
+     - 1.56
+   * - Leakage (pW)
+     - 14.3
+     - 58.1
+     - 0.25
+     - 5.06
+     - 14.3
+     - 0.35
+
+rhbd_tielo beside sg13g2_tielo.
+
+.. list-table:: rhbd_tielo and sg13g2_tielo
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 11.3
+     - 7.26
+     - 1.56
+     - 11.3
+     - 7.26
+     - 1.56
+   * - Leakage (pW)
+     - 17.5
+     - 57.8
+     - 0.30
+     - 3.91
+     - 12.6
+     - 0.31

@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# verilog.py  cell models with specify delays from Liberty
+# ----------------------------------------------------------------------------
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from rhbd import ROOT, RhbdError
+from rhbd.liberty import parse
+
+# Each specify delay is the table entry at this (transition, load) index,
+# 0.0966 ns and 0.0234 pF on the library grid.
+POINT = (1, 1)
+
+FUNCTION = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&|^()]))")
+
+
+# ----------------------------------------------------------------------------
+# Verilog writing
+# ----------------------------------------------------------------------------
+
+def expression(function, cell):
+    """Liberty function to a Verilog expression."""
+    parts = []
+    position = 0
+    while position < len(function):
+        match = FUNCTION.match(function, position)
+        if not match or match.end() == position:
+            if not function[position:].strip():
+                break
+            raise RhbdError(f"{cell}: cannot turn function '{function}' into Verilog")
+        name, constant, operator = match.groups()
+        if name:
+            parts.append(name)
+        elif constant:
+            parts.append(f"1'b{constant}")
+        else:
+            parts.append({"!": "~", "&": " & ", "|": " | ", "^": " ^ "}.get(operator, operator))
+        position = match.end()
+    if not parts:
+        raise RhbdError(f"{cell}: empty function")
+    return "".join(parts)
+
+
+def _entry(timing, group, cell, pin):
+    tables = timing.children(group)
+    if len(tables) != 1 or "values" not in tables[0].complex:
+        raise RhbdError(f"{cell}: arc to {pin} has no single {group} table")
+    rows = [[float(value) for value in row.split(",")] for row in tables[0].complex["values"][0]]
+    try:
+        return rows[POINT[0]][POINT[1]]
+    except IndexError:
+        raise RhbdError(f"{cell}: {group} of the arc to {pin} is smaller than the specify point") from None
+
+
+def module(cell_group):
+    cell = cell_group.args[0]
+    inputs, outputs, lines = [], [], []
+    for pin in cell_group.children("pin"):
+        direction = pin.attributes.get("direction")
+        if direction == "input":
+            inputs.append(pin.args[0])
+        elif direction == "output":
+            outputs.append(pin)
+        else:
+            raise RhbdError(f"{cell}: pin {pin.args[0]} has direction {direction!r}")
+
+    ports = inputs + [pin.args[0] for pin in outputs]
+    lines += ["`celldefine", f"module {cell} ({', '.join(ports)});"]
+    lines += [f"  input  {name};" for name in inputs]
+    lines += [f"  output {pin.args[0]};" for pin in outputs]
+    if outputs:
+        lines.append("")
+    delays = []
+    for pin in outputs:
+        name = pin.args[0]
+        function = pin.attributes.get("function")
+        if function is None:
+            raise RhbdError(f"{cell}: output {name} has no function")
+        lines.append(f"  assign {name} = {expression(function, cell)};")
+        for timing in pin.children("timing"):
+            related = timing.attributes.get("related_pin")
+            if related not in inputs:
+                raise RhbdError(f"{cell}: arc to {name} has related pin {related!r}")
+            rise = _entry(timing, "cell_rise", cell, name)
+            fall = _entry(timing, "cell_fall", cell, name)
+            delays.append(f"    ({related} => {name}) = ({rise:.3f}, {fall:.3f});")
+    if delays:
+        lines += ["", "  specify"] + delays + ["  endspecify"]
+    lines += ["endmodule", "`endcelldefine", ""]
+    return lines
+
+
+def write(liberty, path):
+    library = parse(liberty)
+    cells = library.children("cell")
+    if not cells:
+        raise RhbdError(f"Liberty {liberty}: no cell")
+    lines = [f"// {Path(path).name}: written by rhbd.verilog from {Path(liberty).name}. Do not edit.",
+             "`timescale 1ns / 1ps", ""]
+    for cell in cells:
+        lines += module(cell)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rhbd.verilog")
+    parser.add_argument("liberty", help="typical Liberty file")
+    parser.add_argument("--out", default=str(ROOT / "build" / "verilog" / "rhbd.v"))
+    args = parser.parse_args(argv)
+    try:
+        Path(args.out).unlink(missing_ok=True)
+        print(f"rhbd.verilog: {write(args.liberty, args.out)}")
+    except RhbdError as error:
+        print(f"rhbd.verilog: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

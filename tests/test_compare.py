@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# test_compare.py  kit comparison table
+# ----------------------------------------------------------------------------
+import pytest
+
+from rhbd import ROOT, RhbdError, compare
+from rhbd.liberty import Group, corners
+
+
+def grid(rows, columns, values):
+    group = Group("cell_rise", [])
+    group.complex["index_1"] = [[", ".join(str(v) for v in rows)]]
+    group.complex["index_2"] = [[", ".join(str(v) for v in columns)]]
+    group.complex["values"] = [[", ".join(str(v) for v in row) for row in values]]
+    return group
+
+
+@pytest.fixture(scope="module")
+def kit_tt():
+    corner = next(corner for corner in corners() if corner["name"] == "tt")
+    return compare.library_cells(compare.kit_liberty(corner))
+
+
+def test_kit_libraries_exist_for_every_corner():
+    for corner in corners():
+        assert compare.kit_liberty(corner).is_file(), corner["name"]
+
+
+def test_kit_inverter_figures_at_the_point(kit_tt):
+    found = compare.figures(kit_tt["sg13g2_inv_1"])
+    assert found["A to Y rise delay (ps)"] == pytest.approx(127.379)
+    assert found["A to Y fall delay (ps)"] == pytest.approx(117.85)
+    assert found["Area (um2)"] == pytest.approx(5.4432)
+
+
+def test_point_between_grid_lines_is_interpolated():
+    group = grid([0.05, 0.15], [0.01, 0.03], [[1.0, 3.0], [5.0, 7.0]])
+    # 0.0966 is 46.6 % of the way down, 0.0234 is 67 % across
+    assert compare.lookup(group, "case") == pytest.approx(1.0 + 0.466 * 4 + 0.67 * 2)
+
+
+@pytest.mark.parametrize("values", [[[1.0, 2.0], [3.0, 4.0]], [[4.0, 3.0], [2.0, 1.0]]])
+def test_interpolation_follows_the_table_in_either_direction(values):
+    group = grid([0.0966, 1.0], [0.0234, 1.0], values)
+    assert compare.lookup(group, "case") == values[0][0]
+
+
+def test_point_outside_the_index_fails():
+    group = grid([0.2, 0.4], [0.01, 0.03], [[1.0, 3.0], [5.0, 7.0]])
+    with pytest.raises(RhbdError, match="case: 0.0966 lies outside the cell_rise index"):
+        compare.lookup(group, "case")
+
+
+def test_garbled_table_fails():
+    group = grid([0.05, 0.15], [0.01, 0.03], [[1.0, 3.0], [5.0]])
+    with pytest.raises(RhbdError, match="does not match its indices"):
+        compare.lookup(group, "case")
+
+
+def test_committed_table_matches_committed_libraries(tmp_path):
+    out = tmp_path / "kit_comparison.rst"
+    compare.write(out, ROOT / "lib")
+    assert out.read_text() == (ROOT / "doc" / "kit_comparison.rst").read_text()

@@ -1,0 +1,64 @@
+// rhbd.v: written by rhbd.verilog from rhbd_tt_1p20V_25C.lib. Do not edit.
+`timescale 1ns / 1ps
+
+`celldefine
+module rhbd_buf_x2 (A, X);
+  input  A;
+  output X;
+
+  assign X = A;
+
+  specify
+    (A => X) = (0.124, 0.126);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module rhbd_inv_x1 (A, Y);
+  input  A;
+  output Y;
+
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.116, 0.104);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module rhbd_nand2_x1 (A, B, Y);
+  input  A;
+  input  B;
+  output Y;
+
+  assign Y = ~(A & B);
+
+  specify
+    (A => Y) = (0.122, 0.158);
+    (B => Y) = (0.125, 0.160);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module rhbd_tap ();
+endmodule
+`endcelldefine
+
+`celldefine
+module rhbd_tiehi (L_HI);
+  output L_HI;
+
+  assign L_HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module rhbd_tielo (L_LO);
+  output L_LO;
+
+  assign L_LO = 1'b0;
+endmodule
+`endcelldefine

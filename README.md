@@ -14,11 +14,13 @@ Two commands do all of the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make` | makes the Python environment in build/venv, builds every cell and view into build/ and runs the sign-off |
-| `make test` | runs the unit tests, rebuilds every cell and view from source, runs the template proofs and runs `signoff run signoff/rhbd.toml` |
+| `make test` | runs the unit tests, rebuilds every cell and view from source (layout, extraction, characterisation, Liberty and Verilog), runs the template proofs and runs `signoff run signoff/rhbd.toml` |
 
 `make test` is the test command of this project, and `.ci/run` calls it. Other targets are
-`make cells` (layouts, LEF and device records of every cell), `make views` (copies the built LEF
-into lef/ for commit), `make proofs` (the template proof cells of tests/cases, checked by
+`make cells` (layouts, LEF and device records of every cell), `make lib` (extraction by
+`signoff extract`, characterisation at both corners, the Liberty files and the Verilog models),
+`make views` (copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for commit),
+`make compare` (the kit comparison table of the datasheet, from lib/), `make proofs` (the template proof cells of tests/cases, checked by
 `signoff run signoff/template.toml --only drc` in the kit's DRC decks) and `make lock`, which
 copies the locked limits file into signoff/ and is never called by CI.
 
@@ -30,7 +32,8 @@ The project needs the tools below on PATH and the IHP SG13G2 kit under `$PDK_ROO
 | Tool | Used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification rows and the routed block |
-| KLayout, Magic, Netgen, ngspice | run by `signoff` |
+| KLayout, Magic, Netgen, OpenSTA, Yosys | run by `signoff` |
+| ngspice | run by `signoff` and by the characteriser, with the kit's OSDI models |
 | Python 3.11 | the rhbd package, with klayout and numpy from PyPI in build/venv |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -44,16 +47,16 @@ Cells are drawn by the project's own klayout.db engine (`python -m rhbd.layout N
 the devices of each row in islands at the hardening pitches, draws the rings, rails, wells and
 implants of the template, and joins every net with a maze router on a 20 nm Metal1 grid that keeps
 the kit's Metal1 spacing to every other net. The plan named LibreCell's lclayout 0.0.18, which is
-served by PyPI; the reason it was not taken is given in doc/datasheet.rst (section 3).
+served by PyPI; the reason it was not taken is given in doc/datasheet.rst (section 4).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| rhbd/ | the Python package (rule loader, netlist and recipe readers, layout generator, LEF writer) |
+| rhbd/ | the Python package (rule loader, netlist and recipe readers, layout generator, LEF writer, characteriser, Liberty and Verilog writers, kit comparison) |
 | rules/rhbd.toml | row template and hardening rules |
-| cells/NAME/ | schematic, recipe and functional Verilog model of each cell |
-| lef/ | committed LEF views, written by `make views` and compared with build/lef by signoff |
+| cells/NAME/ | schematic and recipe (function, drive, kit match, pins, placement) of each cell |
+| lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, written by `make views` and compared with build/ by signoff |
 | signoff/ | rhbd.toml, template.toml (the template proofs), the locked rhbd.limits.toml and the pending list |
 | tests/ | unit tests, with inputs written here in tests/cases (test cells, template proof cells, review decks) |
-| doc/ | datasheet.rst and design_review.rst |
+| doc/ | datasheet.rst, kit_comparison.rst (written by `make compare`) and design_review.rst |
