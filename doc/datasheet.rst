@@ -282,8 +282,7 @@ One kit delay is simulated again as a check on the characteriser. sg13g2_inv_1, 
 ``signoff extract`` from the kit's layout, is characterised at tt at 0.0186 ns and 0.3 pF, where the
 kit's rise and fall delays differ by 24 %, so a tolerance of 10 % catches a swapped edge and a
 factor of 2. The test ``tests/test_kit_delay.py`` runs in ``make test``. The figures below come from
-the same characterisation run on the full grid at commit e81280e with the characteriser as now
-committed.
+``rhbd.characterise`` at commit d3eb4fb, run on that point and on the comparison point of Section 7.
 
 .. list-table:: sg13g2_inv_1 at tt, 0.0186 ns and 0.3 pF
    :header-rows: 1
@@ -302,8 +301,8 @@ committed.
      - 0.6824
      - 0.99
 
-At the datasheet's comparison point (0.0966 ns, 0.0234 pF) the same run gives 0.1155 ns and
-0.1030 ns against the kit's 0.1274 ns and 0.1179 ns, 9 % and 13 % faster. The kit's tables are
+At the comparison point (0.0966 ns, 0.0234 pF) the same run gives 0.1155 ns and 0.1030 ns
+against the kit's 0.1274 ns and 0.1179 ns, 9 % and 13 % faster. The kit's tables are
 slower than its own extracted layout over the middle of the grid, so the comparison in Section 7
 favours the rhbd cells by about that much at that point.
 
@@ -316,17 +315,19 @@ input, at an input transition of 0.0966 ns and a load of 0.0234 pF. Capacitance 
 pin capacitance, leakage the cell's mean. The tables are written by ``make compare`` (module
 ``rhbd.compare``) from the committed ``lib/`` files and the kit's sg13g2_stdcell Liberty, and a
 unit test holds them equal to what the committed libraries give. ``lib/`` was written by
-``make views`` at the commit that adds this section.
+``make views`` for commit d3eb4fb, and the CI runs of Section 8 rebuilt it equal.
 
 .. include:: kit_comparison.rst
 
 8. CI run time
 ==============
 
-Each step of ``.ci/run`` was timed on a fresh clone of commit 3ef3214 with an empty HOME, once
+Each step of ``.ci/run`` was timed on a fresh clone of commit d3eb4fb with an empty HOME, once
 on this 8-core machine and once under ``taskset -c 0,1``. The steps were run one after another
-as the make targets that ``make test`` calls, and then ``bash .ci/run`` was run again as a
-whole with its environment in place.
+as the make targets that ``make test`` calls (sign-off as ``signoff run signoff/rhbd.toml``), and
+then ``bash .ci/run`` was run again as a whole with its environment in place. The
+characterisation of five cells at both corners took 11.3 s of the library step on 8 cores and
+37.4 s on 2 cores (1.2 core-minutes).
 
 .. list-table:: CI steps (seconds)
    :header-rows: 1
@@ -336,20 +337,23 @@ whole with its environment in place.
      - 8 cores
      - 2 cores
    * - Python environment (``make venv``)
-     - 20.0
-     - 18.1
+     - 21.4
+     - 18.3
    * - Unit tests (``make unit``)
-     - 19.3
-     - 18.0
+     - 43.3
+     - 47.9
    * - Cells (``make cells``)
-     - 4.1
-     - 3.1
+     - 8.4
+     - 10.3
+   * - Extraction, characterisation, Liberty and Verilog (``make lib``)
+     - 21.7
+     - 48.9
    * - Template proofs (``make proofs``)
-     - 18.5
-     - 21.1
-   * - Sign-off (``make signoff``)
-     - 19.8
-     - 30.8
+     - 24.4
+     - 27.6
+   * - Sign-off (``signoff run signoff/rhbd.toml``)
+     - 16.0
+     - 36.5
    * - ``bash .ci/run`` with the environment in place
-     - 51.6
-     - 81.1
+     - 101.7
+     - 174.8
