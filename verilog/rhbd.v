@@ -15,6 +15,21 @@ endmodule
 `endcelldefine
 
 `celldefine
+module rhbd_fill_x1 ();
+endmodule
+`endcelldefine
+
+`celldefine
+module rhbd_fill_x2 ();
+endmodule
+`endcelldefine
+
+`celldefine
+module rhbd_fill_x4 ();
+endmodule
+`endcelldefine
+
+`celldefine
 module rhbd_inv_x1 (A, Y);
   input  A;
   output Y;
