@@ -173,8 +173,9 @@ The engine of each cell is written in its device record (``build/cells/NAME.json
 
 The cells drawn so far are listed below with their area beside the kit cell of the same
 function. Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/rhbd.toml`` (those of
-rhbd_inv_x1, rhbd_nand2_x1 and rhbd_tap on a fresh clone of commit 3ef3214, the others in the CI
-step timing of Section 6), and the kit's area is the one in its typical Liberty file.
+rhbd_inv_x1, rhbd_nand2_x1 and rhbd_tap on a fresh clone of commit 3ef3214, those of the fill cells
+in ``bash .ci/run`` on a fresh clone of commit ec9477c, the others in the CI step timing of Section 8), and the
+kit's area is the one in its typical Liberty file.
 
 .. list-table:: Cell areas
    :header-rows: 1
@@ -192,6 +193,24 @@ step timing of Section 6), and the kit's area is the one in its typical Liberty 
      - sg13g2_buf_2
      - 9.07
      - 2.49
+   * - rhbd_fill_x1
+     - 0.48
+     - 2.82
+     - sg13g2_fill_1
+     - 1.81
+     - 1.56
+   * - rhbd_fill_x2
+     - 0.96
+     - 5.64
+     - sg13g2_fill_2
+     - 3.63
+     - 1.56
+   * - rhbd_fill_x4
+     - 1.92
+     - 11.29
+     - sg13g2_fill_4
+     - 7.26
+     - 1.56
    * - rhbd_inv_x1
      - 1.92
      - 11.29
@@ -226,6 +245,10 @@ step timing of Section 6), and the kit's area is the one in its typical Liberty 
 rhbd_nand2_x1 has its NMOS series stack and its parallel PMOS pair on one island each, B's
 gates on the left. Its B pin takes the left track and A the right, because pins across the gate
 order leave one gate net walled in by the other (a listed miss of the generator).
+
+The fill cells hold the rails and the ring segments only, with rail contacts on the outer ring
+segments. rhbd_fill_x1 and rhbd_fill_x2 are narrower than 1.08 um, so each of their rings is one
+solid Activ block under one pSD block. rhbd_fill_x4 has hollow rings like the logic cells.
 
 rhbd_buf_x2 has the kit's buf_2 sizes (first stage 0.64 um and 1.00 um, two output fingers of
 0.74 um and 1.12 um). The tie cells drive their output from the drain of an X1 transistor whose
