@@ -12,7 +12,7 @@ PROOFS   := proof_inv_full proof_inv_inner proof_ring
 CONFIG   := signoff/rhbd.toml
 LOCK_DIR ?= ../shared/lock
 
-.PHONY: all venv cells lib views compare proofs unit signoff test lock lclayout-trial clean
+.PHONY: all venv cells lib views compare proofs block unit signoff test lock lclayout-trial clean
 
 all: signoff
 
@@ -58,13 +58,41 @@ proofs: cells
 	signoff run signoff/template.toml --only drc
 
 # ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+FLOW_HOME     ?= /opt/orfs/flow
+BLOCK         := build/block
+BLOCK_DESIGN  := flow/designs/rhbd_demo/config.mk
+BLOCK_RESULTS := $(BLOCK)/work/results/ihp-sg13g2/rhbd_demo/base
+
+# The kit's platform is copied and the rhbd overlay laid over the copy, so no
+# file of the flow's own tree changes. TMPDIR is set to /tmp because Yosys's
+# abc hangs where TERM is unset and TMPDIR is long.
+block: lib
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)/work
+	cp -R $(FLOW_HOME)/platforms/ihp-sg13g2 $(BLOCK)/platform
+	chmod -R u+w $(BLOCK)/platform
+	cp flow/platform/* $(BLOCK)/platform/
+	cd $(BLOCK)/work && TMPDIR=/tmp $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    FLOW_HOME=$(FLOW_HOME) \
+	    WORK_HOME=$(CURDIR)/$(BLOCK)/work \
+	    PLATFORM_DIR=$(CURDIR)/$(BLOCK)/platform \
+	    DESIGN_CONFIG=$(CURDIR)/$(BLOCK_DESIGN) \
+	    RHBD_BUILD=$(CURDIR)/build \
+	    NUM_CORES=$$(nproc) \
+	    OR_SEED=1
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 unit: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: lib
+signoff: lib block
 	signoff run $(CONFIG)
 
 test: unit proofs signoff

@@ -59,8 +59,10 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        repair_design with RSZ-0022 (no buffers found).
      - rhbd_buf_x2 moved into the central group and named as the flow's buffer and clock
        buffer.
-     - rhbd_buf_x2 is drawn, characterised and signed off with the other cells. The routed block
-       that proves the flow runs is open under ``library:block:rhbd_demo``.
+     - rhbd_buf_x2 is drawn, characterised and signed off with the other cells, and the routed
+       block rhbd_demo is synthesised, placed, buffered and routed with it as the flow's only
+       buffer (``make block``, signoff's routed check). The block has no clock yet, so clock tree
+       synthesis with rhbd_buf_x2 is open under ``library:block:registers``.
    * - DR-5
      - high
      - By the plan's own numbers CI overran 60 minutes on 2 cores (characterisation from 6 to
@@ -83,9 +85,9 @@ yet, the row of ``signoff/pending`` that holds it open is named.
      - rhbd_fill_x1 fails Act.b twice (a 0.12 um hole inside each ring) and rhbd_fill_x2 fails
        pSD.b (a 0.24 um pSD gap). Every cell narrower than 1.03 um fails pSD.b.
      - Cells narrower than 1.08 um draw each ring as one solid Activ block under one pSD block.
-     - rhbd_tap (0.48 um wide) is drawn this way and passes drc and abutment in
-       ``signoff run``. The fill cells are open under ``library:cell:rhbd_fill_x1``,
-       ``_x2`` and ``_x4``.
+     - rhbd_tap, rhbd_fill_x1 and rhbd_fill_x2 are drawn this way and pass drc and abutment
+       (every pair and flip) in ``signoff run``, and all three fill cells fill the rows of the
+       routed block rhbd_demo, whose DRC is clean.
    * - DR-8
      - medium
      - A 90 fC strike on the shared clock inverter upsets the DICE flip-flop when D differs

@@ -20,7 +20,9 @@ Two commands do all of the set-up on a fresh machine.
 `make cells` (layouts, LEF and device records of every cell), `make lib` (extraction by
 `signoff extract`, characterisation at both corners, the Liberty files and the Verilog models),
 `make views` (copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for commit),
-`make compare` (the kit comparison table of the datasheet, from lib/), `make proofs` (the template proof cells of tests/cases, checked by
+`make compare` (the kit comparison table of the datasheet, from lib/), `make block` (the routed
+block rhbd_demo, by OpenROAD-flow-scripts on a copy of the kit's platform with the rhbd overlay of
+flow/platform), `make proofs` (the template proof cells of tests/cases, checked by
 `signoff run signoff/template.toml --only drc` in the kit's DRC decks) and `make lock`, which
 copies the locked limits file into signoff/ and is never called by CI.
 
@@ -34,6 +36,7 @@ The project needs the tools below on PATH and the IHP SG13G2 kit under `$PDK_ROO
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, the specification rows and the routed block |
 | KLayout, Magic, Netgen, OpenSTA, Yosys | run by `signoff` |
 | ngspice | run by `signoff` and by the characteriser, with the kit's OSDI models |
+| OpenROAD-flow-scripts, OpenROAD, Yosys | the routed block (`$FLOW_HOME`, default /opt/orfs/flow) |
 | Python 3.11 | the rhbd package, with klayout and numpy from PyPI in build/venv |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -56,6 +59,7 @@ served by PyPI; the reason it was not taken is given in doc/datasheet.rst (secti
 | rhbd/ | the Python package (rule loader, netlist and recipe readers, layout generator, LEF writer, characteriser, Liberty and Verilog writers, kit comparison) |
 | rules/rhbd.toml | row template and hardening rules |
 | cells/NAME/ | schematic and recipe (function, drive, kit match, pins, placement) of each cell |
+| flow/ | platform overlay (flow/platform) and the demo block (flow/designs/rhbd_demo) |
 | lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, written by `make views` and compared with build/ by signoff |
 | signoff/ | rhbd.toml, template.toml (the template proofs), the locked rhbd.limits.toml and the pending list |
 | tests/ | unit tests, with inputs written here in tests/cases (test cells, template proof cells, review decks) |
