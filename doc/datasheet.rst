@@ -342,15 +342,77 @@ unit test holds them equal to what the committed libraries give. ``lib/`` was wr
 
 .. include:: kit_comparison.rst
 
-8. CI run time
+8. Routed block
+===============
+
+The block rhbd_demo is placed and routed by OpenROAD-flow-scripts (``make block``) on a copy of the
+kit's ihp-sg13g2 platform made in ``build/``, with the rhbd overlay of ``flow/platform`` laid over
+it. The overlay keeps the kit's technology LEF and replaces every cell view with the rhbd ones. Its
+settings are listed below.
+
+.. list-table:: Platform overlay
+   :header-rows: 1
+   :widths: 30 55
+
+   * - Setting
+     - Value
+   * - Site
+     - RhbdSite
+   * - Tracks
+     - Metal1, Metal3 and Metal5 horizontal at 0.42 um; Metal2 and Metal4 vertical at 0.48 um
+       through the pin centres
+   * - Power grid
+     - Metal1 followpins 0.72 um wide, Metal4 straps 1.44 um wide, VDD and VSS alternating every
+       7.2 um and carrying the supply pins; no TopMetal ring, for which the block is too small
+   * - End caps
+     - rhbd_tap at both ends of every row, no tap inside a row
+   * - Fill
+     - rhbd_fill_x4, _x2 and _x1
+   * - Ties and buffers
+     - rhbd_tiehi, rhbd_tielo; rhbd_buf_x2 as the minimum buffer, the ABC driver and the clock
+       buffer
+   * - Libraries
+     - rhbd tt as the typical and rhbd ss as the slow Liberty; no kit cell
+
+The block follows the test chip of the reference study (Section 4.1) as far as the cells allow.
+It holds the next-state logic of a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, with the zero
+state included) and a pattern compare of an observed word against the state, and two revision
+bits driven by rhbd_tiehi and rhbd_tielo instantiated by name. The state and observed registers
+are ports until the flip-flops exist. The figures below come from ``make block`` on a fresh clone
+of commit adb1486, read from the final database.
+
+.. list-table:: rhbd_demo
+   :header-rows: 1
+   :widths: 35 50
+
+   * - Figure
+     - Value
+   * - Logic cells
+     - 235 (79 rhbd_inv_x1, 89 rhbd_nand2_x1, 65 rhbd_buf_x2, 1 rhbd_tiehi, 1 rhbd_tielo)
+   * - End caps and fill
+     - 30 rhbd_tap, 300 rhbd_fill_x4, 72 rhbd_fill_x2, 68 rhbd_fill_x1
+   * - Die and core
+     - 103.68 x 99.96 um, core 90.24 x 88.2 um in 15 rows
+   * - Utilisation
+     - 50 % (3974 um2 of cells)
+   * - Flow stages
+     - 23.8 s on 8 cores and 26.3 s under ``taskset -c 0,1``, summed over the stage logs from
+       floorplan to the final database
+
+signoff's routed check passes on this block: every row cell is used as now drawn, and the block's
+GDS is clean in the kit's DRC decks and matches its netlist in LVS (908 devices). That check
+judges neither timing, antennas nor density, and the flow's metal fill step is not run. The block
+is timed only at tt, against a 10 ns virtual clock.
+
+9. CI run time
 ==============
 
-Each step of ``.ci/run`` was timed on a fresh clone of commit d3eb4fb with an empty HOME, once
+Each step of ``.ci/run`` was timed on a fresh clone of commit adb1486 with an empty HOME, once
 on this 8-core machine and once under ``taskset -c 0,1``. The steps were run one after another
 as the make targets that ``make test`` calls (sign-off as ``signoff run signoff/rhbd.toml``), and
-then ``bash .ci/run`` was run again as a whole with its environment in place. The
-characterisation of five cells at both corners took 11.3 s of the library step on 8 cores and
-37.4 s on 2 cores (1.2 core-minutes).
+then ``bash .ci/run`` was run again as a whole with its environment in place. ``make block``
+remakes the library views before it runs the flow. The characterisation of five cells at both
+corners took 16.8 s of the library step on 8 cores and 43.4 s on 2 cores (1.4 core-minutes).
 
 .. list-table:: CI steps (seconds)
    :header-rows: 1
@@ -360,23 +422,26 @@ characterisation of five cells at both corners took 11.3 s of the library step o
      - 8 cores
      - 2 cores
    * - Python environment (``make venv``)
-     - 21.4
-     - 18.3
+     - 24.2
+     - 23.1
    * - Unit tests (``make unit``)
-     - 43.3
-     - 47.9
+     - 57.3
+     - 57.9
    * - Cells (``make cells``)
-     - 8.4
-     - 10.3
+     - 13.2
+     - 12.3
    * - Extraction, characterisation, Liberty and Verilog (``make lib``)
-     - 21.7
-     - 48.9
+     - 32.3
+     - 59.7
    * - Template proofs (``make proofs``)
-     - 24.4
-     - 27.6
+     - 37.1
+     - 34.7
+   * - Routed block (``make block``)
+     - 106.1
+     - 118.0
    * - Sign-off (``signoff run signoff/rhbd.toml``)
-     - 16.0
-     - 36.5
+     - 32.9
+     - 60.6
    * - ``bash .ci/run`` with the environment in place
-     - 101.7
-     - 174.8
+     - 208.6
+     - 290.4
