@@ -374,7 +374,8 @@ settings are listed below.
    * - Libraries
      - rhbd tt as the typical and rhbd ss as the slow Liberty; no kit cell
 
-The block follows the test chip of the reference study (Section 4.1) as far as the cells allow.
+The block follows the test chip of the reference study (Impact of adjacent transistors on the SEU
+sensitivity of DICE flip-flop, Section 4.1) as far as the cells allow.
 It holds the next-state logic of a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, with the zero
 state included) and a pattern compare of an observed word against the state, and two revision
 bits driven by rhbd_tiehi and rhbd_tielo instantiated by name. The state and observed registers
