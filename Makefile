@@ -97,12 +97,24 @@ signoff: lib block
 
 test: unit proofs signoff
 
-# The engine trial of the datasheet, in a venv of its own so that CI never
-# depends on lclayout.
-lclayout-trial:
-	$(BASE) -m venv build/venv-lclayout
-	build/venv-lclayout/bin/pip install --quiet --disable-pip-version-check -e '.[lclayout]'
-	build/venv-lclayout/bin/python -m rhbd.lclayout_trial build/lclayout
+# The engine trial of the datasheet runs in a venv of its own, which CI never
+# builds. lclayout 0.0.18 stops in its notch filling under klayout 0.30.12,
+# the pin of the main venv, so this venv holds 0.29.12 and takes the rhbd
+# package from the source tree through PYTHONPATH instead of installing it.
+# The packages lclayout pulls in are pinned as well, so that the trial repeats.
+LCLAYOUT_VENV     := build/venv-lclayout
+LCLAYOUT_OUT      := build/lclayout
+LCLAYOUT_UNITS    ?= 0.48 0.96
+LCLAYOUT_PACKAGES := lclayout==0.0.18 klayout==0.29.12 lark==1.3.1 liberty-parser==0.0.29 \
+                     mpmath==1.3.0 networkx==3.6.1 numpy==2.4.6 pysmt==0.9.6 scipy==1.17.1 \
+                     sympy==1.14.0 toml==0.10.2 z3-solver==5.5.0.0
+
+lclayout-trial: venv
+	$(PYTHON) -m rhbd.layout --build $(LCLAYOUT_OUT)/tap --site $(LCLAYOUT_OUT)/tap/lef/rhbd_site.lef rhbd_tap
+	$(BASE) -m venv $(LCLAYOUT_VENV)
+	$(LCLAYOUT_VENV)/bin/pip install --quiet --disable-pip-version-check $(LCLAYOUT_PACKAGES)
+	PYTHONPATH=$(CURDIR) $(LCLAYOUT_VENV)/bin/python -m rhbd.lclayout_trial \
+	    $(addprefix --unit ,$(LCLAYOUT_UNITS)) $(LCLAYOUT_OUT)
 
 # The lock is copied by a developer, never by CI, which compares it instead.
 lock:

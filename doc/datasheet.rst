@@ -142,23 +142,100 @@ that M1.b flags. Where both diffusion nets of the first device in an island are 
 next device, the supply net is put in the middle, so that the outputs at the island ends can
 leave past the gate pads.
 
-LibreCell's lclayout 0.0.18 was tried first on INV_X1 and NAND2_X1, with a technology file
-written from the rule table (``rhbd/lclayout_tech.py``) and no poly routing layer. The trial is
-``make lclayout-trial``, which installs lclayout in a separate environment. The trial module of
-commit 9ca2a3c, run with lclayout 0.0.18, printed the lines below.
+LibreCell's lclayout 0.0.18 was tried first and was not taken, because none of the cells it
+wrote lies inside the row template or passes the kit's DRC decks. It draws no guard ring, and it
+places device Activ, gate contacts and pins off the zones, pad rows and Metal2 tracks of the
+template. At the 0.48 um site width it writes no NAND2_X1 at all.
+
+The trial is ``make lclayout-trial`` (module ``rhbd.lclayout_trial``). It runs INV_X1 and
+NAND2_X1 at the kit's X1 sizes (NMOS 0.74 um, PMOS 1.12 um, L 0.13 um) with a technology file
+written from the rule table for each lclayout unit width, the 0.48 um site and 0.96 um. lclayout
+reads the device type from the model name, and with the kit's names it stops on an empty NMOS
+row (``NetworkXPointlessConcept: Connectivity is undefined for the null graph``). The trial
+hands it sg13_lv_nmos and sg13_lv_pmos renamed to NMOS and PMOS, the device classes of its own
+LVS, and writes the kit's names back into the schematic that signoff reads. Each run is bounded
+to 10 placement candidates and 1000 routing iterations. lclayout offers no other count limit, so
+a 900 s guard is kept, and a run that reaches it counts as failed. Where lclayout writes no GDS,
+the cell is run again with ``--ignore-lvs``. Every GDS is checked against the row template by
+the trial's own template check, and in the kit's DRC decks by ``signoff run --only drc`` with
+rhbd_tap beside it, on a configuration written under ``build/`` and not committed. The GDS
+carries the kit's layer numbers, and the template check reports any other layer.
+
+lclayout has no seed option. With address randomisation on, the same command gave a different
+layout from run to run while the trial was set up (INV_X1 at 0.48 um at times passed lclayout's
+own LVS, and NAND2_X1 at 0.96 um at times failed it), with the same kinds of template fault and
+DRC rule as below. Every run is therefore made with a fixed environment, hash seed 0 and
+``setarch -R``, under which each case gave the same result in five runs. A run with
+``--ignore-lvs`` is a run of its own and need not repeat the layout of the failed run before it.
+
+The runs of commit d5925e5, with lclayout 0.0.18 and klayout 0.29.12, are listed below. Each
+used the command
 
 .. code-block:: text
 
-   INV_X1: not served: exit 1: networkx.exception.NetworkXPointlessConcept: Connectivity is undefined for the null graph.
-   NAND2_X1: not served: exit 1: networkx.exception.NetworkXPointlessConcept: Connectivity is undefined for the null graph.
+   setarch x86_64 -R lclayout --cell CELL --netlist CELL.sp --tech ../../sg13g2_rhbd_tech.py
+       --output-dir . --debug-output-dir . --place-max-candidates 10 --route-max-iter 1000
 
-lclayout takes a device as NMOS only where its model name begins with n, so every
-sg13_lv_nmos became a PMOS and the placer found an empty NMOS row. Past that, lclayout places
-gates at its unit width. A unit of 0.48 um leaves no room for a contact between two gates at the
-0.60 um hardening pitch, and a unit of 0.96 um would hold series stacks at that pitch too. It
-draws its own wells and implants and no guard rings, and it can make a pin of any Metal1 grid
-point, so the pin tracks and pad rows of the template could not be held from its technology
-file. These points were read from its source, not run.
+with ``--ignore-lvs`` added where the table says so. The error line is lclayout's last line
+with the time stamp and column padding removed. The DRC counts are the violations per rule that
+signoff reports for the cell, and for rhbd_tap beside it where the tap is not clean.
+
+.. list-table:: lclayout trial runs
+   :header-rows: 1
+   :widths: 12 8 12 10 43 15
+
+   * - Cell
+     - Unit (um)
+     - Option
+     - Exit
+     - Error line or DRC rules
+     - Template faults
+   * - INV_X1
+     - 0.48
+     - none
+     - 1
+     - ``standalone ERROR: LVS check failed!``
+     - no GDS
+   * - INV_X1
+     - 0.48
+     - ``--ignore-lvs``
+     - 0, LVS failed
+     - Act.b 4, Cnt.g1 2, Cnt.g2 5, M1.d 2, NW.b 2, pSD.c 4, pSD.e 2, pSD.g 2, pSD.i 2,
+       pSD.j 2, and NW.b 2 on rhbd_tap
+     - 11
+   * - NAND2_X1
+     - 0.48
+     - none
+     - 1
+     - ``AssertionError: Nets without terminals. Check the routing graph
+       (--debug-routing-graph)!``
+     - no GDS
+   * - NAND2_X1
+     - 0.48
+     - ``--ignore-lvs``
+     - 1
+     - the same line
+     - no GDS
+   * - INV_X1
+     - 0.96
+     - none
+     - 0
+     - Cnt.g2 4, pSD.c 4, pSD.d 2, pSD.i 2
+     - 10
+   * - NAND2_X1
+     - 0.96
+     - none
+     - 0
+     - Cnt.g2 5, pSD.c 4, pSD.d 2, pSD.i 4
+     - 13
+
+Before its LVS fails, INV_X1 at 0.48 um logs a failed minimum-area fix (``drc_cleaner ERROR:
+UNSAT: Constraints not satisfiable.``). NAND2_X1 at 0.48 um logs ``router ERROR: Net 'MID' has no
+routing terminal.`` for the node inside its NMOS stack. The template faults are of the same kinds
+in every GDS. No guard ring Activ is drawn at any of the four ring rows (4 faults), the NMOS and
+PMOS device Activ lies outside the zones (2), the gate contacts of each input stand at y 1.68 and
+3.78 um, off the pad rows (2 per input), and every signal pin is off the Metal2 tracks (1 per
+pin). The Y pin of INV_X1 at 0.48 um is also 0.26 um long, against the template's 0.84 um.
 
 A recipe can widen the Metal1 gap between the gate pads and the diffusion contacts
 (``[place] gaps.pad``, at least the kit's M1.b). rhbd_buf_x2 takes 0.52 um, which leaves one

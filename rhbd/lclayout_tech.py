@@ -31,6 +31,9 @@ OUTPUT = {
     "abutment_box":  ["prBoundary"],
 }
 
+# LEF layer names of the lclayout routing layers
+LEF_LAYERS = {"metal1": "Metal1", "metal2": "Metal2"}
+
 DB_UNIT = 1e-9
 
 
@@ -46,9 +49,13 @@ def midpoint(span):
 # Template geometry
 # ----------------------------------------------------------------------------
 
-def template(rules):
+def template(rules, unit=None):
     site, zones, rails = rules["site"], rules["zones"], rules["rails"]
     height = site["height"]
+    unit = site["width"] if unit is None else unit
+    steps = unit / site["width"]
+    if unit <= 0 or abs(steps - round(steps)) > 1e-9:
+        raise RhbdError(f"lclayout unit width {unit} is not a whole number of {site['width']} um sites")
 
     nmos_offset = zones["nmos_y"][0]
     pmos_offset = round(height - zones["pmos_y"][1], 6)
@@ -61,8 +68,9 @@ def template(rules):
     pmos_reach = round(zones["pmos_y"][0] - midpoint(zones["pmos_pad_y"]), 6)
     extension = max(nmos_reach, pmos_reach, rules.kit["Gat_c"])
 
-    # lclayout centres every gate on a multiple of the unit width. Half that
-    # pitch keeps both the gates and the Metal2 tracks on the routing grid.
+    # lclayout centres every gate on a multiple of the unit width, which is a
+    # whole number of sites. Half a site keeps both the gates and the Metal2
+    # tracks on the routing grid.
     pitch_x = site["width"] / 2
 
     pitch_y = site["metal1_pitch"]
@@ -74,7 +82,7 @@ def template(rules):
         "offset":    nm(nmos_offset),
         "extension": nm(extension),
         "rail":      nm(rails["vss_y"][1] - rails["vss_y"][0]),
-        "unit":      nm(site["width"]),
+        "unit":      nm(unit),
         "pitch_x":   nm(pitch_x),
         "pitch_y":   nm(pitch_y),
         "rows":      sorted(rows),
@@ -159,8 +167,8 @@ def rule_values(rules):
 # Writer
 # ----------------------------------------------------------------------------
 
-def settings(rules):
-    shape = template(rules)
+def settings(rules, unit=None):
+    shape = template(rules, unit)
     values = rule_values(rules)
 
     # Poly is kept out of the routing layers. Gates are reached only through
@@ -197,7 +205,7 @@ def settings(rules):
     }
 
 
-def write(path, rules=None):
+def write(path, rules=None, unit=None):
     rules = rules or rule_table.load()
     lines = [
         "# lclayout technology for IHP SG13G2, rhbd row template",
@@ -205,12 +213,24 @@ def write(path, rules=None):
         "# Lengths in database units of 1 nm.",
         "from lclayout.layout.layers import layermap, via_layers",
         "from lclayout.writer.gds_writer import GdsWriter",
+        "from lclayout.writer.lef_writer import LefWriter",
         "",
     ]
-    for name, value in settings(rules).items():
+    for name, value in settings(rules, unit).items():
         lines.append(f"{name} = {pformat(value, width=100, sort_dicts=True)}")
         lines.append("")
-    lines.append("output_writers = [GdsWriter(db_unit=db_unit, output_map=output_map)]")
+
+    # LefWriter scales by its db_unit over the layout's dbu in um, so 1e-6
+    # turns the 1 nm database units into um.
+    lines += [
+        f"lef_layers = {pformat(LEF_LAYERS, width=100, sort_dicts=True)}",
+        "",
+        "output_writers = [",
+        "    GdsWriter(db_unit=db_unit, output_map=output_map),",
+        "    LefWriter(db_unit=1e-6, output_map=lef_layers, obstruction_layers=[],",
+        f"              site={rules['site']['name']!r}, use_rectangles_only=True),",
+        "]",
+    ]
 
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")

@@ -1,14 +1,21 @@
 # ----------------------------------------------------------------------------
 # lclayout_trial.py  lclayout trial on INV_X1 and NAND2_X1
 # ----------------------------------------------------------------------------
-import importlib.util
+import argparse
+import hashlib
+import json
 import os
+import platform
+import re
+import shutil
 import subprocess
 import sys
+from importlib import metadata
 from pathlib import Path
 
-from rhbd import RhbdError
+from rhbd import ROOT, RhbdError
 from rhbd import lclayout_tech
+from rhbd import netlist as schematic
 from rhbd import rules as rule_table
 
 NETLISTS = {
@@ -30,11 +37,92 @@ MP1 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 """,
 }
 
-# lclayout has no seed option. The hash seed fixes the order of its sets,
-# so that reruns take the same placement and routing.
-HASH_SEED = "0"
+# lccommon takes a device as NMOS only where its model name begins with n,
+# and lclayout's own LVS pairs devices by class name with the classes NMOS
+# and PMOS that it extracts. The kit models are renamed to exactly those.
+LCLAYOUT_MODELS = {"sg13_lv_nmos": "NMOS", "sg13_lv_pmos": "PMOS"}
+KIT_MODELS = {name: model for model, name in LCLAYOUT_MODELS.items()}
+
+UNIT_WIDTHS = (0.48, 0.96)
+
+# Placement candidates and routing iterations are bounded by count. The
+# timeout guards the steps that lclayout bounds by nothing (well taps,
+# minimum area solver), and a run that reaches it counts as failed.
+PLACE_CANDIDATES = 10
+ROUTE_ITERATIONS = 1000
 TIMEOUT = 900
-LAUNCH = "import sys; from lclayout.standalone import main; sys.exit(main())"
+
+# lclayout has no seed option, and under a fixed hash seed its layout still
+# changes from run to run with the memory layout of the process. Each run
+# gets a fixed environment and no address randomisation (setarch -R), which
+# makes it repeat.
+HASH_SEED = "0"
+
+ENVIRONMENT = {"PATH": "/usr/bin:/bin", "LC_ALL": "C", "PYTHONHASHSEED": HASH_SEED}
+
+LOG_LINE = re.compile(r"^\d{4}-\d\d-\d\d \d\d:\d\d:\d\d\s+(\S+)\s+(DEBUG|INFO|WARNING|ERROR|CRITICAL): (.*)$")
+DRC_FAIL = re.compile(r"^KLayout: (\d+) of '")
+TAP = "rhbd_tap"
+
+
+# ----------------------------------------------------------------------------
+# Model names
+# ----------------------------------------------------------------------------
+
+def statements(text):
+    joined = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+") and joined and not joined[-1].lstrip().startswith("*"):
+            joined[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def rename_models(text, cell, names):
+    lines, found, inside, devices = [], False, False, 0
+    for line in statements(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            lines.append(line)
+            continue
+
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif head == ".ends":
+            inside = False
+        elif head.startswith("."):
+            pass
+        elif head[0] not in "mx":
+            raise RhbdError(f"{cell}: element {words[0]} is not a transistor")
+        else:
+            positional = [index for index, word in enumerate(words) if index and "=" not in word]
+            if len(positional) != 5:
+                raise RhbdError(f"{cell}: device {words[0]}: expected four nets and a model")
+            model = words[positional[4]]
+            if model not in names:
+                raise RhbdError(f"{cell}: device {words[0]}: unknown device model '{model}'")
+            words[positional[4]] = names[model]
+            if inside:
+                devices += 1
+            line = " ".join(words)
+        lines.append(line)
+
+    if not found:
+        raise RhbdError(f"{cell}: netlist has no subcircuit {cell}")
+    if not devices:
+        raise RhbdError(f"{cell}: subcircuit {cell} holds no device")
+    return "\n".join(lines) + "\n"
+
+
+def to_lclayout(text, cell):
+    return rename_models(text, cell, LCLAYOUT_MODELS)
+
+
+def to_kit(text, cell):
+    return rename_models(text, cell, KIT_MODELS)
 
 
 # ----------------------------------------------------------------------------
@@ -57,7 +145,16 @@ def template_faults(gds, rules):
         return db.Region(db.Box(*(round(value * unit) for value in (x0, y0, x1, y1))))
 
     faults = []
-    width, site = region("prBoundary").bbox().width() / unit, rules["site"]
+    kit = set(lclayout_tech.KIT_LAYERS.values())
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in kit and not cell.bbox_per_layer(index).empty():
+            faults.append(f"layer {info.layer}/{info.datatype} is not a kit layer of the template")
+
+    boundary = region("prBoundary")
+    if boundary.is_empty():
+        return faults + ["no prBoundary"]
+    width, site = boundary.bbox().width() / unit, rules["site"]
     if abs(width / site["width"] - round(width / site["width"])) > 1e-6:
         faults.append(f"cell width {width:.3f} is not a multiple of {site['width']}")
 
@@ -123,60 +220,274 @@ def template_faults(gds, rules):
 
 
 # ----------------------------------------------------------------------------
-# Runner
+# Kit DRC
 # ----------------------------------------------------------------------------
 
-def last_error(text):
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    return lines[-1] if lines else "no message"
+def drc_counts(report, cells):
+    try:
+        data = json.loads(Path(report).read_text())
+        items = data["checks"]["drc"]["items"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise RhbdError(f"signoff report {report} has no drc result ({error})") from None
+
+    counts = {cell: {} for cell in cells}
+    seen = set()
+    for item in items:
+        name, status, text = item.get("name", ""), item.get("status"), item.get("text", "")
+        cell, _, rule = name.partition("/")
+        if cell not in counts:
+            raise RhbdError(f"signoff report {report}: drc item '{name}' names no trial cell")
+        match = DRC_FAIL.match(text)
+        if rule and status == "fail" and match:
+            counts[cell][rule] = counts[cell].get(rule, 0) + int(match.group(1))
+        elif not rule and status == "pass" and text == "no violation":
+            pass
+        else:
+            raise RhbdError(f"signoff report {report}: cannot read drc item '{name}': {status} {text}")
+        seen.add(cell)
+
+    missing = [cell for cell in cells if cell not in seen]
+    if missing:
+        raise RhbdError(f"signoff report {report}: no drc result for {', '.join(missing)}")
+    return counts
 
 
-def run_cell(name, folder, tech, rules):
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"{name}.sp"
-    netlist.write_text(NETLISTS[name])
-    command = [sys.executable, "-c", LAUNCH, "--cell", name, "--netlist", str(netlist),
-               "--tech", str(tech), "--output-dir", str(folder), "--debug-output-dir", str(folder)]
-    environment = dict(os.environ, PYTHONHASHSEED=HASH_SEED)
+def relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def run_drc(cell, folder, schematic_path, tap, name):
+    command = shutil.which("signoff")
+    if command is None:
+        raise RhbdError("signoff is not on PATH")
+    for path in (tap / "gds" / f"{TAP}.gds", tap / "lef" / f"{TAP}.lef", tap / "lef" / "rhbd_site.lef"):
+        if not path.exists():
+            raise RhbdError(f"tap view {path} not found")
+
+    site = relative(tap / "lef" / "rhbd_site.lef")
+    config = folder / f"{name}.toml"
+    config.write_text(f"""\
+include = "signoff/rhbd.limits.toml"
+
+[library]
+cells     = ["{cell}", "{TAP}"]
+layout    = "{relative(folder)}/{{cell}}.gds"
+schematic = "{relative(schematic_path)}"
+lef       = ["{relative(folder)}/{{cell}}.lef", "{site}"]
+tap       = "{TAP}"
+
+[[cell]]
+name      = "{TAP}"
+layout    = "{relative(tap / 'gds' / f'{TAP}.gds')}"
+schematic = "cells/{TAP}/{TAP}.spice"
+lef       = ["{relative(tap / 'lef' / f'{TAP}.lef')}", "{site}"]
+""")
+
+    report = ROOT / "build" / "signoff" / name / "report.json"
+    report.unlink(missing_ok=True)
+    result = subprocess.run([command, "run", relative(config), "--only", "drc"], cwd=ROOT,
+                            capture_output=True, text=True)
+    (folder / "signoff.log").write_text(result.stdout + result.stderr)
+    return f"signoff run {relative(config)} --only drc", drc_counts(report, [cell, TAP])
+
+
+# ----------------------------------------------------------------------------
+# lclayout runs
+# ----------------------------------------------------------------------------
+
+def log_message(line):
+    match = LOG_LINE.match(line.strip())
+    return f"{match.group(1)} {match.group(2)}: {match.group(3)}" if match else line.strip()
+
+
+def error_lines(text):
+    return [log_message(line) for line in text.splitlines()
+            if (match := LOG_LINE.match(line.strip())) and match.group(2) in ("ERROR", "CRITICAL")]
+
+
+def lvs_result(text):
+    results = [match.group(3) for line in text.splitlines()
+               if (match := LOG_LINE.match(line.strip())) and match.group(3).startswith("LVS result: ")]
+    return results[-1].removeprefix("LVS result: ").lower() if results else "not reached"
+
+
+def last_line(text):
+    lines = [line for line in text.splitlines() if line.strip()]
+    return log_message(lines[-1]) if lines else "no message"
+
+
+def launcher():
+    script = Path(sys.executable).parent / "lclayout"
+    if not script.exists():
+        raise RhbdError(f"lclayout is not installed beside {sys.executable}")
+    fixed = ["setarch", platform.machine(), "-R"]
+    try:
+        probe = subprocess.run(fixed + ["true"], capture_output=True, text=True, env=ENVIRONMENT)
+    except OSError as error:
+        raise RhbdError(f"setarch cannot run ({error})") from None
+    if probe.returncode != 0:
+        raise RhbdError(f"setarch -R refused: {last_line(probe.stderr)}")
+    return fixed + [str(script)]
+
+
+def run_lclayout(cell, folder, tech, ignore_lvs):
+    start = launcher()
+
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    netlist = folder / f"{cell}.sp"
+    netlist.write_text(to_lclayout(NETLISTS[cell], cell))
+
+    arguments = ["--cell", cell, "--netlist", netlist.name, "--tech", os.path.relpath(tech, folder),
+                 "--output-dir", ".", "--debug-output-dir", ".",
+                 "--place-max-candidates", str(PLACE_CANDIDATES), "--route-max-iter", str(ROUTE_ITERATIONS)]
+    arguments += ["--ignore-lvs"] if ignore_lvs else []
+    record = {"cell": cell, "ignore_lvs": ignore_lvs, "folder": relative(folder),
+              "command": " ".join(start[:-1] + ["lclayout"] + arguments)}
 
     try:
-        result = subprocess.run(command, capture_output=True, text=True, cwd=folder,
-                                env=environment, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        return f"lclayout did not finish within {TIMEOUT} s"
-    (folder / "lclayout.log").write_text(result.stdout + result.stderr)
+        result = subprocess.run(start + arguments, capture_output=True, text=True, cwd=folder,
+                                env=ENVIRONMENT, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired as expired:
+        output = (expired.stdout or b"").decode() + (expired.stderr or b"").decode()
+        (folder / "lclayout.log").write_text(output)
+        record.update(exit=None, gds=False, lvs=lvs_result(output), errors=error_lines(output),
+                      error=f"no exit within {TIMEOUT} s, stopped by the trial")
+        return record
 
+    output = result.stdout + result.stderr
+    (folder / "lclayout.log").write_text(output)
+    gds = folder / f"{cell}.gds"
+    record.update(exit=result.returncode, gds=gds.exists(), lvs=lvs_result(output),
+                  errors=error_lines(output))
     if result.returncode != 0:
-        return f"exit {result.returncode}: {last_error(result.stderr or result.stdout)}"
-    gds = folder / f"{name}.gds"
-    if not gds.exists():
-        return f"exit 0 but no {gds.name} written"
-    faults = template_faults(gds, rules)
-    return "; ".join(faults) if faults else None
+        record["error"] = last_line(result.stderr or result.stdout)
+    elif not gds.exists():
+        record["error"] = f"exit 0 and no {gds.name} written"
+    return record
+
+
+def layout_digest(gds):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.top_cell()
+    digest = hashlib.sha1()
+    for index in sorted(layout.layer_indexes(), key=lambda index: str(layout.get_info(index))):
+        shapes = db.Region(cell.begin_shapes_rec(index)).merged()
+        texts = sorted(str(shape.text) for shape in cell.shapes(index).each() if shape.is_text())
+        digest.update(str(layout.get_info(index)).encode())
+        digest.update(" ".join(sorted(str(polygon) for polygon in shapes.each()) + texts).encode())
+    return digest.hexdigest()[:8]
+
+
+def check_layout(record, rules, unit, tap):
+    folder = ROOT / record["folder"]
+    cell = record["cell"]
+
+    # schematic for signoff, with the kit's model names again
+    kit_netlist = folder / f"{cell}.spice"
+    kit_netlist.write_text(to_kit((folder / f"{cell}.sp").read_text(), cell))
+    devices = [[device.name, device.model] for device in schematic.read(kit_netlist, cell).devices]
+
+    name = f"lclayout_trial_{cell.lower()}_{round(unit * 1000)}"
+    command, counts = run_drc(cell, folder, kit_netlist, tap, name)
+    return {"devices": devices, "template_faults": template_faults(folder / f"{cell}.gds", rules),
+            "drc_command": command, "drc": counts[cell], "tap_drc": counts[TAP]}
+
+
+def summary(record):
+    head = f"{record['cell']} {record['unit_um']:.2f} um{', --ignore-lvs' if record['ignore_lvs'] else ''}"
+    exit_text = "none" if record["exit"] is None else record["exit"]
+    if not record["gds"]:
+        return f"{head}: exit {exit_text}, LVS {record['lvs']}, no GDS: {record['error']}"
+    if "check_error" in record:
+        return f"{head}: exit {exit_text}, layout {record['layout']} not checked: {record['check_error']}"
+    drc = ", ".join(f"{rule} {count}" for rule, count in sorted(record["drc"].items())) or "clean"
+    tap = ", ".join(f"{rule} {count}" for rule, count in sorted(record["tap_drc"].items())) or "clean"
+    return (f"{head}: exit {exit_text}, LVS {record['lvs']}, layout {record['layout']}, "
+            f"{len(record['template_faults'])} template faults, DRC {drc}, {TAP} beside it {tap}")
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+
+def commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True)
+    except OSError:
+        return "unknown"
+    return result.stdout.strip() if result.returncode == 0 else "unknown"
+
+
+def version(package):
+    try:
+        return metadata.version(package)
+    except metadata.PackageNotFoundError:
+        return None
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m rhbd.lclayout_trial OUTDIR", file=sys.stderr)
-        return 2
-    if importlib.util.find_spec("lclayout") is None:
+    parser = argparse.ArgumentParser(prog="python -m rhbd.lclayout_trial")
+    parser.add_argument("outdir", help="output folder")
+    parser.add_argument("--unit", type=float, action="append", metavar="UM",
+                        help="lclayout unit cell width in um, repeatable (default: 0.48 and 0.96)")
+    parser.add_argument("--tap", metavar="DIR",
+                        help="build folder holding gds/rhbd_tap.gds and lef/ (default: OUTDIR/tap)")
+    args = parser.parse_args(argv)
+
+    if version("lclayout") is None:
         print("lclayout_trial: lclayout is not installed for this Python", file=sys.stderr)
         return 2
 
-    outdir = Path(argv[0]).resolve()
+    outdir = Path(args.outdir).resolve()
+    tap = Path(args.tap).resolve() if args.tap else outdir / "tap"
+    units = args.unit or list(UNIT_WIDTHS)
+    records, failed = [], False
     try:
         rules = rule_table.load()
-        outdir.mkdir(parents=True, exist_ok=True)
-        tech = lclayout_tech.write(outdir / "sg13g2_rhbd_tech.py", rules)
+        techs = {}
+        for unit in units:
+            folder = outdir / f"unit_{round(unit * 1000)}"
+            folder.mkdir(parents=True, exist_ok=True)
+            techs[unit] = lclayout_tech.write(folder / "sg13g2_rhbd_tech.py", rules, unit)
     except (RhbdError, OSError) as error:
         print(f"lclayout_trial: {error}", file=sys.stderr)
         return 2
 
-    for name in NETLISTS:
-        reason = run_cell(name, outdir / name, tech, rules)
-        print(f"{name}: served" if reason is None else f"{name}: not served: {reason}")
-    return 0
+    for unit in units:
+        for cell in NETLISTS:
+            folder = techs[unit].parent / cell
+            try:
+                runs = [run_lclayout(cell, folder / "strict", techs[unit], ignore_lvs=False)]
+                if not runs[0]["gds"]:
+                    runs.append(run_lclayout(cell, folder / "ignore_lvs", techs[unit], ignore_lvs=True))
+            except (RhbdError, OSError) as error:
+                print(f"lclayout_trial: {cell} at {unit} um: {error}", file=sys.stderr)
+                return 2
+
+            for record in runs:
+                record["unit_um"] = unit
+                if record["gds"]:
+                    try:
+                        record["layout"] = layout_digest(ROOT / record["folder"] / f"{cell}.gds")
+                        record.update(check_layout(record, rules, unit, tap))
+                    except Exception as error:
+                        record["check_error"] = f"{type(error).__name__}: {error}"
+                        failed = True
+                records.append(record)
+                print(summary(record), flush=True)
+
+    trial = {"commit": commit(), "lclayout": version("lclayout"), "klayout": version("klayout"),
+             "place_candidates": PLACE_CANDIDATES, "route_iterations": ROUTE_ITERATIONS,
+             "timeout_s": TIMEOUT, "environment": ENVIRONMENT, "runs": records}
+    (outdir / "trial.json").write_text(json.dumps(trial, indent=2) + "\n")
+    print(f"records in {relative(outdir / 'trial.json')}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

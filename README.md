@@ -49,8 +49,21 @@ the end of every run. No release is cut while it holds a row.
 Cells are drawn by the project's own klayout.db engine (`python -m rhbd.layout NAME`). It places
 the devices of each row in islands at the hardening pitches, draws the rings, rails, wells and
 implants of the template, and joins every net with a maze router on a 20 nm Metal1 grid that keeps
-the kit's Metal1 spacing to every other net. The plan named LibreCell's lclayout 0.0.18, which is
-served by PyPI; the reason it was not taken is given in doc/datasheet.rst (section 4).
+the kit's Metal1 spacing to every other net.
+
+The plan named LibreCell's lclayout 0.0.18 as the first engine. `make lclayout-trial` runs it on
+INV_X1 and NAND2_X1 at unit widths of 0.48 um and 0.96 um (`LCLAYOUT_UNITS`), checks every layout
+it writes against the row template and in the kit's DRC decks, and writes its records to
+build/lclayout/trial.json. The results and the reason lclayout was not taken are given in the
+rhbd datasheet (Section 4, Layout engine).
+
+The trial runs in an environment of its own, build/venv-lclayout, with lclayout 0.0.18 and
+klayout 0.29.12 from PyPI. klayout 0.29.12 is used because lclayout 0.0.18 stops in its notch
+filling under 0.30.12, the release of build/venv, with a RuntimeError about conversion
+constructors in Region.__iadd__. The rhbd package is taken from the source tree there through
+PYTHONPATH, since installing it would bring in the main klayout pin. `make venv` does not build
+this environment and CI never runs the trial. The trial also needs `setarch` (util-linux),
+because lclayout's layout changes from run to run unless address randomisation is off.
 
 ## Layout of the repository
 
