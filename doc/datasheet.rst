@@ -168,8 +168,8 @@ DRC rule as below. Every run is therefore made with a fixed environment, hash se
 ``setarch -R``, under which each case gave the same result in five runs. A run with
 ``--ignore-lvs`` is a run of its own and need not repeat the layout of the failed run before it.
 
-The runs of commit d5925e5, with lclayout 0.0.18 and klayout 0.29.12, are listed below. Each
-used the command
+The runs were made on the tree of commit 682466a, with lclayout 0.0.18 and klayout 0.29.12,
+and are listed below. Each used the command
 
 .. code-block:: text
 
