@@ -5,11 +5,13 @@
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 BASE     ?= python3
-CELLS    := $(sort $(notdir $(wildcard cells/rhbd_*)))
+CONFIG   := signoff/rhbd.toml
+# The library is the cell list of the sign-off configuration, so a cell folder
+# whose layout is not drawn yet stays out of every build.
+CELLS    := $(shell $(BASE) -c "import tomllib; print(' '.join(tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
 LOGIC    := $(filter-out rhbd_tap rhbd_fill%,$(CELLS))
 TT_LIB   := build/lib/rhbd_tt_1p20V_25C.lib
 PROOFS   := proof_inv_full proof_inv_inner proof_ring
-CONFIG   := signoff/rhbd.toml
 LOCK_DIR ?= ../shared/lock
 
 .PHONY: all venv cells lib views compare proofs block unit signoff test lock lclayout-trial clean

@@ -243,6 +243,22 @@ wire track there, because the two ends of each output pair can be joined nowhere
 cutting the pair's gate pads off from the first stage. Its PMOS contact strips hold two contacts
 instead of three as a result.
 
+Gates longer than 0.13 um are drawn as wider straight stripes, with the hardening pitches held
+between stripe edges. In the cells that the rule table lists under ``metal.flipflop_cells``, and
+only where the recipe asks for it (``[route] layers``), nets are joined on Metal1 and Metal2 with
+Via1, Metal2 on the 0.48 um tracks and across them, by a router that negotiates shared grid points
+between nets over a fixed count of rounds. Every Metal2 shape is OBS in the LEF, and the Metal2
+track above each pin is kept free over the pin's length. A copy of the NAND2 case whose pins
+cross the gate order, which Metal1 alone cannot route, and an inverter with 0.42 um gates were
+built by the generator of commit 0fbeb67 with its working changes and were clean in signoff's
+drc, lvs and lef checks. The flip-flop rhbd_dffdice_x1 is placed from its recipe, but the router
+has not yet joined all its nets, so it is not in the library.
+
+For every cell with DICE latches in its recipe, the device record also holds the drain spacing of
+each sensitive pair (same device type, least edge-to-edge distance between the drain Activ of the
+two nodes) and of each neighbouring pair (the NMOS drain of node i to the PMOS drain of node i-1,
+the sense in which one strike upsets the latch), with whether the two stand in one column.
+
 The engine of each cell is written in its device record (``build/cells/NAME.json``).
 
 5. Cells

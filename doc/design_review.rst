@@ -52,7 +52,11 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        ramp on D does not show it.
      - D drives only gates, D and D_N are buffered inside the cell, and the storage devices
        are weaker than the write path. Locked spec row dice_write (no missed capture).
-     - Not built yet. Open under ``rhbd:spec:dice_write`` and ``library:bench:write``.
+     - The write bench (``rhbd.write``, the ``write`` bench of ``signoff/rhbd.toml``) drives D
+       from rhbd_inv_x1 and counts first-edge captures. On the schematic of rhbd_dffdice_x1
+       (0.42/0.42 um storage devices) it misses none at tt and ss, and on a copy with X1 storage
+       devices it misses both, which ``tests/test_write_bench.py`` holds. The spec row stays
+       open under ``rhbd:spec:dice_write`` until the extracted flip-flops are in the library.
    * - DR-4
      - high
      - With only the inverter, NAND2, tap, tie cells and flip-flops, OpenROAD stops at
@@ -138,8 +142,9 @@ CI by ``tests/test_review_cases.py``, which holds each result below. The figures
      - Each slave node is written through its own non-inverting buffer from the master node
        of the same number, with no shared driver. With that fix Q stays right in all three
        clock cases. The screen gains master strikes just before CLK falls.
-     - ``review_case2_slave_capture.sp`` and ``review_case2_fixed_buffers.sp``. The
-       flip-flop and the screen row are open under ``library:cell:rhbd_dffdice_x1`` and
+     - ``review_case2_slave_capture.sp`` and ``review_case2_fixed_buffers.sp``. The schematic
+       of rhbd_dffdice_x1 writes each slave node through its own buffer (sw1 to sw4), which
+       ``tests/test_write_bench.py`` holds. The screen row is open under
        ``library:study:screen_clock_edge``.
    * - RC-3
      - The diffusion sharing rule forbade, in both flip-flops, the source sharing that defines

@@ -26,6 +26,8 @@ class Recipe:
     gaps: dict = field(default_factory=dict)
     route_order: list = field(default_factory=list)
     sensitive_pairs: list = field(default_factory=list)
+    sensitive_latches: list = field(default_factory=list)
+    layers: list = field(default_factory=list)
 
 
 def read(path, cell, subckt):
@@ -93,16 +95,32 @@ def read(path, cell, subckt):
         raise RhbdError(f"{cell}: recipe place.anchor '{anchor}' is not one of {', '.join(ANCHORS)}")
     gaps = place.get("gaps", {})
     route = data.get("route", {})
+    if not isinstance(route, dict):
+        raise RhbdError(f"{cell}: recipe [route] must be a table")
     order = route.get("order", [])
     for net in order:
         if net not in nets:
             raise RhbdError(f"{cell}: recipe route order names {net}, which is not in the schematic")
 
-    pairs = data.get("sensitive", {}).get("pairs", [])
-    for pair in pairs:
-        for net in pair:
-            if net not in nets:
-                raise RhbdError(f"{cell}: recipe sensitive pair names {net}, which is not in the schematic")
+    # The rule table decides where a layer list other than its signal layers
+    # may stand, so only the form is checked here.
+    layers = route.get("layers", [])
+    if "layers" in route:
+        if not isinstance(layers, list) or not layers or not all(isinstance(name, str) for name in layers):
+            raise RhbdError(f"{cell}: recipe route.layers must be a list of layer names")
+        if len(set(layers)) != len(layers):
+            raise RhbdError(f"{cell}: recipe route.layers names a layer twice")
+
+    sensitive = data.get("sensitive", {})
+    pairs = sensitive.get("pairs", [])
+    latches = sensitive.get("latches", [])
+    for key, groups in (("pairs", pairs), ("latches", latches)):
+        if not isinstance(groups, list) or not all(isinstance(group, list) for group in groups):
+            raise RhbdError(f"{cell}: recipe sensitive.{key} must be a list of node lists")
+        for group in groups:
+            for net in group:
+                if net not in nets:
+                    raise RhbdError(f"{cell}: recipe sensitive {key} names {net}, which is not in the schematic")
 
     sites = head.get("sites", 0)
     if not isinstance(sites, int) or sites < 0:
@@ -110,4 +128,5 @@ def read(path, cell, subckt):
     return Recipe(cell=cell, function=str(head.get("function", "")), drive=int(head.get("drive", 0)),
                   kit_match=str(head.get("kit_match", "")), cell_class=cell_class, sites=sites,
                   pins=dict(pins), rows=rows, anchor=anchor, gaps=dict(gaps),
-                  route_order=list(order), sensitive_pairs=[list(p) for p in pairs])
+                  route_order=list(order), sensitive_pairs=[list(p) for p in pairs],
+                  sensitive_latches=[list(latch) for latch in latches], layers=list(layers))

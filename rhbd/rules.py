@@ -10,6 +10,7 @@ from pathlib import Path
 from rhbd import ROOT, RhbdError, kit_dir
 
 KIT_RULES = Path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+KIT_PARAMS = Path("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
 LIMITS = ROOT / "signoff" / "rhbd.limits.toml"
 
 REQUIRED = {
@@ -21,15 +22,21 @@ REQUIRED = {
     "wells": ["nwell_y", "nwell_overhang", "psd_lower_y", "psd_upper_y", "psd_side_x",
               "psd_pmos_y", "psd_pmos_inset"],
     "pins": ["min_width", "min_length", "band_y"],
-    "metal": ["wire_width", "route_grid"],
+    "metal": ["signal_layers", "flipflop_layers", "flipflop_cells", "wire_width", "route_grid"],
     "hardening": ["device_to_ring", "gate_pitch_contacted", "gate_space_stacked",
                   "gate_pad_to_activ", "contact_to_gate", "ring_tie_reach"],
     "topology": ["sharing_rule_cells", "separation_cells", "pair_spacing_spec"],
 }
 
 KIT_USED = ["Act_a", "Act_b", "Act_c", "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Cnt_a", "Cnt_b",
-            "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d", "Mn_a", "Mn_b",
-            "NW_a", "NW_e", "NW_f", "pSD_a", "pSD_b", "pSD_c", "pSD_d", "LU_d", "grid"]
+            "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "M1_e_w",
+            "Mn_a", "Mn_b", "Mn_c", "Mn_d", "Mn_e", "Mn_e_w", "V1_a", "V1_b", "V1_c",
+            "V1_c1", "NW_a", "NW_e", "NW_f", "pSD_a", "pSD_b", "pSD_c", "pSD_d", "LU_d", "grid"]
+
+# The deck's rule values lack the Metal2 endcap enclosure of Via1 (M2.c1),
+# which the deck holds as a literal, so it is read from the kit's device
+# generator parameters, which give every shared rule the same value.
+KIT_PARAMS_USED = ["Mn_c1"]
 
 TERM = re.compile(r"^\s*(?:(\d+(?:\.\d*)?)\s*\*\s*)?([A-Za-z][A-Za-z0-9_]*)\s*$")
 
@@ -79,6 +86,23 @@ def read_kit_rules(path=None):
     return rules
 
 
+def read_kit_params(path=None):
+    path = Path(path) if path else kit_dir() / KIT_PARAMS
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise RhbdError(f"kit device parameters: cannot read {path} ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise RhbdError(f"kit device parameters: {path} is garbled ({error})") from None
+    params = data.get("techParams") if isinstance(data, dict) else None
+    if not isinstance(params, dict):
+        raise RhbdError(f"kit device parameters: {path} has no techParams table")
+    for key in KIT_PARAMS_USED:
+        if not isinstance(params.get(key), (int, float)):
+            raise RhbdError(f"kit device parameters: {path} lacks a number for {key}")
+    return {key: params[key] for key in KIT_PARAMS_USED}
+
+
 def kit_expression(text, kit):
     total = 0.0
     for term in str(text).split("+"):
@@ -102,7 +126,7 @@ def read_pair_spacing(path=LIMITS, spec="pair_spacing"):
     raise RhbdError(f"locked limits: spec {spec} not found in {path}")
 
 
-def load(path=None, kit_path=None, limits_path=LIMITS):
+def load(path=None, kit_path=None, limits_path=LIMITS, params_path=None):
     path = Path(path) if path else ROOT / "rules" / "rhbd.toml"
     table = _read_toml(path, "rule table")
     for section, keys in REQUIRED.items():
@@ -113,6 +137,8 @@ def load(path=None, kit_path=None, limits_path=LIMITS):
                 raise RhbdError(f"rule table {path}: missing key {section}.{key}")
 
     kit = read_kit_rules(kit_path)
+    for key, value in read_kit_params(params_path).items():
+        kit.setdefault(key, value)
     hard = {}
     for name in REQUIRED["hardening"]:
         entry = table["hardening"][name]
@@ -140,6 +166,11 @@ def load(path=None, kit_path=None, limits_path=LIMITS):
         if value < kit[rule] - 1e-9:
             raise RhbdError(f"rule table {path}: {key} = {value} is below the kit minimum "
                             f"{rule} = {kit[rule]}")
+
+    for key in ("signal_layers", "flipflop_layers", "flipflop_cells"):
+        names = table["metal"][key]
+        if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+            raise RhbdError(f"rule table {path}: metal.{key} must be a list of names")
 
     spacing = read_pair_spacing(limits_path, table["topology"]["pair_spacing_spec"])
     return Rules(table=table, kit=kit, hard=hard, pair_spacing=spacing, source=path)

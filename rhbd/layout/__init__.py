@@ -4,7 +4,7 @@
 from pathlib import Path
 
 from rhbd import ROOT, lef, netlist, recipe as recipes, rules as rule_table
-from rhbd.layout import draw, latchup, place, route, write
+from rhbd.layout import draw, latchup, pairs, place, route, write
 
 ENGINE = "klayout.db"
 
@@ -27,12 +27,16 @@ def generate(cell, root=ROOT, build=None, rules=None, source=None):
     subckt = netlist.read(folder / f"{cell}.spice", cell)
     recipe = recipes.read(folder / "cell.toml", cell, subckt)
 
+    chosen = route.layers(rules, recipe)
     placement = place.place(rules, subckt, recipe)
     drawing = draw.draw(rules, placement, recipe)
-    route.route(drawing, rules, recipe)
+    route.route(drawing, rules, recipe, chosen)
     reach = latchup.tie_reach(drawing, min(rules.kit["LU_d"], rules.hard["ring_tie_reach"]))
+    spacing = None
+    if recipe.sensitive_pairs or recipe.sensitive_latches:
+        spacing = pairs.spacing(placement, recipe, rules.pair_spacing)
 
     write.gds(drawing, paths["gds"])
     lef.macro(drawing, subckt, recipe, rules, paths["lef"])
-    write.record(drawing, placement, subckt, recipe, ENGINE, reach, paths["record"])
+    write.record(drawing, placement, subckt, recipe, ENGINE, reach, spacing, paths["record"])
     return paths

@@ -173,7 +173,8 @@ def devices(drawing, rules, placement):
             else:
                 stripe = (finger.x0, pad_low, finger.x1, island.y1 + cap)
             drawing.add("GatPoly", stripe)
-            drawing.add("GatPoly", (finger.centre - pad_half, pad_low, finger.centre + pad_half, pad_high))
+            drawing.add("GatPoly", (min(finger.centre - pad_half, finger.x0), pad_low,
+                                    max(finger.centre + pad_half, finger.x1), pad_high))
             drawing.add("Cont", (finger.centre - half, pad_middle - half, finger.centre + half, pad_middle + half))
             drawing.wire(finger.gate, (finger.centre - pad_metal, pad_middle - half,
                                        finger.centre + pad_metal, pad_middle + half), "pad")

@@ -103,9 +103,12 @@ def place(rules, subckt, recipe):
     zones = rules["zones"]
     devices = {device.name: device for device in subckt.devices}
 
+    # The hardening pitches are set for the kit's shortest gate, so they are
+    # held between stripe edges and a longer gate pushes its neighbours out.
     end_to_contact = nm(kit["Cnt_c"] + kit["Cnt_a"] / 2)
-    contact_to_gate = up(nm(hard["contact_to_gate"] + kit["Cnt_a"] / 2) + nm(0.13) / 2)
-    pitch_contacted = up(nm(hard["gate_pitch_contacted"]))
+    contact_to_edge = nm(hard["contact_to_gate"] + kit["Cnt_a"] / 2)
+    space_contacted = nm(hard["gate_pitch_contacted"] - kit["Gat_a"])
+    space_stacked = nm(hard["gate_space_stacked"])
     island_gap = max(nm(kit["Act_b"]), nm(recipe.gaps.get("island", 0.0)))
     first = nm(zones["first_activ_x"])
 
@@ -130,35 +133,42 @@ def place(rules, subckt, recipe):
         for chain in recipe.rows.get(kind, []):
             sides = _orient(cell, chain, devices)
             width = nm(sides[0][0].width)
+            lengths = []
             for device, _, _ in sides:
                 if nm(device.width) != width:
                     raise RhbdError(f"{cell}: {device.name}: fingers of one island must be equally wide")
                 if width > zone_high - zone_low:
                     raise RhbdError(f"{cell}: {device.name}: finger width {device.width:.3f} um is wider "
                                     f"than the {kind} zone ({(zone_high - zone_low) / 1000:.3f} um)")
-                if abs(device.length - 0.13) > 1e-6:
-                    raise RhbdError(f"{cell}: {device.name}: only L = 0.13 um is drawn")
+                length = nm(device.length)
+                if length < nm(kit["Gat_a"]) or length % 10:
+                    raise RhbdError(f"{cell}: {device.name}: gate length {device.length:.3f} um is below the "
+                                    f"kit's Gat.a ({kit['Gat_a']} um) or off the 10 nm grid")
+                lengths.append(length)
 
             x0 = cursor
             centre = up(x0 + end_to_contact)
             x0 = centre - end_to_contact
-            length = nm(0.13)
             island = Island(kind=kind, x0=x0, x1=0, y0=0, y1=0)
             island.regions.append(Region(sides[0][1], centre, True))
-            gate = centre + contact_to_gate
+            gate = centre + up(contact_to_edge + lengths[0] / 2)
             for index, (device, left, right) in enumerate(sides):
+                length = lengths[index]
                 island.fingers.append(Finger(device.name, kind, device.gate, left, right,
                                              gate - length // 2, gate + length // 2 + length % 2,
                                              gate, width, length))
                 if index + 1 < len(sides):
+                    following = lengths[index + 1]
                     if _internal(right, subckt, subckt.ports):
-                        step = up(length + nm(hard["gate_space_stacked"]))
+                        step = up(length / 2 + space_stacked + following / 2)
                         island.regions.append(Region(right, gate + step // 2, False))
                     else:
-                        step = pitch_contacted
-                        island.regions.append(Region(right, gate + step // 2, True))
+                        middle = gate + up(length / 2 + max(space_contacted / 2, contact_to_edge))
+                        step = max(up(length / 2 + space_contacted + following / 2),
+                                   middle + up(contact_to_edge + following / 2) - gate)
+                        island.regions.append(Region(right, middle, True))
                     gate += step
-            last = gate + contact_to_gate
+            last = gate + up(contact_to_edge + lengths[-1] / 2)
             island.regions.append(Region(sides[-1][2], last, True))
             island.x1 = last + end_to_contact
 

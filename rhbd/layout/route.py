@@ -1,16 +1,66 @@
 # ----------------------------------------------------------------------------
-# route.py  Metal1 maze router on a fixed grid
+# route.py  maze router in Metal1, or Metal1 and Metal2
 # ----------------------------------------------------------------------------
 import heapq
+import math
+from dataclasses import dataclass, field
 
+import klayout.db as db
 import numpy
 
 from rhbd import RhbdError
 from rhbd.layout.place import GRID, nm
 
-BEND = 8
-MOVES = ((1, 0), (-1, 0), (0, 1), (0, -1))
+BEND    = 8
+MOVES   = ((1, 0), (-1, 0), (0, 1), (0, -1))
+LOWER   = "Metal1"
+UPPER   = "Metal2"
+CUT     = "Via1"
+ROUTERS = (LOWER, UPPER)
 
+# two-layer costs and bounds, all counts
+VIA         = 40
+UPPER_STEP  = 2
+NONE        = 4
+PRESENT     = 4
+HISTORY     = 8
+ROUNDS      = 40
+WEIGHT      = 2
+EXPANSIONS  = 2_000_000
+PATCH_STEPS = 30
+GAP_ROUNDS  = 3
+TUNNEL      = 72
+
+
+# ----------------------------------------------------------------------------
+# Layer selection
+# ----------------------------------------------------------------------------
+
+def layers(rules, recipe):
+    metal = rules["metal"]
+    cell = recipe.cell
+    if not recipe.layers:
+        chosen = list(metal["signal_layers"])
+    elif set(recipe.layers) == set(metal["signal_layers"]):
+        chosen = list(recipe.layers)
+    elif set(recipe.layers) == set(metal["flipflop_layers"]):
+        if cell not in metal["flipflop_cells"]:
+            raise RhbdError(f"{cell}: recipe route.layers {', '.join(recipe.layers)} is allowed only in "
+                            "the cells of metal.flipflop_cells in the rule table")
+        chosen = list(recipe.layers)
+    else:
+        raise RhbdError(f"{cell}: recipe route.layers {', '.join(recipe.layers)} is neither "
+                        "metal.signal_layers nor metal.flipflop_layers of the rule table")
+    unknown = [layer for layer in chosen if layer not in ROUTERS]
+    if unknown or LOWER not in chosen:
+        raise RhbdError(f"{cell}: the router draws {' and '.join(ROUTERS)} with {LOWER} always, "
+                        f"not {', '.join(chosen)}")
+    return [layer for layer in ROUTERS if layer in chosen]
+
+
+# ----------------------------------------------------------------------------
+# Route grid
+# ----------------------------------------------------------------------------
 
 class Grid:
     def __init__(self, drawing, rules):
@@ -19,22 +69,34 @@ class Grid:
         self.space = nm(kit["M1_b"])
         self.wide_space = nm(kit["M1_e"])
         self.wide = nm(kit["M1_e_w"])
+        self.width = drawing.width
         self.x0 = 0
         self.y0 = nm(rules["rails"]["vss_y"][0])
         self.columns = drawing.width // GRID + 1
         self.rows = (nm(rules["rails"]["vdd_y"][1]) - self.y0) // GRID + 1
         self.xs = numpy.arange(self.columns) * GRID + self.x0
         self.ys = numpy.arange(self.rows) * GRID + self.y0
-        edge = self.space // 2 + self.half
-        self.outside = numpy.ones((self.columns, self.rows), dtype=bool)
-        inner = (self.xs >= edge) & (self.xs <= drawing.width - edge)
-        self.outside[inner, :] = False
+        self.outside = self.beyond(self.space // 2 + self.half)
 
-    def covered(self, box, margin):
+    def beyond(self, edge):
+        """Grid points closer than edge to a side of the cell."""
+        mask = numpy.ones((self.columns, self.rows), dtype=bool)
+        inner = (self.xs >= edge) & (self.xs <= self.width - edge)
+        mask[inner, :] = False
+        return mask
+
+    def span(self, box, margin_x, margin_y):
         x0, y0, x1, y1 = box
-        cols = (self.xs > x0 - margin) & (self.xs < x1 + margin)
-        rows = (self.ys > y0 - margin) & (self.ys < y1 + margin)
-        return numpy.outer(cols, rows)
+        return (numpy.searchsorted(self.xs, x0 - margin_x, "right"),
+                numpy.searchsorted(self.xs, x1 + margin_x, "left"),
+                numpy.searchsorted(self.ys, y0 - margin_y, "right"),
+                numpy.searchsorted(self.ys, y1 + margin_y, "left"))
+
+    def mark(self, mask, box, margin_x, margin_y=None):
+        """Set the points strictly within the margins around box."""
+        c0, c1, r0, r1 = self.span(box, margin_x, margin_x if margin_y is None else margin_y)
+        if c1 > c0 and r1 > r0:
+            mask[c0:c1, r0:r1] = True
 
     def inside(self, box):
         x0, y0, x1, y1 = box
@@ -42,11 +104,83 @@ class Grid:
         rows = (self.ys - self.half >= y0) & (self.ys + self.half <= y1)
         return numpy.outer(cols, rows)
 
-    def keepout(self, box):
+    def clearance(self, box):
         x0, y0, x1, y1 = box
-        space = self.wide_space if min(x1 - x0, y1 - y0) > self.wide else self.space
-        return self.covered(box, space + self.half)
+        return self.wide_space if min(x1 - x0, y1 - y0) > self.wide else self.space
 
+    def block(self, mask, box):
+        self.mark(mask, box, self.clearance(box) + self.half)
+
+
+class Upper:
+    """Metal2 and Via1 sizes, tracks and reserved pin tracks, all from the kit's rule values."""
+
+    def __init__(self, grid, drawing, rules, recipe):
+        kit = rules.kit
+        site = rules["site"]
+        self.grid = grid
+        self.height = drawing.height
+        self.via = nm(kit["V1_a"]) // 2
+        self.via_space = nm(kit["V1_b"])
+        self.half = max(nm(kit["Mn_a"]), 2 * (self.via + nm(kit["Mn_c"]))) // 2
+        self.space = nm(kit["Mn_b"])
+        self.wide_space = nm(kit["Mn_e"])
+        self.wide = nm(kit["Mn_e_w"])
+        self.lower_area = round(kit["M1_d"] * 1e6)
+
+        # Landing halves, across and along.  The Metal2 landing always runs
+        # along the track; the Metal1 landing takes either orientation.
+        self.lower = (self.via + nm(kit["V1_c"]), self.via + nm(kit["V1_c1"]))
+        self.upper = (max(self.via + nm(kit["Mn_c"]), self.half), self.via + nm(kit["Mn_c1"]))
+
+        self.run = self.run_for(kit)
+
+        offset, pitch = nm(site["metal2_offset"]), nm(site["metal2_pitch"])
+        self.tracks = (grid.xs - offset) % pitch == 0
+        edge = self.space // 2
+        self.outside = self.limits(edge + self.half, edge + self.half, drawing.height)
+        self.land_outside = self.limits(edge + self.upper[0], edge + self.upper[1], drawing.height)
+
+        low, high = nm(rules["pins"]["band_y"][0]), nm(rules["pins"]["band_y"][1])
+        self.reserved = [(x - self.half, low, x + self.half, high)
+                         for x in sorted(offset + track * pitch for track in recipe.pins.values())]
+
+    @staticmethod
+    def run_for(kit):
+        """Steps between two vias joined by Metal2 on one track, for the Via1 space and the Metal2 area."""
+        via = nm(kit["V1_a"]) // 2
+        half = max(nm(kit["Mn_a"]), 2 * (via + nm(kit["Mn_c"]))) // 2
+        spaced = 2 * via + nm(kit["V1_b"])
+        filled = math.ceil(round(kit["Mn_d"] * 1e6) / (2 * half)) - 2 * (via + nm(kit["Mn_c1"]))
+        return max(1, math.ceil(max(spaced, filled) / GRID))
+
+    def limits(self, edge_x, edge_y, height):
+        grid = self.grid
+        mask = numpy.ones((grid.columns, grid.rows), dtype=bool)
+        cols = (grid.xs >= edge_x) & (grid.xs <= grid.width - edge_x)
+        rows = (grid.ys >= edge_y) & (grid.ys <= height - edge_y)
+        mask[numpy.outer(cols, rows)] = False
+        return mask
+
+    def clearance(self, box):
+        x0, y0, x1, y1 = box
+        return self.wide_space if min(x1 - x0, y1 - y0) > self.wide else self.space
+
+    def cut(self, x, y):
+        return (x - self.via, y - self.via, x + self.via, y + self.via)
+
+    def landing(self, x, y, upright=True):
+        across, along = self.lower if upright else self.lower[::-1]
+        return (x - across, y - along, x + across, y + along)
+
+    def top(self, x, y):
+        across, along = self.upper
+        return (x - across, y - along, x + across, y + along)
+
+
+# ----------------------------------------------------------------------------
+# Metal1 search
+# ----------------------------------------------------------------------------
 
 def _search(grid, blocked, sources, targets):
     distance = {}
@@ -81,7 +215,9 @@ def _search(grid, blocked, sources, targets):
     return None
 
 
-def _segments(grid, path):
+def _segments(grid, path, half=None):
+    half = grid.half if half is None else half
+
     def heading(a, b):
         return (b[0] - a[0], b[1] - a[1])
 
@@ -92,7 +228,7 @@ def _segments(grid, path):
         if last or heading(path[index - 1], path[index]) != heading(path[index], path[index + 1]):
             xs = sorted((int(grid.xs[path[start][0]]), int(grid.xs[path[index][0]])))
             ys = sorted((int(grid.ys[path[start][1]]), int(grid.ys[path[index][1]])))
-            boxes.append((xs[0] - grid.half, ys[0] - grid.half, xs[1] + grid.half, ys[1] + grid.half))
+            boxes.append((xs[0] - half, ys[0] - half, xs[1] + half, ys[1] + half))
             start = index
     return boxes
 
@@ -100,7 +236,7 @@ def _segments(grid, path):
 def _route_net(grid, net, terminals, fixed, routed, cell):
     blocked = grid.outside.copy()
     for box in fixed:
-        blocked |= grid.keepout(box)
+        grid.block(blocked, box)
 
     # A terminal walled in by drawn metal is a layout error; one walled in by
     # wires of other nets only asks for another net order.
@@ -110,7 +246,7 @@ def _route_net(grid, net, terminals, fixed, routed, cell):
             raise RhbdError(f"{cell}: net {net}: no route grid point inside its "
                             f"{shape.role} at {tuple(v / 1000 for v in shape.box)}")
     for box in routed:
-        blocked |= grid.keepout(box)
+        grid.block(blocked, box)
     for shape in terminals:
         cells = grid.inside(shape.box) & ~blocked
         if not cells.any():
@@ -144,19 +280,539 @@ def _route_net(grid, net, terminals, fixed, routed, cell):
     return wires
 
 
-def route(drawing, rules, recipe):
+# ----------------------------------------------------------------------------
+# Two-layer search
+# ----------------------------------------------------------------------------
+# A state is a grid point on one of three layers: Metal1 before the first
+# via (0), Metal2 (1) and Metal1 after the last via down (2).  On Metal2 a
+# path runs vertically on the tracks only, never turns back and never
+# reverses its horizontal sense.  It may drop to Metal1 only after a full
+# run from its last via on that track or once it has left the track, and
+# it may pass under other nets' Metal2 in a straight Metal1 run at least a
+# full run long.  Vias sit on the tracks, so every two vias of a path keep
+# the Via1 space and every piece of Metal2 the Metal2 area.  A point costs
+# its step plus the extra cost in its layer's list, where -1 blocks it.
+
+def _estimates(grid, goals, weight):
+    """Weighted grid distance from every point to the nearest goal box."""
+    columns = numpy.arange(grid.columns)
+    rows = numpy.arange(grid.rows)
+    best = None
+    for c0, c1, r0, r1 in goals:
+        across = numpy.maximum(0, numpy.maximum(c0 - columns, columns - c1))
+        along = numpy.maximum(0, numpy.maximum(r0 - rows, rows - r1))
+        gap = across[:, None] + along[None, :]
+        best = gap if best is None else numpy.minimum(best, gap)
+    return (best * weight).ravel().tolist()
+
+
+def _search_layers(grid, upper, costs, via_costs, sources, targets, goals):
+    rows, columns = grid.rows, grid.columns
+    size = rows * columns
+    last_row, last_column = rows - 1, columns - 1
+    run_top = upper.run
+    tracks = upper.tracks.tolist()
+    lower_cost, upper_cost = costs
+    estimate = _estimates(grid, goals, WEIGHT)
+    push, pop = heapq.heappush, heapq.heappop
+    reverse = (1, 0, 3, 2, NONE + 1)
+    far = 1 << 60
+
+    # One label per point and layer (state = layer * size + node), which
+    # keeps the search small.  Each queue entry carries its own chain of
+    # states, because a later, cheaper label at a point may have another
+    # run and sense than the one a waiting entry was grown from.
+    best = {}
+    queue = []
+    for layer, node, start in sources:
+        state = layer * size + node
+        if start < best.get(state, far):
+            best[state] = start
+            queue.append((start + estimate[node], -start, state, NONE, run_top if layer == 1 else 0, 0,
+                          (state, None)))
+    heapq.heapify(queue)
+
+    expansions = 0
+    while queue:
+        _, negative, state, direction, run, sense, chain = pop(queue)
+        cost = -negative
+        if best[state] < cost:
+            continue
+        expansions += 1
+        if expansions > EXPANSIONS:
+            return None
+        layer, node = divmod(state, size)
+        if layer != 1 and targets[node]:
+            path = []
+            while chain:
+                step, chain = chain
+                step_layer, step_node = divmod(step, size)
+                path.append((1 if step_layer == 1 else 0,) + divmod(step_node, rows))
+            return path[::-1]
+        column, row = divmod(node, rows)
+
+        if layer != 1:
+            base = layer * size
+            for turn in range(4):
+                if turn == 0:
+                    if column == last_column:
+                        continue
+                    after = node + rows
+                elif turn == 1:
+                    if column == 0:
+                        continue
+                    after = node - rows
+                elif turn == 2:
+                    if row == last_row:
+                        continue
+                    after = node + 1
+                else:
+                    if row == 0:
+                        continue
+                    after = node - 1
+                extra = lower_cost[after]
+                if extra < 0:
+                    continue
+                total = cost + 1 + extra + (BEND if direction != NONE and turn != direction else 0)
+                following = base + after
+                if total < best.get(following, far):
+                    best[following] = total
+                    push(queue, (total + estimate[after], -total, following, turn, 0, 0, (following, chain)))
+            if layer == 0 and via_costs[node] >= 0:
+                total = cost + VIA + via_costs[node]
+                following = size + node
+                if total < best.get(following, far):
+                    best[following] = total
+                    push(queue, (total + estimate[node], -total, following, NONE, 0, 0, (following, chain)))
+            continue
+
+        for turn in range(4):
+            if reverse[direction] == turn:
+                continue
+            if turn < 2:
+                if sense == (2 if turn == 0 else 1):
+                    continue
+                if turn == 0:
+                    if column == last_column:
+                        continue
+                    after = node + rows
+                else:
+                    if column == 0:
+                        continue
+                    after = node - rows
+                next_sense, next_run = (1 if turn == 0 else 2), run_top
+            else:
+                if not tracks[column]:
+                    continue
+                if turn == 2:
+                    if row == last_row:
+                        continue
+                    after = node + 1
+                else:
+                    if row == 0:
+                        continue
+                    after = node - 1
+                next_sense, next_run = sense, (run + 1 if run < run_top else run_top)
+            extra = upper_cost[after]
+            if extra < 0:
+                continue
+            total = cost + UPPER_STEP + extra + (BEND if direction != NONE and turn != direction else 0)
+            following = size + after
+            if total < best.get(following, far):
+                best[following] = total
+                push(queue, (total + estimate[after], -total, following, turn, next_run, next_sense,
+                             (following, chain)))
+        if run < run_top or via_costs[node] < 0:
+            continue
+        total = cost + VIA + via_costs[node]
+        following = 2 * size + node
+        if total < best.get(following, far):
+            best[following] = total
+            push(queue, (total + estimate[node], -total, following, NONE, 0, 0, (following, chain)))
+
+        # Straight Metal1 runs under other nets' Metal2, back up at a track
+        # at least a full run away, in a direction the path may still take.
+        for turn in range(4):
+            if reverse[direction] == turn or (turn < 2 and sense == (2 if turn == 0 else 1)):
+                continue
+            extra = lower_cost[node]
+            if extra < 0:
+                continue
+            step = (rows, -rows, 1, -1)[turn]
+            room = (last_column - column, column, last_row - row, row)[turn]
+            total = cost + 2 * VIA + via_costs[node] + extra
+            link = (node, chain)
+            place = node
+            for length in range(1, min(room, TUNNEL) + 1):
+                place += step
+                extra = lower_cost[place]
+                if extra < 0:
+                    break
+                total += 1 + extra
+                link = (place, link)
+                if length < run_top or via_costs[place] < 0:
+                    continue
+                arrive = total + via_costs[place]
+                following = size + place
+                if arrive < best.get(following, far):
+                    best[following] = arrive
+                    next_sense = sense if turn > 1 else (1 if turn == 0 else 2)
+                    push(queue, (arrive + estimate[place], -arrive, following, turn, 0, next_sense,
+                                 (following, link)))
+    return None
+
+
+def _bounds(mask):
+    points = numpy.argwhere(mask)
+    (c0, r0), (c1, r1) = points.min(axis=0), points.max(axis=0)
+    return int(c0), int(c1), int(r0), int(r1)
+
+
+def _flat(mask):
+    return mask.ravel().tolist()
+
+
+# ----------------------------------------------------------------------------
+# Two-layer board
+# ----------------------------------------------------------------------------
+# Drawn metal of other nets is a hard keepout.  Routed metal of other nets
+# is counted per grid point and only raises the cost there, and the rounds
+# of _negotiate reroute the nets that still overlap until none does.
+
+KINDS = ("lower", "upright", "lying", "upper", "top", "cut")
+
+
+@dataclass
+class Wiring:
+    items: list
+    rects: list
+    lower: list
+    upper: list
+    vias: list
+    failed: bool = False
+
+
+class Board:
+    def __init__(self, grid, upper):
+        self.grid = grid
+        self.upper = upper
+        shape = (grid.columns, grid.rows)
+        self.drawn = {kind: numpy.zeros(shape, numpy.int32) for kind in KINDS[:3]}
+        self.routed = {kind: numpy.zeros(shape, numpy.int32) for kind in KINDS}
+        self.history = {kind: numpy.zeros(shape, numpy.int64) for kind in ("lower", "upper", "via")}
+        across, along = upper.lower
+        self.upright_outside = grid.beyond(grid.space // 2 + across)
+        self.lying_outside = grid.beyond(grid.space // 2 + along)
+        self.upper_hard = upper.outside.copy()
+        self.top_hard = upper.land_outside.copy()
+        for box in upper.reserved:
+            space = upper.clearance(box)
+            grid.mark(self.upper_hard, box, space + upper.half)
+            grid.mark(self.top_hard, box, space + upper.upper[0], space + upper.upper[1])
+        self.off_track = numpy.broadcast_to(~upper.tracks[:, None], shape)
+
+    def rects(self, layer, box):
+        """The spans each kind of keepout takes around one box."""
+        grid, upper = self.grid, self.upper
+        if layer == LOWER:
+            space = grid.clearance(box)
+            across, along = upper.lower
+            return [("lower",) + grid.span(box, space + grid.half, space + grid.half),
+                    ("upright",) + grid.span(box, space + across, space + along),
+                    ("lying",) + grid.span(box, space + along, space + across)]
+        if layer == UPPER:
+            space = upper.clearance(box)
+            return [("upper",) + grid.span(box, space + upper.half, space + upper.half),
+                    ("top",) + grid.span(box, space + upper.upper[0], space + upper.upper[1])]
+        reach = upper.via_space + upper.via
+        return [("cut",) + grid.span(box, reach, reach)]
+
+    @staticmethod
+    def count(totals, rects, sign):
+        for kind, c0, c1, r0, r1 in rects:
+            if c1 > c0 and r1 > r0:
+                totals[kind][c0:c1, r0:r1] += sign
+
+
+def _wire_net(board, net, terminals, drawn, others, upper_others, present, cell):
+    grid, upper = board.grid, board.upper
+
+    # hard keepouts of the other nets' drawn metal
+    Board.count(board.drawn, drawn, -1)
+    lower_hard = grid.outside | (board.drawn["lower"] > 0)
+    upright_hard = board.upright_outside | (board.drawn["upright"] > 0)
+    lying_hard = board.lying_outside | (board.drawn["lying"] > 0)
+    Board.count(board.drawn, drawn, 1)
+    for shape in terminals:
+        if not (grid.inside(shape.box) & ~lower_hard).any():
+            raise RhbdError(f"{cell}: net {net}: no route grid point inside its "
+                            f"{shape.role} at {tuple(v / 1000 for v in shape.box)}")
+    reach = [grid.inside(shape.box) & ~lower_hard for shape in terminals]
+    goals = [_bounds(cells) for cells in reach]
+
+    # extra costs of the other nets' routed metal
+    routed, history = board.routed, board.history
+    lower_cost = numpy.where(lower_hard, -1, routed["lower"] * present + history["lower"])
+    upper_cost = numpy.where(board.upper_hard, -1, routed["upper"] * present + history["upper"])
+    upright = numpy.where(upright_hard, 1 << 20, routed["upright"])
+    lying = numpy.where(lying_hard, 1 << 20, routed["lying"])
+    standing = upright <= lying
+    via_hard = board.off_track | (upright_hard & lying_hard) | board.top_hard
+    via_base = numpy.where(via_hard, -1,
+                           (numpy.minimum(upright, lying) + routed["top"] + routed["cut"]) * present
+                           + history["via"])
+    costs = (_flat(lower_cost), _flat(upper_cost))
+    lower_flat, upper_flat = costs
+    cuts = numpy.zeros_like(lower_hard)
+
+    items = []
+    lower_nodes, upper_nodes, vias = [], [], []
+    lower_tree = reach[0].copy()
+    upper_tree = numpy.zeros_like(lower_tree)
+    joined = [0]
+    while len(joined) < len(reach):
+        waiting = numpy.zeros_like(lower_tree)
+        for index, cells in enumerate(reach):
+            if index not in joined:
+                waiting |= cells
+        if (lower_tree & waiting).any():
+            path = [(0,) + tuple(int(v) for v in numpy.argwhere(lower_tree & waiting)[0])]
+        else:
+            sources = [(0, node, lower_flat[node]) for node in numpy.flatnonzero(lower_tree).tolist()]
+            sources += [(1, node, upper_flat[node]) for node in numpy.flatnonzero(upper_tree).tolist()]
+            targets = [goals[index] for index in range(len(reach)) if index not in joined]
+            path = _search_layers(grid, upper, costs, _flat(numpy.where(cuts, -1, via_base)), sources,
+                                  _flat(waiting), targets)
+            if path is None:
+                return None
+        end = path[-1][1:]
+        for index, cells in enumerate(reach):
+            if index not in joined and cells[end]:
+                joined.append(index)
+                lower_tree |= cells
+
+        # wires of each layer and the vias where the layer changes
+        start = 0
+        for index in range(1, len(path) + 1):
+            if index < len(path) and path[index][0] == path[start][0]:
+                continue
+            piece = [node[1:] for node in path[start:index]]
+            on_upper = path[start][0] == 1
+            for node in piece:
+                (upper_tree if on_upper else lower_tree)[node] = True
+                (upper_nodes if on_upper else lower_nodes).append(node[0] * grid.rows + node[1])
+            if len(piece) > 1:
+                layer, half = (UPPER, upper.half) if on_upper else (LOWER, grid.half)
+                items += [(layer, box) for box in _segments(grid, piece, half)]
+            if index < len(path):
+                column, row = path[index][1:]
+                x, y = int(grid.xs[column]), int(grid.ys[row])
+                upright_landing = bool(standing[column, row])
+                vias.append((column * grid.rows + row, upright_landing))
+                items += [(CUT, upper.cut(x, y)), (LOWER, upper.landing(x, y, upright_landing)),
+                          (UPPER, upper.top(x, y))]
+                grid.mark(cuts, upper.cut(x, y), upper.via_space + upper.via)
+            start = index
+
+    # Metal1 area of the pieces that hold a via landing, then the gaps and
+    # notches that landings wider than a wire leave within the net
+    failed = False
+    own = [shape.box for shape in terminals] + [box for layer, box in items if layer == LOWER]
+    if vias:
+        landings = [upper.landing(int(grid.xs[node // grid.rows]), int(grid.ys[node % grid.rows]), upright)
+                    for node, upright in vias]
+        patches = fill(grid, upper.lower_area, own, landings, others)
+        failed = patches is None
+        own += patches or []
+        items += [(LOWER, box) for box in patches or []]
+    lower_fillers = close(own, grid.space, lambda box: _clear(grid, box, others))
+    upper_fillers = close([box for layer, box in items if layer == UPPER], upper.space,
+                          lambda box: _clear_upper(upper, box, upper.reserved + upper_others))
+    failed = failed or lower_fillers is None or upper_fillers is None
+    items += [(LOWER, box) for box in lower_fillers or []] + [(UPPER, box) for box in upper_fillers or []]
+
+    rects = [rect for layer, box in items for rect in board.rects(layer, box)]
+    return Wiring(items, rects, lower_nodes, upper_nodes, vias, failed)
+
+
+def _conflicts(board, wiring):
+    """Grid points where the wiring overlaps the keepout of another net; the history there grows."""
+    routed, history = board.routed, board.history
+    Board.count(routed, wiring.rects, -1)
+    found = []
+    for kind, nodes, record in (("lower", wiring.lower, "lower"), ("upper", wiring.upper, "upper")):
+        if nodes:
+            points = numpy.array(sorted(set(nodes)), dtype=numpy.int64)
+            hits = points[routed[kind].ravel()[points] > 0]
+            history[record].ravel()[hits] += HISTORY
+            found += hits.tolist()
+    for node, upright_landing in wiring.vias:
+        kinds = ("upright" if upright_landing else "lying", "top", "cut")
+        if any(routed[kind].ravel()[node] > 0 for kind in kinds):
+            history["via"].ravel()[node] += HISTORY
+            found.append(node)
+
+    # A net whose area patch or gap filler found no room counts as
+    # overlapping at its vias, or along its wires where it has none.
+    if wiring.failed:
+        nodes = sorted({node for node, _ in wiring.vias}) or sorted(set(wiring.lower))
+        history["via" if wiring.vias else "lower"].ravel()[nodes] += HISTORY
+        found += nodes
+    Board.count(routed, wiring.rects, 1)
+    return found
+
+
+def _negotiate(grid, upper, drawing, nets, order):
+    board = Board(grid, upper)
+    drawn = {}
+    for shape in drawing.metal:
+        rects = board.rects(LOWER, shape.box)
+        drawn.setdefault(shape.net, []).extend(rects)
+        Board.count(board.drawn, rects, 1)
+
+    wirings = {}
+    pending = list(order)
+    present = PRESENT
+    for round_index in range(ROUNDS):
+        for net in pending:
+            old = wirings.pop(net, None)
+            if old:
+                Board.count(board.routed, old.rects, -1)
+            others = [shape.box for shape in drawing.metal if shape.net != net]
+            others += [box for wiring in wirings.values() for layer, box in wiring.items if layer == LOWER]
+            upper_others = [box for wiring in wirings.values() for layer, box in wiring.items if layer == UPPER]
+            wiring = _wire_net(board, net, nets[net], drawn.get(net, []), others, upper_others, present,
+                               drawing.cell)
+            if wiring is None:
+                raise RhbdError(f"{drawing.cell}: net {net} is left unrouted after {round_index + 1} rounds")
+            wirings[net] = wiring
+            Board.count(board.routed, wiring.rects, 1)
+        pending = [net for net in order if _conflicts(board, wirings[net]) or wirings[net].failed]
+        if not pending:
+            return {net: wirings[net].items for net in order}
+        present = present * 3 // 2
+    raise RhbdError(f"{drawing.cell}: net {pending[0]} is left unrouted after {ROUNDS} rounds")
+
+
+# ----------------------------------------------------------------------------
+# Metal1 area
+# ----------------------------------------------------------------------------
+
+def _clear(grid, box, others):
+    x0, y0, x1, y1 = box
+    if x0 < grid.space // 2 or x1 > grid.width - grid.space // 2:
+        return False
+    for other in others:
+        space = grid.clearance(other)
+        if x0 < other[2] + space and x1 > other[0] - space and y0 < other[3] + space and y1 > other[1] - space:
+            return False
+    return True
+
+
+def _clear_upper(upper, box, others):
+    x0, y0, x1, y1 = box
+    grid = upper.grid
+    edge = upper.space // 2
+    if x0 < edge or x1 > grid.width - edge or y0 < edge or y1 > upper.height - edge:
+        return False
+    for other in others:
+        space = upper.clearance(other)
+        if x0 < other[2] + space and x1 > other[0] - space and y0 < other[3] + space and y1 > other[1] - space:
+            return False
+    return True
+
+
+def close(boxes, space, clear):
+    """Fillers over every gap or notch narrower than space between shapes of one net and layer.
+
+    Each filler is the box of one edge pair of the space check, which lies
+    between the two shapes; None if a filler would come too close to
+    another net or gaps remain after GAP_ROUNDS passes.
+    """
+    fillers = []
+    for _ in range(GAP_ROUNDS):
+        region = db.Region()
+        for box in boxes + fillers:
+            region.insert(db.Box(*box))
+        region.merge()
+        found = sorted({(pair.bbox().left, pair.bbox().bottom, pair.bbox().right, pair.bbox().top)
+                        for pair in region.space_check(space).each()})
+        if not found:
+            return fillers
+        for box in found:
+            if box[2] <= box[0] or box[3] <= box[1] or not clear(box):
+                return None
+            fillers.append(box)
+    return None
+
+
+def _pieces(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(*box))
+    region.merge()
+    return sorted((polygon for polygon in region.each()), key=lambda p: (p.bbox().left, p.bbox().bottom))
+
+
+def fill(grid, least, own, landings, others):
+    """Metal1 patches that bring every piece of one net holding a via landing up to the area least.
+
+    A piece below it is given the shortest stretch of one of its landings, in
+    20 nm steps, that keeps the Metal1 space to every other net; None if no
+    stretch within PATCH_STEPS does.
+    """
+    patches = []
+    for polygon in _pieces(own + landings):
+        if polygon.area() >= least:
+            continue
+        region = db.Region(polygon)
+        inner = [box for box in landings if not region.interacting(db.Region(db.Box(*box))).is_empty()]
+        found = None
+        for steps in range(1, PATCH_STEPS + 1):
+            reach = steps * GRID
+            for x0, y0, x1, y1 in inner:
+                for patch in ((x0, y1, x1, y1 + reach), (x0, y0 - reach, x1, y0),
+                              (x1, y0, x1 + reach, y1), (x0 - reach, y0, x0, y1)):
+                    grown = region + db.Region(db.Box(*patch))
+                    grown.merge()
+                    if grown.area() >= least and _clear(grid, patch, others):
+                        found = patch
+                        break
+                if found:
+                    break
+            if found:
+                break
+        if found is None:
+            return None
+        patches.append(found)
+    return patches
+
+
+# ----------------------------------------------------------------------------
+# Net order
+# ----------------------------------------------------------------------------
+
+def route(drawing, rules, recipe, chosen=None):
+    chosen = chosen or [LOWER]
     grid = Grid(drawing, rules)
     nets = {}
     for shape in drawing.metal:
         nets.setdefault(shape.net, []).append(shape)
     routed = [net for net, terminals in nets.items() if len(terminals) > 1]
+    order = [net for net in recipe.route_order if net in routed] + sorted(
+        (net for net in routed if net not in recipe.route_order),
+        key=lambda net: (net in ("VDD", "VSS"), len(nets[net]), net))
+
+    if UPPER in chosen:
+        wires = _negotiate(grid, Upper(grid, drawing, rules, recipe), drawing, nets, order)
+        for net in order:
+            for layer, box in wires[net]:
+                drawing.wire(net, box, "via" if layer == CUT else "wire", layer)
+        return drawing
 
     # A net that fails is moved to the front and every net is routed again.
     # The retries are bounded by the net count, so the result depends on the
     # cell's inputs alone.
-    order = [net for net in recipe.route_order if net in routed] + sorted(
-        (net for net in routed if net not in recipe.route_order),
-        key=lambda net: (net in ("VDD", "VSS"), len(nets[net]), net))
     for attempt in range(len(order) + 1):
         wires = {}
         failed = None

@@ -40,7 +40,7 @@ def gds(drawing, path):
     os.replace(partial, path)
 
 
-def record(drawing, placement, subckt, recipe, engine, reach, path):
+def record(drawing, placement, subckt, recipe, engine, reach, spacing, path):
     devices = {device.name: device for device in subckt.devices}
     entries = []
     for island in placement.islands:
@@ -67,9 +67,12 @@ def record(drawing, placement, subckt, recipe, engine, reach, path):
         "ports": subckt.ports,
         "pins": recipe.pins,
         "sensitive_pairs": recipe.sensitive_pairs,
+        "sensitive_latches": recipe.sensitive_latches,
+        "spacing": spacing,
         "islands": len(placement.islands),
         "cross_segments_um": {kind: [x / 1000 for x in xs] for kind, xs in sorted(drawing.crosses.items())},
         "tie_reach_um": reach,
+        "route_layers": sorted({shape.layer for shape in drawing.metal if shape.role != "via"}),
         "devices": entries,
         "nets": sorted(subckt.nets()),
     }
