@@ -69,37 +69,30 @@ def _read_toml(path, what):
         raise RhbdError(f"{what}: {path} is garbled ({error})") from None
 
 
-def read_kit_rules(path=None):
-    path = Path(path) if path else kit_dir() / KIT_RULES
+def _read_kit_table(path, what, table, keys):
     try:
         data = json.loads(Path(path).read_text())
     except OSError as error:
-        raise RhbdError(f"kit rule values: cannot read {path} ({error.strerror})") from None
+        raise RhbdError(f"{what}: cannot read {path} ({error.strerror})") from None
     except json.JSONDecodeError as error:
-        raise RhbdError(f"kit rule values: {path} is garbled ({error})") from None
-    rules = data.get("drc_rules") if isinstance(data, dict) else None
-    if not isinstance(rules, dict):
-        raise RhbdError(f"kit rule values: {path} has no drc_rules table")
-    for key in KIT_USED:
-        if not isinstance(rules.get(key), (int, float)):
-            raise RhbdError(f"kit rule values: {path} lacks a number for {key}")
-    return rules
+        raise RhbdError(f"{what}: {path} is garbled ({error})") from None
+    found = data.get(table) if isinstance(data, dict) else None
+    if not isinstance(found, dict):
+        raise RhbdError(f"{what}: {path} has no {table} table")
+    for key in keys:
+        if not isinstance(found.get(key), (int, float)):
+            raise RhbdError(f"{what}: {path} lacks a number for {key}")
+    return found
+
+
+def read_kit_rules(path=None):
+    path = Path(path) if path else kit_dir() / KIT_RULES
+    return _read_kit_table(path, "kit rule values", "drc_rules", KIT_USED)
 
 
 def read_kit_params(path=None):
     path = Path(path) if path else kit_dir() / KIT_PARAMS
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise RhbdError(f"kit device parameters: cannot read {path} ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise RhbdError(f"kit device parameters: {path} is garbled ({error})") from None
-    params = data.get("techParams") if isinstance(data, dict) else None
-    if not isinstance(params, dict):
-        raise RhbdError(f"kit device parameters: {path} has no techParams table")
-    for key in KIT_PARAMS_USED:
-        if not isinstance(params.get(key), (int, float)):
-            raise RhbdError(f"kit device parameters: {path} lacks a number for {key}")
+    params = _read_kit_table(path, "kit device parameters", "techParams", KIT_PARAMS_USED)
     return {key: params[key] for key in KIT_PARAMS_USED}
 
 
