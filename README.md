@@ -16,7 +16,9 @@ Two commands do all of the set-up on a fresh machine.
 | `make` | makes the Python environment in build/venv, builds every cell and view into build/ and runs the sign-off |
 | `make test` | runs the unit tests, rebuilds every cell and view from source (layout, extraction, characterisation, Liberty and Verilog), runs the template proofs and runs `signoff run signoff/rhbd.toml` |
 
-`make test` is the test command of this project, and `.ci/run` calls it. Other targets are
+`make test` is the test command of this project, and `.ci/run` calls it. The library built by
+every target is the cell list of signoff/rhbd.toml, so a cell folder under cells/ whose layout
+is not drawn yet (rhbd_dffdice_x1 today) stays out of the build. Other targets are
 `make cells` (layouts, LEF and device records of every cell), `make lib` (extraction by
 `signoff extract`, characterisation at both corners, the Liberty files and the Verilog models),
 `make views` (copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for commit),
@@ -69,7 +71,7 @@ because lclayout's layout changes from run to run unless address randomisation i
 
 | Path | Contents |
 |---|---|
-| rhbd/ | the Python package (rule loader, netlist and recipe readers, layout generator, LEF writer, characteriser, Liberty and Verilog writers, kit comparison) |
+| rhbd/ | the Python package (rule loader, netlist and recipe readers, layout generator, LEF writer, characteriser, Liberty and Verilog writers, kit comparison, the flip-flop write bench) |
 | rules/rhbd.toml | row template and hardening rules |
 | cells/NAME/ | schematic and recipe (function, drive, kit match, pins, placement) of each cell |
 | flow/ | platform overlay (flow/platform) and the demo block (flow/designs/rhbd_demo) |
