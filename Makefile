@@ -9,12 +9,15 @@ CONFIG   := signoff/rhbd.toml
 # The library is the cell list of the sign-off configuration, so a cell folder
 # whose layout is not drawn yet stays out of every build.
 CELLS    := $(shell $(BASE) -c "import tomllib; print(' '.join(tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
-LOGIC    := $(filter-out rhbd_tap rhbd_fill%,$(CELLS))
+# The flip-flop has no sequential characteriser yet, so it stays out of the
+# Liberty files and the Verilog written from them.
+SEQUENTIAL := rhbd_dffdice_x1
+LOGIC    := $(filter-out rhbd_tap rhbd_fill% $(SEQUENTIAL),$(CELLS))
 TT_LIB   := build/lib/rhbd_tt_1p20V_25C.lib
 PROOFS   := proof_inv_full proof_inv_inner proof_ring
 LOCK_DIR ?= ../shared/lock
 
-.PHONY: all venv cells lib views compare proofs block unit signoff test lock lclayout-trial clean
+.PHONY: all venv cells lib views compare placement proofs block unit signoff test lock lclayout-trial clean
 
 all: signoff
 
@@ -41,7 +44,7 @@ cells: venv
 lib: cells
 	signoff extract $(CONFIG)
 	$(PYTHON) -m rhbd.characterise $(LOGIC)
-	$(PYTHON) -m rhbd.liberty $(CELLS)
+	$(PYTHON) -m rhbd.liberty $(filter-out $(SEQUENTIAL),$(CELLS))
 	$(PYTHON) -m rhbd.verilog $(TT_LIB)
 
 views: lib
@@ -52,6 +55,10 @@ views: lib
 # The kit comparison table of the datasheet, from the committed Liberty files
 compare: venv
 	$(PYTHON) -m rhbd.compare
+
+# Placement and drain spacing tables of the DICE cells, from their recipes
+placement: venv
+	$(PYTHON) -m rhbd.placement rhbd_dffdice_x1
 
 # Template proofs: cells at the extremes of the row template, in the kit's
 # DRC decks only.

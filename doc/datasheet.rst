@@ -251,8 +251,13 @@ between nets over a fixed count of rounds. Every Metal2 shape is OBS in the LEF,
 track above each pin is kept free over the pin's length. A copy of the NAND2 case whose pins
 cross the gate order, which Metal1 alone cannot route, and an inverter with 0.42 um gates were
 built by the generator of commit 0fbeb67 with its working changes and were clean in signoff's
-drc, lvs and lef checks. The flip-flop rhbd_dffdice_x1 is placed from its recipe, but the router
-has not yet joined all its nets, so it is not in the library.
+drc, lvs and lef checks. The router first searches each net within 2.4 um of its terminals and
+searches the whole cell only where that fails.
+
+A row longer than the reach of a ring cross segment (6.72 um) gets a free column before the
+island that would run past it, 1.08 um wide for the segment and its clearance on both sides, and
+a cell whose last segment is out of reach of its right edge is widened until one more fits. The
+generator draws each segment at the farthest legal place within reach.
 
 For every cell with DICE latches in its recipe, the device record also holds the drain spacing of
 each sensitive pair (same device type, least edge-to-edge distance between the drain Activ of the
@@ -286,6 +291,12 @@ kit's area is the one in its typical Liberty file.
      - sg13g2_buf_2
      - 9.07
      - 2.49
+   * - rhbd_dffdice_x1
+     - 44.64
+     - 262.48
+     - sg13g2_dfrbp_1
+     - 52.62
+     - 4.99
    * - rhbd_fill_x1
      - 0.48
      - 2.82
@@ -342,6 +353,22 @@ order leave one gate net walled in by the other (a listed miss of the generator)
 The fill cells hold the rails and the ring segments only, with rail contacts on the outer ring
 segments. rhbd_fill_x1 and rhbd_fill_x2 are narrower than 1.08 um, so each of their rings is one
 solid Activ block under one pSD block. rhbd_fill_x4 has hollow rings like the logic cells.
+
+rhbd_dffdice_x1 is the DICE flip-flop in the separation topology. Its 58 transistors each stand
+on an island of their own, in the order below, with island gaps of 0.45 um and seven ring cross
+segments in each row. Each storage node has its write gate beside its storage device, so the two
+nodes of a sensitive pair are kept apart by the node between them. Both rows follow the same node
+order. The NMOS drain of node i and the PMOS drain of node i-1 therefore stand in different
+columns, one node pair apart. A placement with the PMOS nodes rotated by one (2, 3, 4, 1 over
+1, 2, 3, 4) puts that pair 4.89 um apart instead of 3.31 um. On a scratch copy of the recipe
+with that rotation, the generator of this section's commit stopped after 40 rounds with three nets
+(sn1, sn3 and clk_n) still overlapping others, so the rotation was not taken. Metal1 and Metal2 join its
+nets, and its pins CLK, D and Q stand on tracks 1, 5 and 88. Its area is about five times that of
+sg13g2_dfrbp_1, which has a reset and no hardening. The tables are written from the recipe by
+``make placement``, and the spacings are those of the device record, which the study checks
+against the GDS.
+
+.. include:: placement_rhbd_dffdice_x1.rst
 
 rhbd_buf_x2 has the kit's buf_2 sizes (first stage 0.64 um and 1.00 um, two output fingers of
 0.74 um and 1.12 um). The tie cells drive their output from the drain of an X1 transistor whose

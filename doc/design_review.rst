@@ -43,8 +43,10 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        6.72 um apart.
      - The template proof proof_ring, a bare ring 20.16 um wide with two cross segments in each
        ring, clean in both decks in ``signoff/template.toml``. The generator's own tie reach
-       check refuses a layout past 6.0 um (``tests/test_latchup.py``). The flip-flops are open
-       under ``library:cell:rhbd_dffdice_x1`` and ``library:cell:rhbd_dffdicecom_x1``.
+       check refuses a layout past 6.0 um (``tests/test_latchup.py``). rhbd_dffdice_x1, 44.64 um
+       wide with free columns for seven cross segments in each ring, passes drc in both decks in
+       ``signoff run`` and the generator's tie reach check. rhbd_dffdicecom_x1 is open under
+       ``library:cell:rhbd_dffdicecom_x1``.
    * - DR-3
      - high
      - With X1 sizes for every device, the DICE master is never written when D is driven by an
@@ -55,8 +57,10 @@ yet, the row of ``signoff/pending`` that holds it open is named.
      - The write bench (``rhbd.write``, the ``write`` bench of ``signoff/rhbd.toml``) drives D
        from rhbd_inv_x1 and counts first-edge captures. On the schematic of rhbd_dffdice_x1
        (0.42/0.42 um storage devices) it misses none at tt and ss, and on a copy with X1 storage
-       devices it misses both, which ``tests/test_write_bench.py`` holds. The spec row stays
-       open under ``rhbd:spec:dice_write`` until the extracted flip-flops are in the library.
+       devices it misses both, which ``tests/test_write_bench.py`` holds. On the netlist that
+       ``signoff extract`` writes from the layout of rhbd_dffdice_x1, the bench run by
+       ``signoff run`` misses none at tt and ss. rhbd_dffdicecom_x1 joins the bench once it is
+       drawn (``library:bench:write``).
    * - DR-4
      - high
      - With only the inverter, NAND2, tap, tie cells and flip-flops, OpenROAD stops at
@@ -132,8 +136,11 @@ CI by ``tests/test_review_cases.py``, which holds each result below. The figures
      - The four neighbouring pairs of each latch join the study. They are struck together,
        the node at 1 downwards and the node at 0 upwards, and their NMOS to PMOS drain spacing
        is reported. The same-type pair spacing rule stays as it is.
-     - ``review_case1_neighbour_pair.sp``. The study rows are open under
-       ``library:study:qcrit_neighbours`` and ``library:study:spacing_neighbours``.
+     - ``review_case1_neighbour_pair.sp``. In the placement of rhbd_dffdice_x1 each NMOS drain
+       of node i and PMOS drain of node i-1 stand in different columns, 3.31 um apart or more,
+       which its device record and the placement table of the datasheet (section 5) give. The
+       study rows are open under ``library:study:qcrit_neighbours`` and
+       ``library:study:spacing_neighbours``.
    * - RC-2
      - A slave written from one master node through a shared pair of inverters stores a
        master strike when CLK falls during it. With 1000 fC on mn1, Q is wrong 2 ns later for a
@@ -144,7 +151,8 @@ CI by ``tests/test_review_cases.py``, which holds each result below. The figures
        clock cases. The screen gains master strikes just before CLK falls.
      - ``review_case2_slave_capture.sp`` and ``review_case2_fixed_buffers.sp``. The schematic
        of rhbd_dffdice_x1 writes each slave node through its own buffer (sw1 to sw4), which
-       ``tests/test_write_bench.py`` holds. The screen row is open under
+       ``tests/test_write_bench.py`` holds, and its layout keeps the four buffers as islands of
+       their own, which lvs in ``signoff run`` matches against that schematic. The screen row is open under
        ``library:study:screen_clock_edge``.
    * - RC-3
      - The diffusion sharing rule forbade, in both flip-flops, the source sharing that defines

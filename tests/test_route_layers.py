@@ -76,7 +76,8 @@ def test_long_gate_keeps_contact_space_from_the_stripe_edge(case_root):
 
 
 def _edges(paths, kind):
-    devices = sorted((d for d in record(paths)["devices"] if d["kind"] == kind), key=lambda d: d["gate_um"][0])
+    devices = sorted((device for device in record(paths)["devices"] if device["kind"] == kind),
+                     key=lambda device: device["gate_um"][0])
     return [round(right["gate_um"][0] - left["gate_um"][2], 3) for left, right in zip(devices, devices[1:])]
 
 
@@ -99,7 +100,8 @@ def test_long_gate_pitches_hold_between_stripe_edges(case_root):
 @pytest.mark.parametrize("length", ["0.12u", "0.135u"])
 def test_gate_length_below_the_kit_minimum_or_off_grid_fails(case_root, length):
     root = case_root(edit=spice_edit("w=0.74u l=0.13u", f"w=0.74u l={length}"))
-    with pytest.raises(RhbdError, match="case_inv: XN0: gate length .* below the kit's Gat.a .* or off the 10 nm grid"):
+    message = "case_inv: XN0: gate length .* below the kit's Gat.a .* off the 10 nm grid"
+    with pytest.raises(RhbdError, match=message):
         build(root, "case_inv")
 
 
@@ -172,30 +174,41 @@ def test_missing_kit_parameters_fail(tmp_path):
 # Two-layer routing
 # ----------------------------------------------------------------------------
 
-@pytest.fixture
-def crossed(case_root, rule_copy):
+@pytest.fixture(params=["case_nand2_metal2", "case_dice_metal2"])
+def routed(request, case_root, rule_copy):
+    cell = request.param
+    table = listed(rule_copy, cell)
+    root = case_root(cell, source=cell)
+    return build(root, cell, table), table, root
+
+
+def test_crossed_pins_route_in_metal1_and_metal2(case_root, rule_copy):
     table = listed(rule_copy, "case_nand2_metal2")
-    root = case_root("case_nand2_metal2", source="case_nand2_metal2")
-    return build(root, "case_nand2_metal2", table), table, root
-
-
-def test_crossed_pins_route_in_metal1_and_metal2(crossed):
-    paths, _, _ = crossed
+    paths = build(case_root("case_nand2_metal2", source="case_nand2_metal2"), "case_nand2_metal2", table)
     assert record(paths)["route_layers"] == ["Metal1", "Metal2"]
     assert not region(paths["gds"], "Metal2").is_empty()
     assert not region(paths["gds"], "Via1").is_empty()
 
 
-def test_pins_list_metal1_only_and_obs_holds_metal2_and_via1(crossed):
-    paths, _, _ = crossed
+# The DICE storage cell is left unrouted in Metal1 alone.
+def test_storage_cell_routes_long_gates_in_metal1_and_metal2(case_root, rule_copy):
+    table = listed(rule_copy, "case_dice_metal2")
+    paths = build(case_root("case_dice_metal2", source="case_dice_metal2"), "case_dice_metal2", table)
+    assert record(paths)["route_layers"] == ["Metal1", "Metal2"]
+    stripes = region(paths["gds"], "GatPoly") & region(paths["gds"], "Activ")
+    assert [p.bbox().width() for p in stripes.each()] == [420] * 8
+
+
+def test_pins_list_metal1_only_and_obs_holds_metal2_and_via1(routed):
+    paths, _, _ = routed
     text = paths["lef"].read_text()
     pins, obs = text.split("  OBS\n")
     assert "LAYER Metal2" not in pins and "LAYER Via1" not in pins
     assert "LAYER Metal2 ;" in obs and "LAYER Via1 ;" in obs
 
 
-def test_pin_tracks_stay_free_of_metal2(crossed):
-    paths, table, _ = crossed
+def test_pin_tracks_stay_free_of_metal2(routed):
+    paths, table, _ = routed
     kit, site = table.kit, table["site"]
     half, space = round(kit["Mn_a"] * 500), round(kit["Mn_b"] * 1000)
     low, high = (round(v * 1000) for v in table["pins"]["band_y"])
@@ -207,8 +220,8 @@ def test_pin_tracks_stay_free_of_metal2(crossed):
         assert (kept.sized(space - 1) & metal2).is_empty()
 
 
-def test_two_layer_geometry_keeps_the_via_and_area_rules(crossed):
-    paths, table, _ = crossed
+def test_two_layer_geometry_keeps_the_via_and_area_rules(routed):
+    paths, table, _ = routed
     kit = table.kit
     vias = region(paths["gds"], "Via1")
     assert {(p.bbox().width(), p.bbox().height()) for p in vias.each()} == {(190, 190)}
@@ -219,10 +232,10 @@ def test_two_layer_geometry_keeps_the_via_and_area_rules(crossed):
     assert vias.inside(region(paths["gds"], "Metal2")).count() == vias.count()
 
 
-def test_two_layer_build_is_repeatable(crossed):
-    paths, table, root = crossed
+def test_two_layer_build_is_repeatable(routed):
+    paths, table, root = routed
     gds, lef = paths["gds"].read_bytes(), paths["lef"].read_bytes()
-    again = build(root, "case_nand2_metal2", table)
+    again = build(root, paths["gds"].stem, table)
     assert again["gds"].read_bytes() == gds
     assert again["lef"].read_bytes() == lef
 
@@ -242,6 +255,7 @@ def test_search_bound_names_the_cell_and_net(case_root, rule_copy, monkeypatch):
 # of the middle column, so the path must climb to Metal2 and come down.
 
 RUN = route.Upper.run_for(rules.load().kit)
+APART = route.Upper.apart_for(rules.load().kit)
 
 
 class Strip:
@@ -249,6 +263,7 @@ class Strip:
         self.columns, self.rows = 3, length + 1
         self.upper = type("Upper", (), {})()
         self.upper.run = RUN
+        self.upper.apart = APART
         self.upper.tracks = numpy.array([column in tracks for column in range(3)])
 
     def search(self, vias, lower_rows=(), upper_walls=()):
@@ -272,6 +287,7 @@ class Strip:
 
 def test_via_run_is_the_larger_of_via_space_and_metal2_area():
     # Via1 0.19 + 0.22 = 0.41 um apart; 0.144 um2 / 0.20 um - 0.29 um = 0.43 um of Metal2
+    assert APART * GRID == 420
     assert RUN * GRID == 440
 
 
@@ -286,22 +302,24 @@ def test_vias_one_step_short_of_a_run_on_one_track_fail():
     assert strip.search([(1, 0), (1, strip.rows - 1)]) is None
 
 
-# Another net's Metal2 crosses the middle of the strip, and Metal1 is open
-# only from one run to two runs up, so the path must pass under it.
-def test_run_under_metal2_a_full_run_long_routes():
-    strip = Strip(3 * RUN)
-    path = strip.search([(1, row) for row in range(strip.rows)], range(RUN, 2 * RUN + 1), [3 * RUN // 2])
-    assert [node[0] for node in path] == [0] + [1] * (RUN + 1) + [0] * (RUN + 1) + [1] * (RUN + 1) + [0]
+# Another net's Metal2 crosses the strip where Metal1 is open for a Via1
+# space only, so the path must drop under it and climb again.
+def test_second_climb_a_via_space_apart_routes():
+    strip = Strip(2 * RUN + APART)
+    vias = [(1, row) for row in range(strip.rows)]
+    path = strip.search(vias, range(RUN, RUN + APART + 1), [RUN + APART // 2])
+    assert [node[0] for node in path] == [0] + [1] * (RUN + 1) + [0] * (APART + 1) + [1] * (RUN + 1) + [0]
 
 
-def test_run_under_metal2_one_step_short_fails():
-    strip = Strip(3 * RUN)
-    assert strip.search([(1, row) for row in range(strip.rows)], range(RUN, 2 * RUN), [3 * RUN // 2]) is None
+def test_second_climb_one_step_short_of_a_via_space_fails():
+    strip = Strip(2 * RUN + APART)
+    assert strip.search([(1, row) for row in range(strip.rows)], range(RUN, RUN + APART),
+                        [RUN + APART // 2]) is None
 
 
-def test_path_never_returns_to_its_first_track():
-    # Columns 0 and 2 are tracks too, but a detour there cannot come back
-    # to the middle column without reversing its horizontal sense.
+def test_detour_over_other_tracks_does_not_bring_vias_closer():
+    # Columns 0 and 2 are tracks too, but the via down still stands three
+    # steps from the via up.
     strip = Strip(3, tracks=(0, 1, 2))
     assert strip.search([(1, 0), (1, strip.rows - 1)]) is None
 
@@ -353,5 +371,45 @@ def test_patch_takes_the_free_side(side):
 
 def test_patch_without_room_fails():
     grid, least = patch_grid()
-    walls = [(1500, 2390, 2700, 2550), (1500, 1740, 2700, 1900), (1700, 1500, 1860, 2800), (2350, 1500, 2510, 2800)]
+    walls = [(1500, 2390, 2700, 2550), (1500, 1740, 2700, 1900),
+             (1700, 1500, 1860, 2800), (2350, 1500, 2510, 2800)]
     assert route.fill(grid, least, [], [LANDING], walls) is None
+
+
+# ----------------------------------------------------------------------------
+# Gaps within one net
+# ----------------------------------------------------------------------------
+# A landing 25 nm wider than the wire it stands on leaves a notch above a
+# wire of the same net that runs off to the right.
+
+def notch(gap):
+    return [(1975, 2080 + gap, 2185, 2370 + gap), (2000, 1920, 2160, 2300 + gap), (2000, 1920, 2520, 2080)]
+
+
+def _spaced(boxes, space):
+    return db.Region([db.Box(*box) for box in boxes]).merged().space_check(space).is_empty()
+
+
+def test_notch_just_narrower_than_the_space_is_filled():
+    boxes = notch(170)
+    assert not _spaced(boxes, 180)
+    fillers = route.close(boxes, 180, 160, lambda box: True)
+    assert fillers == [(2160, 2080, 2185, 2250)]
+    assert _spaced(boxes + fillers, 180)
+    assert db.Region([db.Box(*box) for box in boxes + fillers]).merged().width_check(160).is_empty()
+
+
+def test_notch_at_the_space_is_left():
+    assert route.close(notch(180), 180, 160, lambda box: True) == []
+
+
+def test_filler_that_would_crowd_another_net_fails():
+    assert route.close(notch(170), 180, 160, lambda box: False) is None
+
+
+@pytest.mark.parametrize("goals", [[(0, 0, 0, 0), (2, 2, 5, 9)], [(2, 2, 5, 9), (0, 0, 0, 0)]])
+def test_estimate_takes_the_nearest_goal_in_either_order(goals):
+    strip = Strip(9)
+    estimate = route._estimates(strip, goals, 1)
+    assert estimate[1 * strip.rows + 5] == 1
+    assert estimate[0 * strip.rows + 1] == 1

@@ -96,6 +96,53 @@ def _internal(net, subckt, ports):
     return count == 2
 
 
+def _island(cell, kind, chain, devices, subckt, kit, zone, cursor, steps):
+    """One island of chained fingers, its left end at or after cursor."""
+    end_to_contact, contact_to_edge, space_stacked, space_contacted = steps
+    zone_low, zone_high = zone
+    sides = _orient(cell, chain, devices)
+    width = nm(sides[0][0].width)
+    lengths = []
+    for device, _, _ in sides:
+        if nm(device.width) != width:
+            raise RhbdError(f"{cell}: {device.name}: fingers of one island must be equally wide")
+        if width > zone_high - zone_low:
+            raise RhbdError(f"{cell}: {device.name}: finger width {device.width:.3f} um is wider "
+                            f"than the {kind} zone ({(zone_high - zone_low) / 1000:.3f} um)")
+        length = nm(device.length)
+        if length < nm(kit["Gat_a"]) or length % 10:
+            raise RhbdError(f"{cell}: {device.name}: gate length {device.length:.3f} um is below the "
+                            f"kit's Gat.a ({kit['Gat_a']} um) or off the 10 nm grid")
+        lengths.append(length)
+
+    x0 = cursor
+    centre = up(x0 + end_to_contact)
+    x0 = centre - end_to_contact
+    island = Island(kind=kind, x0=x0, x1=0, y0=0, y1=0)
+    island.regions.append(Region(sides[0][1], centre, True))
+    gate = centre + up(contact_to_edge + lengths[0] / 2)
+    for index, (device, left, right) in enumerate(sides):
+        length = lengths[index]
+        island.fingers.append(Finger(device.name, kind, device.gate, left, right,
+                                     gate - length // 2, gate + length // 2 + length % 2,
+                                     gate, width, length))
+        if index + 1 < len(sides):
+            following = lengths[index + 1]
+            if _internal(right, subckt, subckt.ports):
+                step = up(length / 2 + space_stacked + following / 2)
+                island.regions.append(Region(right, gate + step // 2, False))
+            else:
+                middle = gate + up(length / 2 + max(space_contacted / 2, contact_to_edge))
+                step = max(up(length / 2 + space_contacted + following / 2),
+                           middle + up(contact_to_edge + following / 2) - gate)
+                island.regions.append(Region(right, middle, True))
+            gate += step
+    last = gate + up(contact_to_edge + lengths[-1] / 2)
+    island.regions.append(Region(sides[-1][2], last, True))
+    island.x1 = last + end_to_contact
+    return island
+
+
 def place(rules, subckt, recipe):
     cell = recipe.cell
     kit = rules.kit
@@ -124,53 +171,40 @@ def place(rules, subckt, recipe):
         raise RhbdError(f"{cell}: recipe place.gaps.pad {pad_gap} um is below the kit's "
                         f"M1.b ({kit['M1_b']} um)")
 
+    # Ring cross segments: a row that would run past the reach of the last
+    # one gets a free column before the island that runs past, wide enough
+    # for a cross segment and its clearance on both sides.
+    ring_table = rules["rings"]
+    reach = nm(ring_table["cross_max_spacing"])
+    cross_half = nm(ring_table["cross_width"]) // 2
+    clear = nm(hard["device_to_ring"])
+    narrowest = nm(ring_table["solid_below_width"])
+
+    steps = (end_to_contact, contact_to_edge, space_stacked, space_contacted)
     islands = []
     right_edge = 0
+    row_ends = []
     for kind in ("nmos", "pmos"):
         zone = zones[f"{kind}_y"]
         zone_low, zone_high = nm(zone[0]), nm(zone[1])
         cursor = first
+        last_cross = 0
+        previous = None
         for chain in recipe.rows.get(kind, []):
-            sides = _orient(cell, chain, devices)
-            width = nm(sides[0][0].width)
-            lengths = []
-            for device, _, _ in sides:
-                if nm(device.width) != width:
-                    raise RhbdError(f"{cell}: {device.name}: fingers of one island must be equally wide")
-                if width > zone_high - zone_low:
-                    raise RhbdError(f"{cell}: {device.name}: finger width {device.width:.3f} um is wider "
-                                    f"than the {kind} zone ({(zone_high - zone_low) / 1000:.3f} um)")
-                length = nm(device.length)
-                if length < nm(kit["Gat_a"]) or length % 10:
-                    raise RhbdError(f"{cell}: {device.name}: gate length {device.length:.3f} um is below the "
-                                    f"kit's Gat.a ({kit['Gat_a']} um) or off the 10 nm grid")
-                lengths.append(length)
-
-            x0 = cursor
-            centre = up(x0 + end_to_contact)
-            x0 = centre - end_to_contact
-            island = Island(kind=kind, x0=x0, x1=0, y0=0, y1=0)
-            island.regions.append(Region(sides[0][1], centre, True))
-            gate = centre + up(contact_to_edge + lengths[0] / 2)
-            for index, (device, left, right) in enumerate(sides):
-                length = lengths[index]
-                island.fingers.append(Finger(device.name, kind, device.gate, left, right,
-                                             gate - length // 2, gate + length // 2 + length % 2,
-                                             gate, width, length))
-                if index + 1 < len(sides):
-                    following = lengths[index + 1]
-                    if _internal(right, subckt, subckt.ports):
-                        step = up(length / 2 + space_stacked + following / 2)
-                        island.regions.append(Region(right, gate + step // 2, False))
-                    else:
-                        middle = gate + up(length / 2 + max(space_contacted / 2, contact_to_edge))
-                        step = max(up(length / 2 + space_contacted + following / 2),
-                                   middle + up(contact_to_edge + following / 2) - gate)
-                        island.regions.append(Region(right, middle, True))
-                    gate += step
-            last = gate + up(contact_to_edge + lengths[-1] / 2)
-            island.regions.append(Region(sides[-1][2], last, True))
-            island.x1 = last + end_to_contact
+            island = _island(cell, kind, chain, devices, subckt, kit, (zone_low, zone_high),
+                             cursor, steps)
+            if island.x1 + clear + cross_half > last_cross + reach:
+                if previous is None:
+                    raise RhbdError(f"{cell}: no room for a {kind} ring cross segment between "
+                                    f"x = {last_cross / 1000:.2f} and {(last_cross + reach) / 1000:.2f} um")
+                centre = up(max(previous + clear + cross_half, last_cross + narrowest))
+                island = _island(cell, kind, chain, devices, subckt, kit, (zone_low, zone_high),
+                                 max(cursor, centre + cross_half + clear), steps)
+                last_cross = centre
+                if island.x1 + clear + cross_half > last_cross + reach:
+                    raise RhbdError(f"{cell}: no room for a {kind} ring cross segment between "
+                                    f"x = {last_cross / 1000:.2f} and {(last_cross + reach) / 1000:.2f} um")
+            width = island.fingers[0].width
 
             if recipe.anchor == "inner":
                 y0 = zone_high - width if kind == "nmos" else zone_low
@@ -182,11 +216,25 @@ def place(rules, subckt, recipe):
             islands.append(island)
             cursor = island.x1 + island_gap
             right_edge = max(right_edge, island.x1)
+            previous = island.x1
+        if previous is not None:
+            row_ends.append((last_cross, previous))
 
     site = nm(rules["site"]["width"])
     ring = nm(rules["rings"]["side_inset"])
-    needed = right_edge + nm(hard["device_to_ring"]) + ring if islands else site
+    needed = right_edge + clear + ring if islands else site
     sites = max(1, -(-needed // site))
+
+    # A row whose last cross segment lies out of reach of the right edge needs
+    # one more after its last island, at least the narrowest ringed cell from
+    # the edge.
+    grown = True
+    while grown:
+        grown = False
+        for last_cross, end in row_ends:
+            least = -(-(up(end + clear + cross_half) + narrowest) // site)
+            if sites * site - last_cross > reach and sites < least:
+                sites, grown = least, True
     if recipe.sites:
         if recipe.sites < sites:
             raise RhbdError(f"{cell}: recipe asks for {recipe.sites} sites, but the devices need {sites}")

@@ -13,6 +13,7 @@ from rhbd.layout.place import GRID, nm
 
 BEND    = 8
 MOVES   = ((1, 0), (-1, 0), (0, 1), (0, -1))
+NONE    = 4
 LOWER   = "Metal1"
 UPPER   = "Metal2"
 CUT     = "Via1"
@@ -21,7 +22,6 @@ ROUTERS = (LOWER, UPPER)
 # two-layer costs and bounds, all counts
 VIA         = 40
 UPPER_STEP  = 2
-NONE        = 4
 PRESENT     = 4
 HISTORY     = 8
 ROUNDS      = 40
@@ -29,7 +29,7 @@ WEIGHT      = 2
 EXPANSIONS  = 2_000_000
 PATCH_STEPS = 30
 GAP_ROUNDS  = 3
-TUNNEL      = 72
+WINDOW      = 2400   # nm beyond a net's terminals that its first search may use
 
 
 # ----------------------------------------------------------------------------
@@ -134,6 +134,7 @@ class Upper:
         self.upper = (max(self.via + nm(kit["Mn_c"]), self.half), self.via + nm(kit["Mn_c1"]))
 
         self.run = self.run_for(kit)
+        self.apart = self.apart_for(kit)
 
         offset, pitch = nm(site["metal2_offset"]), nm(site["metal2_pitch"])
         self.tracks = (grid.xs - offset) % pitch == 0
@@ -153,6 +154,11 @@ class Upper:
         spaced = 2 * via + nm(kit["V1_b"])
         filled = math.ceil(round(kit["Mn_d"] * 1e6) / (2 * half)) - 2 * (via + nm(kit["Mn_c1"]))
         return max(1, math.ceil(max(spaced, filled) / GRID))
+
+    @staticmethod
+    def apart_for(kit):
+        """Steps between two vias in either direction for the Via1 space."""
+        return math.ceil((2 * (nm(kit["V1_a"]) // 2) + nm(kit["V1_b"])) / GRID)
 
     def limits(self, edge_x, edge_y, height):
         grid = self.grid
@@ -283,15 +289,12 @@ def _route_net(grid, net, terminals, fixed, routed, cell):
 # ----------------------------------------------------------------------------
 # Two-layer search
 # ----------------------------------------------------------------------------
-# A state is a grid point on one of three layers: Metal1 before the first
-# via (0), Metal2 (1) and Metal1 after the last via down (2).  On Metal2 a
-# path runs vertically on the tracks only, never turns back and never
-# reverses its horizontal sense.  It may drop to Metal1 only after a full
-# run from its last via on that track or once it has left the track, and
-# it may pass under other nets' Metal2 in a straight Metal1 run at least a
-# full run long.  Vias sit on the tracks, so every two vias of a path keep
-# the Via1 space and every piece of Metal2 the Metal2 area.  A point costs
-# its step plus the extra cost in its layer's list, where -1 blocks it.
+# A state is a grid point on Metal1 (0) or Metal2 (1).  On Metal2 a path
+# runs vertically on the tracks only and never turns back.  Vias sit on the
+# tracks, and each queue entry carries the vias of its own path, so a new
+# via keeps the Via1 space to all of them, and a via down on the track of
+# the via up before it stands a full run away for the Metal2 area.  A point
+# costs its step plus the extra cost in its layer's list, where -1 blocks it.
 
 def _estimates(grid, goals, weight):
     """Weighted grid distance from every point to the nearest goal box."""
@@ -310,7 +313,7 @@ def _search_layers(grid, upper, costs, via_costs, sources, targets, goals):
     rows, columns = grid.rows, grid.columns
     size = rows * columns
     last_row, last_column = rows - 1, columns - 1
-    run_top = upper.run
+    run, apart = upper.run, upper.apart
     tracks = upper.tracks.tolist()
     lower_cost, upper_cost = costs
     estimate = _estimates(grid, goals, WEIGHT)
@@ -318,23 +321,28 @@ def _search_layers(grid, upper, costs, via_costs, sources, targets, goals):
     reverse = (1, 0, 3, 2, NONE + 1)
     far = 1 << 60
 
-    # One label per point and layer (state = layer * size + node), which
-    # keeps the search small.  Each queue entry carries its own chain of
-    # states, because a later, cheaper label at a point may have another
-    # run and sense than the one a waiting entry was grown from.
+    def spaced(vias, column, row):
+        for other_column, other_row in vias:
+            if abs(other_column - column) < apart and abs(other_row - row) < apart:
+                return False
+        return True
+
+    # One label per point and layer (state = layer * size + node) keeps the
+    # search small.  Each queue entry carries its own chain of states and
+    # vias, because a later, cheaper label at a point may have other vias
+    # behind it than the one a waiting entry was grown from.
     best = {}
     queue = []
     for layer, node, start in sources:
         state = layer * size + node
         if start < best.get(state, far):
             best[state] = start
-            queue.append((start + estimate[node], -start, state, NONE, run_top if layer == 1 else 0, 0,
-                          (state, None)))
+            queue.append((start + estimate[node], -start, state, NONE, (), (state, None)))
     heapq.heapify(queue)
 
     expansions = 0
     while queue:
-        _, negative, state, direction, run, sense, chain = pop(queue)
+        _, negative, state, direction, vias, chain = pop(queue)
         cost = -negative
         if best[state] < cost:
             continue
@@ -342,67 +350,27 @@ def _search_layers(grid, upper, costs, via_costs, sources, targets, goals):
         if expansions > EXPANSIONS:
             return None
         layer, node = divmod(state, size)
-        if layer != 1 and targets[node]:
+        if layer == 0 and targets[node]:
             path = []
             while chain:
                 step, chain = chain
-                step_layer, step_node = divmod(step, size)
-                path.append((1 if step_layer == 1 else 0,) + divmod(step_node, rows))
+                path.append((step // size,) + divmod(step % size, rows))
             return path[::-1]
         column, row = divmod(node, rows)
 
-        if layer != 1:
-            base = layer * size
-            for turn in range(4):
-                if turn == 0:
-                    if column == last_column:
-                        continue
-                    after = node + rows
-                elif turn == 1:
-                    if column == 0:
-                        continue
-                    after = node - rows
-                elif turn == 2:
-                    if row == last_row:
-                        continue
-                    after = node + 1
-                else:
-                    if row == 0:
-                        continue
-                    after = node - 1
-                extra = lower_cost[after]
-                if extra < 0:
-                    continue
-                total = cost + 1 + extra + (BEND if direction != NONE and turn != direction else 0)
-                following = base + after
-                if total < best.get(following, far):
-                    best[following] = total
-                    push(queue, (total + estimate[after], -total, following, turn, 0, 0, (following, chain)))
-            if layer == 0 and via_costs[node] >= 0:
-                total = cost + VIA + via_costs[node]
-                following = size + node
-                if total < best.get(following, far):
-                    best[following] = total
-                    push(queue, (total + estimate[node], -total, following, NONE, 0, 0, (following, chain)))
-            continue
-
         for turn in range(4):
-            if reverse[direction] == turn:
+            if layer and reverse[direction] == turn:
                 continue
-            if turn < 2:
-                if sense == (2 if turn == 0 else 1):
+            if turn == 0:
+                if column == last_column:
                     continue
-                if turn == 0:
-                    if column == last_column:
-                        continue
-                    after = node + rows
-                else:
-                    if column == 0:
-                        continue
-                    after = node - rows
-                next_sense, next_run = (1 if turn == 0 else 2), run_top
+                after = node + rows
+            elif turn == 1:
+                if column == 0:
+                    continue
+                after = node - rows
             else:
-                if not tracks[column]:
+                if layer and not tracks[column]:
                     continue
                 if turn == 2:
                     if row == last_row:
@@ -412,53 +380,27 @@ def _search_layers(grid, upper, costs, via_costs, sources, targets, goals):
                     if row == 0:
                         continue
                     after = node - 1
-                next_sense, next_run = sense, (run + 1 if run < run_top else run_top)
-            extra = upper_cost[after]
+            extra = (upper_cost if layer else lower_cost)[after]
             if extra < 0:
                 continue
-            total = cost + UPPER_STEP + extra + (BEND if direction != NONE and turn != direction else 0)
-            following = size + after
+            total = cost + (UPPER_STEP if layer else 1) + extra
+            if direction != NONE and turn != direction:
+                total += BEND
+            following = layer * size + after
             if total < best.get(following, far):
                 best[following] = total
-                push(queue, (total + estimate[after], -total, following, turn, next_run, next_sense,
-                             (following, chain)))
-        if run < run_top or via_costs[node] < 0:
+                push(queue, (total + estimate[after], -total, following, turn, vias, (following, chain)))
+
+        if via_costs[node] < 0 or not spaced(vias, column, row):
+            continue
+        if layer and vias and vias[-1][0] == column and abs(vias[-1][1] - row) < run:
             continue
         total = cost + VIA + via_costs[node]
-        following = 2 * size + node
+        following = (1 - layer) * size + node
         if total < best.get(following, far):
             best[following] = total
-            push(queue, (total + estimate[node], -total, following, NONE, 0, 0, (following, chain)))
-
-        # Straight Metal1 runs under other nets' Metal2, back up at a track
-        # at least a full run away, in a direction the path may still take.
-        for turn in range(4):
-            if reverse[direction] == turn or (turn < 2 and sense == (2 if turn == 0 else 1)):
-                continue
-            extra = lower_cost[node]
-            if extra < 0:
-                continue
-            step = (rows, -rows, 1, -1)[turn]
-            room = (last_column - column, column, last_row - row, row)[turn]
-            total = cost + 2 * VIA + via_costs[node] + extra
-            link = (node, chain)
-            place = node
-            for length in range(1, min(room, TUNNEL) + 1):
-                place += step
-                extra = lower_cost[place]
-                if extra < 0:
-                    break
-                total += 1 + extra
-                link = (place, link)
-                if length < run_top or via_costs[place] < 0:
-                    continue
-                arrive = total + via_costs[place]
-                following = size + place
-                if arrive < best.get(following, far):
-                    best[following] = arrive
-                    next_sense = sense if turn > 1 else (1 if turn == 0 else 2)
-                    push(queue, (arrive + estimate[place], -arrive, following, turn, 0, next_sense,
-                                 (following, link)))
+            push(queue, (total + estimate[node], -total, following, NONE, vias + ((column, row),),
+                         (following, chain)))
     return None
 
 
@@ -535,6 +477,19 @@ class Board:
 
 
 def _wire_net(board, net, terminals, drawn, others, upper_others, present, cell):
+    """Route a net within WINDOW of its terminals first, and over the whole cell if that fails."""
+    grid = board.grid
+    left = min(shape.box[0] for shape in terminals) - WINDOW
+    right = max(shape.box[2] for shape in terminals) + WINDOW
+    window = (grid.xs < left) | (grid.xs > right)
+    if window.any():
+        found = _wire_within(board, net, terminals, drawn, others, upper_others, present, cell, window)
+        if found is not None and not found.failed:
+            return found
+    return _wire_within(board, net, terminals, drawn, others, upper_others, present, cell, None)
+
+
+def _wire_within(board, net, terminals, drawn, others, upper_others, present, cell, window):
     grid, upper = board.grid, board.upper
 
     # hard keepouts of the other nets' drawn metal
@@ -554,6 +509,9 @@ def _wire_net(board, net, terminals, drawn, others, upper_others, present, cell)
     routed, history = board.routed, board.history
     lower_cost = numpy.where(lower_hard, -1, routed["lower"] * present + history["lower"])
     upper_cost = numpy.where(board.upper_hard, -1, routed["upper"] * present + history["upper"])
+    if window is not None:
+        lower_cost[window, :] = -1
+        upper_cost[window, :] = -1
     upright = numpy.where(upright_hard, 1 << 20, routed["upright"])
     lying = numpy.where(lying_hard, 1 << 20, routed["lying"])
     standing = upright <= lying
@@ -625,8 +583,8 @@ def _wire_net(board, net, terminals, drawn, others, upper_others, present, cell)
         failed = patches is None
         own += patches or []
         items += [(LOWER, box) for box in patches or []]
-    lower_fillers = close(own, grid.space, lambda box: _clear(grid, box, others))
-    upper_fillers = close([box for layer, box in items if layer == UPPER], upper.space,
+    lower_fillers = close(own, grid.space, 2 * grid.half, lambda box: _clear(grid, box, others))
+    upper_fillers = close([box for layer, box in items if layer == UPPER], upper.space, 2 * upper.half,
                           lambda box: _clear_upper(upper, box, upper.reserved + upper_others))
     failed = failed or lower_fillers is None or upper_fillers is None
     items += [(LOWER, box) for box in lower_fillers or []] + [(UPPER, box) for box in upper_fillers or []]
@@ -671,16 +629,18 @@ def _negotiate(grid, upper, drawing, nets, order):
         Board.count(board.drawn, rects, 1)
 
     wirings = {}
-    pending = list(order)
+    reroute = list(order)
+    stalled = None
     present = PRESENT
     for round_index in range(ROUNDS):
-        for net in pending:
+        for net in reroute:
             old = wirings.pop(net, None)
             if old:
                 Board.count(board.routed, old.rects, -1)
+            routed_items = [item for wiring in wirings.values() for item in wiring.items]
             others = [shape.box for shape in drawing.metal if shape.net != net]
-            others += [box for wiring in wirings.values() for layer, box in wiring.items if layer == LOWER]
-            upper_others = [box for wiring in wirings.values() for layer, box in wiring.items if layer == UPPER]
+            others += [box for layer, box in routed_items if layer == LOWER]
+            upper_others = [box for layer, box in routed_items if layer == UPPER]
             wiring = _wire_net(board, net, nets[net], drawn.get(net, []), others, upper_others, present,
                                drawing.cell)
             if wiring is None:
@@ -690,44 +650,73 @@ def _negotiate(grid, upper, drawing, nets, order):
         pending = [net for net in order if _conflicts(board, wirings[net]) or wirings[net].failed]
         if not pending:
             return {net: wirings[net].items for net in order}
+
+        # Nets that overlap round after round are often walled in by nets
+        # that overlap nothing, so then every net is routed again.
+        reroute = list(order) if pending == stalled else pending
+        stalled = pending
         present = present * 3 // 2
     raise RhbdError(f"{drawing.cell}: net {pending[0]} is left unrouted after {ROUNDS} rounds")
 
 
 # ----------------------------------------------------------------------------
-# Metal1 area
+# Metal area and gaps within one net
 # ----------------------------------------------------------------------------
 
-def _clear(grid, box, others):
+def _crowds(box, others, clearance):
     x0, y0, x1, y1 = box
-    if x0 < grid.space // 2 or x1 > grid.width - grid.space // 2:
-        return False
-    for other in others:
-        space = grid.clearance(other)
-        if x0 < other[2] + space and x1 > other[0] - space and y0 < other[3] + space and y1 > other[1] - space:
-            return False
-    return True
+    for ox0, oy0, ox1, oy1 in others:
+        space = clearance((ox0, oy0, ox1, oy1))
+        if x0 < ox1 + space and x1 > ox0 - space and y0 < oy1 + space and y1 > oy0 - space:
+            return True
+    return False
+
+
+def _clear(grid, box, others):
+    edge = grid.space // 2
+    return edge <= box[0] and box[2] <= grid.width - edge and not _crowds(box, others, grid.clearance)
 
 
 def _clear_upper(upper, box, others):
-    x0, y0, x1, y1 = box
-    grid = upper.grid
     edge = upper.space // 2
-    if x0 < edge or x1 > grid.width - edge or y0 < edge or y1 > upper.height - edge:
-        return False
-    for other in others:
-        space = upper.clearance(other)
-        if x0 < other[2] + space and x1 > other[0] - space and y0 < other[3] + space and y1 > other[1] - space:
-            return False
-    return True
+    x0, y0, x1, y1 = box
+    inside = edge <= x0 and x1 <= upper.grid.width - edge and edge <= y0 and y1 <= upper.height - edge
+    return inside and not _crowds(box, others, upper.clearance)
 
 
-def close(boxes, space, clear):
+def _corners(box):
+    return (box.left, box.bottom, box.right, box.top)
+
+
+def _fillers(pair, least):
+    """Candidate boxes over one gap: the facing stretch, that stretch at the least width, the whole pair."""
+    whole = pair.bbox()
+    first, second = pair.first.bbox(), pair.second.bbox()
+    found = []
+    if first.height() == 0 and second.height() == 0:
+        low, high = max(first.left, second.left), min(first.right, second.right)
+        if high > low:
+            found.append((low, whole.bottom, high, whole.top))
+            if high - low < least and whole.width() > high - low:
+                low = max(whole.left, min(low, high - least))
+                found.append((low, whole.bottom, min(whole.right, low + least), whole.top))
+    elif first.width() == 0 and second.width() == 0:
+        low, high = max(first.bottom, second.bottom), min(first.top, second.top)
+        if high > low:
+            found.append((whole.left, low, whole.right, high))
+            if high - low < least and whole.height() > high - low:
+                low = max(whole.bottom, min(low, high - least))
+                found.append((whole.left, low, whole.right, min(whole.top, low + least)))
+    found.append((whole.left, whole.bottom, whole.right, whole.top))
+    return [box for box in found if box[2] > box[0] and box[3] > box[1]]
+
+
+def close(boxes, space, least, clear):
     """Fillers over every gap or notch narrower than space between shapes of one net and layer.
 
-    Each filler is the box of one edge pair of the space check, which lies
-    between the two shapes; None if a filler would come too close to
-    another net or gaps remain after GAP_ROUNDS passes.
+    Each gap of the space check takes the first of its candidate fillers that
+    keeps the least width and the space to every other net; None if a gap
+    takes none or gaps remain after GAP_ROUNDS passes.
     """
     fillers = []
     for _ in range(GAP_ROUNDS):
@@ -735,14 +724,19 @@ def close(boxes, space, clear):
         for box in boxes + fillers:
             region.insert(db.Box(*box))
         region.merge()
-        found = sorted({(pair.bbox().left, pair.bbox().bottom, pair.bbox().right, pair.bbox().top)
-                        for pair in region.space_check(space).each()})
-        if not found:
+        pairs = sorted(region.space_check(space).each(), key=lambda pair: _corners(pair.bbox()))
+        if not pairs:
             return fillers
-        for box in found:
-            if box[2] <= box[0] or box[3] <= box[1] or not clear(box):
+        for pair in pairs:
+            for box in _fillers(pair, least):
+                grown = region + db.Region(db.Box(*box))
+                grown.merge()
+                if clear(box) and grown.width_check(least).is_empty():
+                    fillers.append(box)
+                    region = grown
+                    break
+            else:
                 return None
-            fillers.append(box)
     return None
 
 
