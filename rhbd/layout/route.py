@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # route.py  maze router in Metal1, or Metal1 and Metal2
 # ----------------------------------------------------------------------------
+import contextlib
+import gc
 import heapq
 import math
 from dataclasses import dataclass, field
@@ -298,110 +300,233 @@ def _route_net(grid, net, terminals, fixed, routed, cell):
 
 def _estimates(grid, goals, weight):
     """Weighted grid distance from every point to the nearest goal box."""
-    columns = numpy.arange(grid.columns)
-    rows = numpy.arange(grid.rows)
+    columns = numpy.arange(grid.columns, dtype=numpy.int64)
+    rows = numpy.arange(grid.rows, dtype=numpy.int64)
     best = None
     for c0, c1, r0, r1 in goals:
-        across = numpy.maximum(0, numpy.maximum(c0 - columns, columns - c1))
-        along = numpy.maximum(0, numpy.maximum(r0 - rows, rows - r1))
+        across = numpy.maximum(0, numpy.maximum(c0 - columns, columns - c1)) * weight
+        along = numpy.maximum(0, numpy.maximum(r0 - rows, rows - r1)) * weight
         gap = across[:, None] + along[None, :]
-        best = gap if best is None else numpy.minimum(best, gap)
-    return (best * weight).ravel().tolist()
+        best = gap if best is None else numpy.minimum(best, gap, out=best)
+
+    # A search reads a small part of the grid only, so the values are read
+    # through a memoryview rather than converted to a list.
+    return memoryview(best.ravel())
 
 
-def _search_layers(grid, upper, costs, via_costs, sources, targets, goals):
+def _steps(grid, upper, costs):
+    """Extra cost of each step per layer and turn, -1 where it leaves the grid or is barred."""
+    rows, columns = grid.rows, grid.columns
+    blank = [-1] * rows
+    found = []
+    for layer, cost in enumerate(costs):
+        right = cost[rows:]
+        right += blank
+        left = blank + cost[:-rows]
+        up = cost[1:]
+        up.append(-1)
+        up[rows - 1::rows] = [-1] * columns
+        down = [-1] + cost[:-1]
+        down[::rows] = [-1] * columns
+        if layer:
+            for column, track in enumerate(upper.tracks.tolist()):
+                if not track:
+                    up[column * rows:(column + 1) * rows] = blank
+                    down[column * rows:(column + 1) * rows] = blank
+        found.append((right, left, up, down))
+    return found
+
+
+def _search_layers(grid, upper, costs, via_costs, sources, targets, goals, steps=None):
     rows, columns = grid.rows, grid.columns
     size = rows * columns
-    last_row, last_column = rows - 1, columns - 1
     run, apart = upper.run, upper.apart
-    tracks = upper.tracks.tolist()
-    lower_cost, upper_cost = costs
+    (lower_right, lower_left, lower_up, lower_down), (upper_right, upper_left, upper_up, upper_down) = \
+        steps or _steps(grid, upper, costs)
     estimate = _estimates(grid, goals, WEIGHT)
+    spread = int(estimate.obj.max()) + 1
     push, pop = heapq.heappush, heapq.heappop
-    reverse = (1, 0, 3, 2, NONE + 1)
+    bend, via, upper_step, limit, none = BEND, VIA, UPPER_STEP, EXPANSIONS, NONE
     far = 1 << 60
-
-    def spaced(vias, column, row):
-        for other_column, other_row in vias:
-            if abs(other_column - column) < apart and abs(other_row - row) < apart:
-                return False
-        return True
 
     # One label per point and layer (state = layer * size + node) keeps the
     # search small.  Each queue entry carries its own chain of states and
     # vias, because a later, cheaper label at a point may have other vias
     # behind it than the one a waiting entry was grown from.
-    best = {}
+    #
+    # An entry leads with (cost + estimate) * spread + estimate, which sorts
+    # as (cost + estimate, -cost) would in one comparison.  A state never
+    # takes the same cost twice, so the state decides every remaining tie
+    # and the fields after it are never compared.
+    best = [far] * (2 * size)
     queue = []
     for layer, node, start in sources:
         state = layer * size + node
-        if start < best.get(state, far):
+        if start < best[state]:
             best[state] = start
-            queue.append((start + estimate[node], -start, state, NONE, (), (state, None)))
+            guess = estimate[node]
+            key = (start + guess) * spread + guess
+            queue.append((key, state, start, NONE, (), (state, None)))
     heapq.heapify(queue)
 
+    # Each layer's moves are written out in turn order (right, left, up,
+    # down), with the via last.
     expansions = 0
     while queue:
-        _, negative, state, direction, vias, chain = pop(queue)
-        cost = -negative
+        _, state, cost, direction, vias, chain = pop(queue)
         if best[state] < cost:
             continue
         expansions += 1
-        if expansions > EXPANSIONS:
+        if expansions > limit:
             return None
-        layer, node = divmod(state, size)
-        if layer == 0 and targets[node]:
-            path = []
-            while chain:
-                step, chain = chain
-                path.append((step // size,) + divmod(step % size, rows))
-            return path[::-1]
-        column, row = divmod(node, rows)
 
-        for turn in range(4):
-            if layer and reverse[direction] == turn:
-                continue
-            if turn == 0:
-                if column == last_column:
-                    continue
+        if state < size:
+            node = state
+            if targets[node]:
+                path = []
+                while chain:
+                    step, chain = chain
+                    path.append((step // size,) + divmod(step % size, rows))
+                return path[::-1]
+            base = cost + 1
+            turned = base if direction == none else base + bend
+
+            # Metal1 moves
+            extra = lower_right[node]
+            if extra >= 0:
                 after = node + rows
-            elif turn == 1:
-                if column == 0:
-                    continue
+                total = (base if direction == 0 else turned) + extra
+                if total < best[after]:
+                    best[after] = total
+                    guess = estimate[after]
+                    key = (total + guess) * spread + guess
+                    push(queue, (key, after, total, 0, vias, (after, chain)))
+            extra = lower_left[node]
+            if extra >= 0:
                 after = node - rows
-            else:
-                if layer and not tracks[column]:
-                    continue
-                if turn == 2:
-                    if row == last_row:
-                        continue
-                    after = node + 1
-                else:
-                    if row == 0:
-                        continue
-                    after = node - 1
-            extra = (upper_cost if layer else lower_cost)[after]
+                total = (base if direction == 1 else turned) + extra
+                if total < best[after]:
+                    best[after] = total
+                    guess = estimate[after]
+                    key = (total + guess) * spread + guess
+                    push(queue, (key, after, total, 1, vias, (after, chain)))
+            extra = lower_up[node]
+            if extra >= 0:
+                after = node + 1
+                total = (base if direction == 2 else turned) + extra
+                if total < best[after]:
+                    best[after] = total
+                    guess = estimate[after]
+                    key = (total + guess) * spread + guess
+                    push(queue, (key, after, total, 2, vias, (after, chain)))
+            extra = lower_down[node]
+            if extra >= 0:
+                after = node - 1
+                total = (base if direction == 3 else turned) + extra
+                if total < best[after]:
+                    best[after] = total
+                    guess = estimate[after]
+                    key = (total + guess) * spread + guess
+                    push(queue, (key, after, total, 3, vias, (after, chain)))
+
+            # via up
+            extra = via_costs[node]
             if extra < 0:
                 continue
-            total = cost + (UPPER_STEP if layer else 1) + extra
-            if direction != NONE and turn != direction:
-                total += BEND
-            following = layer * size + after
-            if total < best.get(following, far):
-                best[following] = total
-                push(queue, (total + estimate[after], -total, following, turn, vias, (following, chain)))
+            column, row = divmod(node, rows)
+            for other_column, other_row in vias:
+                if -apart < other_column - column < apart and -apart < other_row - row < apart:
+                    break
+            else:
+                total = cost + via + extra
+                following = node + size
+                if total < best[following]:
+                    best[following] = total
+                    guess = estimate[node]
+                    key = (total + guess) * spread + guess
+                    push(queue, (key, following, total, none, vias + ((column, row),), (following, chain)))
+            continue
 
-        if via_costs[node] < 0 or not spaced(vias, column, row):
+        node = state - size
+        base = cost + upper_step
+        turned = base if direction == none else base + bend
+
+        # Metal2 moves, never straight back and vertical on the tracks only
+        if direction != 1:
+            extra = upper_right[node]
+            if extra >= 0:
+                after = node + rows
+                total = (base if direction == 0 else turned) + extra
+                following = after + size
+                if total < best[following]:
+                    best[following] = total
+                    guess = estimate[after]
+                    key = (total + guess) * spread + guess
+                    push(queue, (key, following, total, 0, vias, (following, chain)))
+        if direction != 0:
+            extra = upper_left[node]
+            if extra >= 0:
+                after = node - rows
+                total = (base if direction == 1 else turned) + extra
+                following = after + size
+                if total < best[following]:
+                    best[following] = total
+                    guess = estimate[after]
+                    key = (total + guess) * spread + guess
+                    push(queue, (key, following, total, 1, vias, (following, chain)))
+        if direction != 3:
+            extra = upper_up[node]
+            if extra >= 0:
+                after = node + 1
+                total = (base if direction == 2 else turned) + extra
+                following = after + size
+                if total < best[following]:
+                    best[following] = total
+                    guess = estimate[after]
+                    key = (total + guess) * spread + guess
+                    push(queue, (key, following, total, 2, vias, (following, chain)))
+        if direction != 2:
+            extra = upper_down[node]
+            if extra >= 0:
+                after = node - 1
+                total = (base if direction == 3 else turned) + extra
+                following = after + size
+                if total < best[following]:
+                    best[following] = total
+                    guess = estimate[after]
+                    key = (total + guess) * spread + guess
+                    push(queue, (key, following, total, 3, vias, (following, chain)))
+
+        # via down, a full run from the via up on the same track
+        extra = via_costs[node]
+        if extra < 0:
             continue
-        if layer and vias and vias[-1][0] == column and abs(vias[-1][1] - row) < run:
-            continue
-        total = cost + VIA + via_costs[node]
-        following = (1 - layer) * size + node
-        if total < best.get(following, far):
-            best[following] = total
-            push(queue, (total + estimate[node], -total, following, NONE, vias + ((column, row),),
-                         (following, chain)))
+        column, row = divmod(node, rows)
+        for other_column, other_row in vias:
+            if -apart < other_column - column < apart and -apart < other_row - row < apart:
+                break
+        else:
+            if vias and vias[-1][0] == column and -run < vias[-1][1] - row < run:
+                continue
+            total = cost + via + extra
+            if total < best[node]:
+                best[node] = total
+                guess = estimate[node]
+                key = (total + guess) * spread + guess
+                push(queue, (key, node, total, none, vias + ((column, row),), (node, chain)))
     return None
+
+
+@contextlib.contextmanager
+def _collector_paused():
+    """Hold off the cycle collector, which would scan every queue entry of a long search over and over."""
+    enabled = gc.isenabled()
+    gc.disable()
+    try:
+        yield
+    finally:
+        if enabled:
+            gc.enable()
 
 
 def _bounds(mask):
@@ -412,6 +537,15 @@ def _bounds(mask):
 
 def _flat(mask):
     return mask.ravel().tolist()
+
+
+def _cut(grid, via_costs, box, margin):
+    """Block the vias strictly within margin around box, as Grid.mark would."""
+    c0, c1, r0, r1 = (int(value) for value in grid.span(box, margin, margin))
+    if c1 > c0 and r1 > r0:
+        blocked = [-1] * (r1 - r0)
+        for column in range(c0, c1):
+            via_costs[column * grid.rows + r0:column * grid.rows + r1] = blocked
 
 
 # ----------------------------------------------------------------------------
@@ -521,7 +655,8 @@ def _wire_within(board, net, terminals, drawn, others, upper_others, present, ce
                            + history["via"])
     costs = (_flat(lower_cost), _flat(upper_cost))
     lower_flat, upper_flat = costs
-    cuts = numpy.zeros_like(lower_hard)
+    via_flat = _flat(via_base)
+    steps = None
 
     items = []
     lower_nodes, upper_nodes, vias = [], [], []
@@ -539,8 +674,10 @@ def _wire_within(board, net, terminals, drawn, others, upper_others, present, ce
             sources = [(0, node, lower_flat[node]) for node in numpy.flatnonzero(lower_tree).tolist()]
             sources += [(1, node, upper_flat[node]) for node in numpy.flatnonzero(upper_tree).tolist()]
             targets = [goals[index] for index in range(len(reach)) if index not in joined]
-            path = _search_layers(grid, upper, costs, _flat(numpy.where(cuts, -1, via_base)), sources,
-                                  _flat(waiting), targets)
+            steps = steps or _steps(grid, upper, costs)
+            with _collector_paused():
+                path = _search_layers(grid, upper, costs, via_flat, sources, waiting.ravel().tobytes(),
+                                      targets, steps)
             if path is None:
                 return None
         end = path[-1][1:]
@@ -569,7 +706,7 @@ def _wire_within(board, net, terminals, drawn, others, upper_others, present, ce
                 vias.append((column * grid.rows + row, upright_landing))
                 items += [(CUT, upper.cut(x, y)), (LOWER, upper.landing(x, y, upright_landing)),
                           (UPPER, upper.top(x, y))]
-                grid.mark(cuts, upper.cut(x, y), upper.via_space + upper.via)
+                _cut(grid, via_flat, upper.cut(x, y), upper.via_space + upper.via)
             start = index
 
     # Metal1 area of the pieces that hold a via landing, then the gaps and
