@@ -12,6 +12,9 @@ from rhbd.liberty import corner_name, corners, parse
 
 # the stated point of every delay, transition and energy figure
 POINT = (0.0966, 0.0234)
+# data and clock transition of every setup and hold figure
+CONSTRAINT_POINT = (0.0966, 0.0966)
+CONSTRAINTS = (("setup_rising", "setup"), ("hold_rising", "hold"))
 KIT_LIBERTY = Path("libs.ref/sg13g2_stdcell/lib")
 PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
@@ -81,6 +84,19 @@ def figures(cell_group):
     inputs = sorted(name for name, pin in pins.items() if pin.attributes.get("direction") == "input")
     for name in inputs:
         result[f"{name} capacitance (fF)"] = float(pins[name].attributes["capacitance"]) * 1000
+    for name in inputs:
+        for timing_type, label in CONSTRAINTS:
+            groups = [timing for timing in pins[name].children("timing")
+                      if timing.attributes.get("timing_type") == timing_type]
+            if not groups:
+                continue
+            where = f"{cell} {label} of {name}"
+            if len(groups) != 1:
+                raise RhbdError(f"{where}: expected one {timing_type} group, found {len(groups)}")
+            related = groups[0].attributes.get("related_pin")
+            for group, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+                value = lookup(_single(groups[0], group, where), where, CONSTRAINT_POINT)
+                result[f"{name} {label} to {related}, {name} {edge} (ps)"] = value * 1000
     outputs = sorted(name for name, pin in pins.items() if pin.attributes.get("direction") == "output")
     for output in outputs:
         timings = {timing.attributes.get("related_pin"): timing for timing in pins[output].children("timing")}

@@ -33,6 +33,16 @@ def test_kit_inverter_figures_at_the_point(kit_tt):
     assert found["Area (um2)"] == pytest.approx(5.4432)
 
 
+# Bilinear by hand in the kit's 4 x 4 tables of sg13g2_dfrbp_1 (index 0.0186
+# and 0.51636 ns), 15.67 % of the way along both indices
+def test_kit_flip_flop_setup_and_hold_at_the_point(kit_tt):
+    found = compare.figures(kit_tt["sg13g2_dfrbp_1"])
+    assert found["D setup to CLK, D rise (ps)"] == pytest.approx(125.78, abs=0.05)
+    assert found["D setup to CLK, D fall (ps)"] == pytest.approx(123.19, abs=0.05)
+    assert found["D hold to CLK, D rise (ps)"] == pytest.approx(-68.77, abs=0.05)
+    assert "CLK to Q rise delay (ps)" in found
+
+
 def test_point_between_grid_lines_is_interpolated():
     group = grid([0.05, 0.15], [0.01, 0.03], [[1.0, 3.0], [5.0, 7.0]])
     # 0.0966 is 46.6 % of the way down, 0.0234 is 67 % across
