@@ -9,15 +9,12 @@ CONFIG   := signoff/rhbd.toml
 # The library is the cell list of the sign-off configuration, so a cell folder
 # whose layout is not drawn yet stays out of every build.
 CELLS    := $(shell $(BASE) -c "import tomllib; print(' '.join(tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
-# The flip-flop has no sequential characteriser yet, so it stays out of the
-# Liberty files and the Verilog written from them.
-SEQUENTIAL := rhbd_dffdice_x1
-LOGIC    := $(filter-out rhbd_tap rhbd_fill% $(SEQUENTIAL),$(CELLS))
+LOGIC    := $(filter-out rhbd_tap rhbd_fill%,$(CELLS))
 TT_LIB   := build/lib/rhbd_tt_1p20V_25C.lib
 PROOFS   := proof_inv_full proof_inv_inner proof_ring
 LOCK_DIR ?= ../shared/lock
 
-.PHONY: all venv cells lib views compare placement proofs block unit signoff test lock lclayout-trial clean
+.PHONY: all venv cells lib views compare placement proofs block unit signoff hand test lock lclayout-trial clean
 
 all: signoff
 
@@ -44,7 +41,7 @@ cells: venv
 lib: cells
 	signoff extract $(CONFIG)
 	$(PYTHON) -m rhbd.characterise $(LOGIC)
-	$(PYTHON) -m rhbd.liberty $(filter-out $(SEQUENTIAL),$(CELLS))
+	$(PYTHON) -m rhbd.liberty $(CELLS)
 	$(PYTHON) -m rhbd.verilog $(TT_LIB)
 
 views: lib
@@ -104,7 +101,11 @@ unit: venv
 signoff: lib block
 	signoff run $(CONFIG)
 
-test: unit proofs signoff
+# The flip-flop's CLK to Q delay in the Liberty file against a deck of its own
+hand: lib
+	$(PYTHON) -m rhbd.handcheck
+
+test: unit proofs signoff hand
 
 # The engine trial of the datasheet runs in a venv of its own, which CI never
 # builds. lclayout 0.0.18 stops in its notch filling under klayout 0.30.12,

@@ -449,6 +449,46 @@ against the kit's 0.1274 ns and 0.1179 ns, 9 % and 13 % faster. The kit's tables
 slower than its own extracted layout over the middle of the grid, so the comparison in Section 7
 favours the rhbd cells by about that much at that point.
 
+The flip-flop rhbd_dffdice_x1 is characterised on the same netlist and corners by the
+sequential part of ``rhbd.characterise``, and its Liberty cell carries an ``ff`` group. Its method
+differs from that of the gates as listed below.
+
+.. list-table:: Flip-flop characterisation method
+   :header-rows: 1
+   :widths: 25 60
+
+   * - Item
+     - Method
+   * - CLK to Q
+     - rise and fall delay and transition on the 7 x 7 grid (CLK transition by Q load), each point
+       run after the output has settled from the edge that sets the old state
+   * - Setup and hold
+     - for D rising and D falling against the rising CLK edge, on a 3 x 3 grid of D and CLK
+       transitions (0.0186, 0.3294 and 1.263 ns), at the least load; the least setup or hold at
+       which Q takes D with a CLK to Q delay at most 10 % longer than with D far from the edge,
+       found by 10 bisection steps from a bracket whose two ends are checked first, and the
+       passing end is reported
+   * - Pin capacitance
+     - CLK and D, charge over swing as for the gates
+   * - Internal energy
+     - CLK edges with no data change on the CLK pin, and CLK edges that change Q on the CLK to Q
+       arc, without the clock's own energy
+   * - Leakage
+     - for each stored value, the mean over the four CLK and D states
+   * - Verilog
+     - ``specify`` delays as for the gates; ``$setup`` and ``$hold`` the larger of the rise and
+       fall constraint at 0.0966 ns on both axes
+
+signoff's arcs check runs the cell at the setup and hold of one grid point, which it draws
+itself, and 30 % short of them. The cell must work at the first and be disturbed at the second. A
+negative value is held to the same test, so every point of the grid is meant to be true.
+
+The CLK to Q delay is checked once more by a deck of its own (``rhbd.handcheck``, run by
+``make hand`` in ``make test``). It simulates the extracted flip-flop at tt with a 0.0966 ns clock
+ramp and a load of 0.3 pF, where the Q rise and fall delays differ by 12 to 14 %, and compares
+both with the typical Liberty table within 5 %, so a swapped edge and a factor of 2 are caught.
+At 0.0234 pF the two delays lie only 2.5 % apart, which is why the larger load is used.
+
 7. Kit comparison
 =================
 
@@ -493,14 +533,21 @@ settings are listed below.
        buffer
    * - Libraries
      - rhbd tt as the typical and rhbd ss as the slow Liberty; no kit cell
+   * - Rail vias
+     - every Via1 to Via3 stack of the power grid that comes within the Metal2 or Metal3
+       spacing of a cell's metal is removed before detailed routing (``strap_vias.tcl``), and
+       a rail left with no stack stops the flow
 
 The block follows the test chip of the reference study (Impact of adjacent transistors on the SEU
 sensitivity of DICE flip-flop, Section 4.1) as far as the cells allow.
-It holds the next-state logic of a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, with the zero
-state included) and a pattern compare of an observed word against the state, and two revision
-bits driven by rhbd_tiehi and rhbd_tielo instantiated by name. The state and observed registers
-are ports until the flip-flops exist. The figures below come from ``make block`` on a fresh clone
-of commit adb1486, read from the final database.
+It holds a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, with the zero state included, so the
+register needs no reset) and a 16-bit shift register fed by the bit that leaves it, both of
+rhbd_dffdice_x1 on one clock port. Each output bit of ``difference`` checks one bit of the
+32-bit history against the feedback of the 16 bits before it, so an upset in either register
+shows at once, and ``mismatch`` is their OR. Two revision bits are driven by rhbd_tiehi and
+rhbd_tielo, instantiated by name. The block is timed at tt against a 10 ns clock on its clock
+port. The figures below come from ``make block`` on the tree of the commit that added the
+registers, read from the final database and the flow's logs.
 
 .. list-table:: rhbd_demo
    :header-rows: 1
@@ -508,22 +555,30 @@ of commit adb1486, read from the final database.
 
    * - Figure
      - Value
+   * - Flip-flops
+     - 32 rhbd_dffdice_x1
    * - Logic cells
-     - 235 (79 rhbd_inv_x1, 89 rhbd_nand2_x1, 65 rhbd_buf_x2, 1 rhbd_tiehi, 1 rhbd_tielo)
+     - 578 (195 rhbd_inv_x1, 359 rhbd_nand2_x1, 22 rhbd_buf_x2, 1 rhbd_tiehi, 1 rhbd_tielo)
+   * - Clock tree
+     - 5 rhbd_buf_x2 (two on every clock path) and 3 rhbd_inv_x1 dummy loads, counted in the
+       logic cells
    * - End caps and fill
-     - 30 rhbd_tap, 300 rhbd_fill_x4, 72 rhbd_fill_x2, 68 rhbd_fill_x1
+     - 62 rhbd_tap, 1281 rhbd_fill_x4, 170 rhbd_fill_x2, 160 rhbd_fill_x1
    * - Die and core
-     - 103.68 x 99.96 um, core 90.24 x 88.2 um in 15 rows
+     - 195.84 x 194.04 um, core 182.4 x 182.28 um in 31 rows
    * - Utilisation
-     - 50 % (3974 um2 of cells)
+     - 52 % (17200 um2 of cells, 8399 um2 of them flip-flops)
+   * - Worst setup slack at tt
+     - 5.45 ns
+   * - Rail vias removed
+     - 58 stacks (174 vias)
    * - Flow stages
-     - 23.8 s on 8 cores and 26.3 s under ``taskset -c 0,1``, summed over the stage logs from
-       floorplan to the final database
+     - 133 s on 8 cores, summed over the stage logs from synthesis to the final database
 
 signoff's routed check passes on this block: every row cell is used as now drawn, and the block's
-GDS is clean in the kit's DRC decks and matches its netlist in LVS (908 devices). That check
-judges neither timing, antennas nor density, and the flow's metal fill step is not run. The block
-is timed only at tt, against a 10 ns virtual clock.
+GDS is clean in the kit's DRC decks and matches its netlist in LVS (3818 devices). That check
+judges neither timing, antennas nor density, and the flow's metal fill step is not run. The
+block is timed only at tt.
 
 9. CI run time
 ==============

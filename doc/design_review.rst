@@ -69,8 +69,8 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        buffer.
      - rhbd_buf_x2 is drawn, characterised and signed off with the other cells, and the routed
        block rhbd_demo is synthesised, placed, buffered and routed with it as the flow's only
-       buffer (``make block``, signoff's routed check). The block has no clock yet, so clock tree
-       synthesis with rhbd_buf_x2 is open under ``library:block:registers``.
+       buffer (``make block``, signoff's routed check). Clock tree synthesis builds the clock
+       tree of the block's 32 flip-flops from rhbd_buf_x2.
    * - DR-5
      - high
      - By the plan's own numbers CI overran 60 minutes on 2 cores (characterisation from 6 to
@@ -161,3 +161,58 @@ CI by ``tests/test_review_cases.py``, which holds each result below. The figures
      - The rule applies to rhbd_dffdice_x1 only (``topology.sharing_rule_cells`` in
        ``rules/rhbd.toml``).
      - Not built yet. Open under ``library:cell:rhbd_dffdicecom_x1``.
+
+3. Flip-flop Metal2 and the block's rail vias
+=============================================
+
+With registers of rhbd_dffdice_x1 in rhbd_demo, the first routed block failed signoff's routed
+check with 55 M2.b errors and an LVS short to VDD. The power grid places a Via1 stack wherever a
+Metal4 strap crosses a rail. The grid is built before placement and takes no account of the
+Metal2 inside the cells, and the Metal2 pad of each stack reaches 0.145 um from the rail's centre
+line, while the flip-flop's Metal2 came within 0.14 um of its VDD edge. Two fixes were weighed: a
+template rule keeping cell Metal2 at least 0.36 um from each row edge (0.5 V1.a + M2.c1 + M2.b),
+and a flow step that removes every grid via stack near a cell's Metal2 or Metal3 once placement
+is final.
+
+The template rule was put to a review by a reviewer who had only the specification, the plan and
+the rule. Its findings are below, each from its own OpenROAD and DRC runs on drawn mocks.
+
+.. list-table:: Review of the Metal2 rail rule
+   :header-rows: 1
+   :widths: 6 7 45 42
+
+   * - ID
+     - Severity
+     - Failing case
+     - Proposed fix
+   * - MR-1
+     - high
+     - With a Metal4 strap narrower than 1.12 um, pdngen places two rows of Via1 on a 0.72 um
+       rail, whose Metal2 reaches 0.350 um from the rail's centre line. Cell Metal2 at 0.36 um
+       then fails M2.b twice in the main deck (straps of 0.48 and 0.80 um); 0.56 um is clean.
+       With straps of 1.12 um or more the pad reaches 0.145 um and 0.36 um is clean.
+     - ``-max_rows 1`` on the Metal1 to Metal4 connection, a stated strap width of at least
+       1.2 um, and a block check of the grid's pad reach.
+   * - MR-2
+     - low
+     - A cell Metal2 shape 0.40 um wide and 2.0 um long at 0.36 um from the edge fails M2.e
+       twice, because wide Metal2 needs 0.24 um. No rhbd cell draws Metal2 that wide.
+     - Hold wide Metal2 0.385 um from the edge, or keep it 1 um away.
+   * - MR-3
+     - note
+     - Straps of 0.48 and 0.80 um with single via rows break M2.d and M3.d in the maximal deck
+       on the grid's own pads. A 2.2 um strap is clean.
+     - Keep the straps wide.
+
+The rule was then tried on rhbd_dffdice_x1. With it, the generator left net sn1 unrouted after
+40 rounds (670 s of CPU), where it routed without the rule. By the reviewer's arithmetic the
+rule leaves 13 horizontal Metal2 tracks of 0.41 um pitch instead of 14. The rule was therefore
+not taken, and the flow step was (``flow/platform/strap_vias.tcl``,
+run by the flow just before detailed routing, after every placement and repair step). It reads
+each via's own geometry, so MR-1 does not apply to it, and the block's straps are 1.44 um wide.
+In rhbd_demo it removes 58 stacks (174 vias), and it stops the flow if a supply net, a
+rail or a rail's last stack is missing. The step was not put to a review of its own. Its tests
+(``tests/test_strap_vias.py``) run OpenROAD on small blocks: a stack one database unit inside the
+Metal2 spacing is removed and one at the spacing kept, in every row orientation, and each stop is
+reached. Like MR-2, the step holds every shape to the least spacing and not to the wide-metal
+spacing, which one test keeps as a listed miss (``library:miss:strap_vias_wide_metal``).

@@ -69,6 +69,110 @@ rhbd_buf_x2 beside sg13g2_buf_2.
      - 15.4
      - 1.20
 
+rhbd_dffdice_x1 beside sg13g2_dfrbp_1.
+
+.. list-table:: rhbd_dffdice_x1 and sg13g2_dfrbp_1
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 262
+     - 52.6
+     - 4.99
+     - 262
+     - 52.6
+     - 4.99
+   * - Leakage (pW)
+     - 1892
+     - 567
+     - 3.34
+     - 10314
+     - 2634
+     - 3.92
+   * - CLK capacitance (fF)
+     - 3.32
+     - 2.8
+     - 1.19
+     - 3.2
+     - 2.61
+     - 1.23
+   * - D capacitance (fF)
+     - 3.52
+     - 1.55
+     - 2.27
+     - 3.45
+     - 1.46
+     - 2.36
+   * - D setup to CLK, D rise (ps)
+     - 270
+     - 126
+     - 2.15
+     - 452
+     - 205
+     - 2.20
+   * - D setup to CLK, D fall (ps)
+     - 599
+     - 123
+     - 4.86
+     - 831
+     - 191
+     - 4.35
+   * - D hold to CLK, D rise (ps)
+     - -174
+     - -68.8
+     - 2.53
+     - -277
+     - -109
+     - 2.54
+   * - D hold to CLK, D fall (ps)
+     - -463
+     - -40.8
+     - 11.37
+     - -598
+     - -55.3
+     - 10.80
+   * - CLK to Q rise delay (ps)
+     - 381
+     - 287
+     - 1.33
+     - 591
+     - 429
+     - 1.38
+   * - CLK to Q fall delay (ps)
+     - 391
+     - 262
+     - 1.49
+     - 598
+     - 398
+     - 1.50
+   * - CLK to Q rise transition (ps)
+     - 112
+     - 103
+     - 1.08
+     - 174
+     - 160
+     - 1.09
+   * - CLK to Q fall transition (ps)
+     - 98.9
+     - 79
+     - 1.25
+     - 161
+     - 130
+     - 1.24
+   * - CLK to Q rise plus fall energy (fJ)
+     - 112
+     - 93.9
+     - 1.19
+     - 87.5
+     - 75
+     - 1.17
+
 rhbd_inv_x1 beside sg13g2_inv_1.
 
 .. list-table:: rhbd_inv_x1 and sg13g2_inv_1

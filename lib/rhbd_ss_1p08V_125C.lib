@@ -47,6 +47,16 @@ library (rhbd_ss_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  power_lut_template (energy_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+    index_2 ("0.0186, 0.3294, 1.263");
+  }
   cell (rhbd_buf_x2) {
     area : 22.5792;
     pg_pin (VDD) {
@@ -163,6 +173,194 @@ library (rhbd_ss_1p08V_125C) {
             "0.0106889, 0.0109102, 0.0110469, 0.0111983, 0.0113452, 0.0114694, 0.0115627", \
             "0.0116317, 0.0115071, 0.0115973, 0.011722, 0.0118646, 0.0120021, 0.0121175", \
             "0.0138432, 0.0131308, 0.013137, 0.0131995, 0.0133051, 0.0134323, 0.0135573" \
+          );
+        }
+      }
+    }
+  }
+  cell (rhbd_dffdice_x1) {
+    area : 262.483;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    cell_leakage_power : 10313.6;
+    leakage_power () {
+      when : "!Q";
+      value : 10484.8;
+    }
+    leakage_power () {
+      when : "Q";
+      value : 10142.4;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00320309;
+      rise_capacitance : 0.00320305;
+      fall_capacitance : 0.00320314;
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0255016, 0.0253429, 0.0252262, 0.0250802, 0.0250323, 0.0252996, 0.0264394");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0308658, 0.0307368, 0.0306602, 0.0305821, 0.0306456, 0.0310908, 0.0324726");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0034524;
+      rise_capacitance : 0.00352231;
+      fall_capacitance : 0.00338249;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.457871, 0.608125, 1.0796", \
+            "0.284687, 0.435205, 0.908055", \
+            "0.0355781, 0.187209, 0.640205" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.82924, 0.985, 1.56479", \
+            "0.68125, 0.840045, 1.41603", \
+            "0.343152, 0.496834, 1.07251" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.261807, -0.41125, -0.884656", \
+            "-0.172187, -0.322381, -0.78227", \
+            "0.0423984, -0.104965, -0.551201" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.593963, -0.745938, -1.32219", \
+            "-0.45625, -0.60776, -1.18381", \
+            "-0.117887, -0.274291, -0.85" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.435987, 0.554573, 0.623841, 0.736139, 0.923083, 1.23403, 1.75186", \
+            "0.47194, 0.590529, 0.659799, 0.772101, 0.95904, 1.26998, 1.78781", \
+            "0.508045, 0.626639, 0.695911, 0.808204, 0.995148, 1.30609, 1.82392", \
+            "0.580822, 0.699432, 0.768704, 0.880996, 1.06794, 1.37888, 1.89671", \
+            "0.714892, 0.833575, 0.902841, 1.01513, 1.20205, 1.513, 2.03083", \
+            "0.920111, 1.03908, 1.10834, 1.22061, 1.40751, 1.71846, 2.23631", \
+            "1.20914, 1.32882, 1.39812, 1.51038, 1.69726, 2.00821, 2.52607" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.047756, 0.173971, 0.266287, 0.422847, 0.688059, 1.13232, 1.87336", \
+            "0.047754, 0.173972, 0.266327, 0.422845, 0.688043, 1.13231, 1.87335", \
+            "0.047762, 0.17398, 0.266327, 0.422894, 0.688055, 1.13232, 1.87336", \
+            "0.04777, 0.173979, 0.266292, 0.422892, 0.688056, 1.13232, 1.87336", \
+            "0.047809, 0.174024, 0.266348, 0.422878, 0.688082, 1.13233, 1.87335", \
+            "0.048076, 0.174203, 0.266494, 0.422944, 0.688142, 1.13228, 1.87336", \
+            "0.048929, 0.174623, 0.266713, 0.423037, 0.68809, 1.13225, 1.87335" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.432008, 0.56242, 0.625876, 0.723857, 0.883506, 1.14784, 1.58782", \
+            "0.468013, 0.598408, 0.661863, 0.759844, 0.919494, 1.18382, 1.62381", \
+            "0.504187, 0.634557, 0.698012, 0.795992, 0.955641, 1.21997, 1.65996", \
+            "0.577051, 0.707365, 0.770814, 0.868795, 1.02845, 1.29277, 1.73277", \
+            "0.711929, 0.841824, 0.905245, 1.00323, 1.16289, 1.42725, 1.86725", \
+            "0.921105, 1.04971, 1.11305, 1.21103, 1.37073, 1.63513, 2.07516", \
+            "1.21936, 1.34576, 1.40897, 1.50692, 1.66666, 1.93111, 2.3712" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.066675, 0.161433, 0.230093, 0.349347, 0.556541, 0.90824, 1.49828", \
+            "0.066665, 0.161427, 0.230079, 0.34934, 0.556539, 0.90826, 1.49825", \
+            "0.066647, 0.161392, 0.230094, 0.349346, 0.556484, 0.90823, 1.49826", \
+            "0.066608, 0.16138, 0.230073, 0.349335, 0.556462, 0.90826, 1.49825", \
+            "0.066339, 0.161281, 0.230025, 0.349345, 0.556539, 0.90821, 1.49829", \
+            "0.065588, 0.160891, 0.22981, 0.349257, 0.556493, 0.90821, 1.49828", \
+            "0.063756, 0.16016, 0.229472, 0.349081, 0.55649, 0.9082, 1.4983" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0403904, 0.0457501, 0.0457962, 0.0458647, 0.0459323, 0.0459925, 0.0460322", \
+            "0.0420917, 0.0457725, 0.0458196, 0.0458874, 0.0459554, 0.0460156, 0.0460553", \
+            "0.0433452, 0.0458031, 0.0458513, 0.045919, 0.0459863, 0.0460464, 0.0460861", \
+            "0.0450161, 0.0459868, 0.0460368, 0.0461036, 0.0461705, 0.04623, 0.0462697", \
+            "0.0472778, 0.0472654, 0.0473165, 0.0473815, 0.0474467, 0.0475062, 0.0475465", \
+            "0.0501391, 0.0501496, 0.0502004, 0.0502623, 0.0503256, 0.0503854, 0.0504275", \
+            "0.054627, 0.054755, 0.0548025, 0.0548591, 0.0549195, 0.0549769, 0.0550229" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0355759, 0.0416891, 0.0417309, 0.0417986, 0.0418518, 0.0418858, 0.0419049", \
+            "0.0373894, 0.0417099, 0.0417536, 0.0418216, 0.0418748, 0.0419088, 0.0419279", \
+            "0.0388379, 0.0417379, 0.0417834, 0.0418516, 0.0419048, 0.041939, 0.0419581", \
+            "0.0409065, 0.0419126, 0.041961, 0.0420297, 0.0420837, 0.0421182, 0.0421377", \
+            "0.0435404, 0.0431321, 0.0431865, 0.0432571, 0.0433141, 0.0433518, 0.0433737", \
+            "0.0461648, 0.0459025, 0.0459664, 0.0460396, 0.0461023, 0.0461467, 0.0461742", \
+            "0.0503107, 0.0503811, 0.0504438, 0.0505168, 0.0505849, 0.0506378, 0.0506734" \
           );
         }
       }

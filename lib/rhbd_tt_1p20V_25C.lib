@@ -47,6 +47,16 @@ library (rhbd_tt_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  power_lut_template (energy_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
+  lu_table_template (constraint_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.0186, 0.3294, 1.263");
+    index_2 ("0.0186, 0.3294, 1.263");
+  }
   cell (rhbd_buf_x2) {
     area : 22.5792;
     pg_pin (VDD) {
@@ -163,6 +173,194 @@ library (rhbd_tt_1p20V_25C) {
             "0.0145435, 0.0144003, 0.0145323, 0.0147032, 0.014888, 0.0150565, 0.0151919", \
             "0.0173004, 0.0163788, 0.016414, 0.0165175, 0.0166677, 0.0168335, 0.0169863", \
             "0.0231645, 0.0209938, 0.0208465, 0.0208158, 0.020875, 0.0209927, 0.0211336" \
+          );
+        }
+      }
+    }
+  }
+  cell (rhbd_dffdice_x1) {
+    area : 262.483;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    cell_leakage_power : 1891.97;
+    leakage_power () {
+      when : "!Q";
+      value : 1912.52;
+    }
+    leakage_power () {
+      when : "Q";
+      value : 1871.43;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00332144;
+      rise_capacitance : 0.00332145;
+      fall_capacitance : 0.00332143;
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0316027, 0.0313686, 0.0312549, 0.0313007, 0.0318263, 0.0334851, 0.0376932");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0385359, 0.0383031, 0.0382128, 0.0382849, 0.0388586, 0.0405908, 0.0449025");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00351981;
+      rise_capacitance : 0.00366229;
+      fall_capacitance : 0.00337734;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.271033, 0.419687, 0.841336", \
+            "0.11875, 0.265969, 0.680674", \
+            "-0.0423984, 0.104965, 0.493984" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.591656, 0.757188, 1.36984", \
+            "0.45625, 0.621033, 1.23219", \
+            "0.178535, 0.342021, 0.945361" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.155701, -0.304375, -0.711375", \
+            "-0.079375, -0.226148, -0.622619", \
+            "0.0857188, -0.0614238, -0.443125" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.453258, -0.616563, -1.23122", \
+            "-0.329688, -0.491617, -1.10641", \
+            "-0.0745664, -0.240426, -0.843643" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.270302, 0.345949, 0.390218, 0.461935, 0.581273, 0.77975, 1.1102", \
+            "0.305444, 0.381096, 0.425363, 0.497084, 0.616412, 0.81489, 1.14535", \
+            "0.340577, 0.416239, 0.460508, 0.532225, 0.651558, 0.85003, 1.18048", \
+            "0.406537, 0.482242, 0.526512, 0.598222, 0.717553, 0.91601, 1.24648", \
+            "0.509914, 0.585781, 0.630051, 0.701758, 0.821061, 1.01955, 1.35001", \
+            "0.655776, 0.732029, 0.776318, 0.848011, 0.967319, 1.16576, 1.49626", \
+            "0.853645, 0.930777, 0.975127, 1.04681, 1.16608, 1.36456, 1.69504" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.030572, 0.112059, 0.17185, 0.273148, 0.444847, 0.73215, 1.21154", \
+            "0.030573, 0.112067, 0.17183, 0.273094, 0.444844, 0.73213, 1.21156", \
+            "0.030579, 0.112065, 0.171854, 0.273043, 0.444847, 0.73216, 1.21156", \
+            "0.030606, 0.112084, 0.171851, 0.273083, 0.444839, 0.73208, 1.21159", \
+            "0.030751, 0.112184, 0.171934, 0.273188, 0.444848, 0.73217, 1.21156", \
+            "0.031163, 0.112423, 0.172049, 0.273265, 0.4448, 0.73207, 1.21159", \
+            "0.032238, 0.112929, 0.172355, 0.273271, 0.44488, 0.73215, 1.21159" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.275952, 0.355611, 0.394298, 0.453528, 0.549332, 0.70748, 0.97056", \
+            "0.311146, 0.390786, 0.429474, 0.488703, 0.584502, 0.74265, 1.00574", \
+            "0.346333, 0.425948, 0.464633, 0.523862, 0.619667, 0.77782, 1.0409", \
+            "0.412722, 0.492151, 0.530821, 0.590049, 0.685857, 0.84402, 1.10711", \
+            "0.518123, 0.596937, 0.635566, 0.694784, 0.79061, 0.94878, 1.21189", \
+            "0.668352, 0.746139, 0.784704, 0.843914, 0.939755, 1.09795, 1.3611", \
+            "0.874131, 0.950846, 0.989355, 1.04857, 1.14444, 1.30267, 1.56584" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.040013, 0.098905, 0.140502, 0.212137, 0.336496, 0.54813, 0.90356", \
+            "0.039994, 0.098904, 0.140494, 0.212091, 0.336474, 0.54807, 0.90352", \
+            "0.039971, 0.098893, 0.14048, 0.21213, 0.33652, 0.54813, 0.90356", \
+            "0.039802, 0.09883, 0.140461, 0.212095, 0.336437, 0.54806, 0.90356", \
+            "0.039233, 0.098643, 0.140332, 0.212062, 0.33645, 0.54808, 0.90356", \
+            "0.038128, 0.098294, 0.140185, 0.211976, 0.336355, 0.5481, 0.90351", \
+            "0.036613, 0.097981, 0.140072, 0.212004, 0.33649, 0.54812, 0.90357" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0587635, 0.0586604, 0.0587329, 0.0588221, 0.0589117, 0.0589936, 0.0590608", \
+            "0.0587827, 0.0586702, 0.0587437, 0.0588314, 0.0589215, 0.0590031, 0.0590703", \
+            "0.0588945, 0.0587833, 0.058856, 0.0589445, 0.0590334, 0.0591147, 0.0591819", \
+            "0.0599488, 0.0598699, 0.0599421, 0.060028, 0.0601151, 0.0601962, 0.060264", \
+            "0.0626719, 0.0626941, 0.0627617, 0.0628437, 0.0629294, 0.0630104, 0.0630805", \
+            "0.0671535, 0.0672601, 0.067322, 0.0674024, 0.0674677, 0.0675566, 0.0676331", \
+            "0.0736617, 0.0737664, 0.0738233, 0.073889, 0.0739665, 0.0740538, 0.0741233" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0538533, 0.0534617, 0.0535602, 0.0536524, 0.0537244, 0.0537737, 0.0538053", \
+            "0.0538828, 0.0534703, 0.0535691, 0.0536613, 0.0537334, 0.0537829, 0.0538145", \
+            "0.0539888, 0.053579, 0.0536778, 0.0537701, 0.0538426, 0.0538924, 0.0539244", \
+            "0.0549731, 0.0546236, 0.0547211, 0.0548142, 0.0548889, 0.0549413, 0.0549751", \
+            "0.0574879, 0.0573441, 0.0574383, 0.057533, 0.0576132, 0.0576717, 0.057711", \
+            "0.061721, 0.0617806, 0.061868, 0.0619622, 0.0620482, 0.0621157, 0.0621627", \
+            "0.0680837, 0.0681659, 0.0682421, 0.0683312, 0.0684207, 0.0684964, 0.0685528" \
           );
         }
       }

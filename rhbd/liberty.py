@@ -168,7 +168,7 @@ def _grid(record, what, table, size):
 # Writing
 # ----------------------------------------------------------------------------
 
-def _header(name, corner, index):
+def _header(name, corner, index, constraints=None):
     transitions, loads = index
     return [
         f"/* {name}: written by rhbd.liberty from the rhbd.characterise records. Do not edit. */",
@@ -219,6 +219,21 @@ def _header(name, corner, index):
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{_row(transitions)}");',
         f'    index_2 ("{_row(loads)}");',
+        "  }",
+    ] + (_sequential_templates(transitions, constraints) if constraints else [])
+
+
+def _sequential_templates(transitions, constraints):
+    return [
+        f"  power_lut_template (energy_{len(transitions)}) {{",
+        "    variable_1 : input_transition_time;",
+        f'    index_1 ("{_row(transitions)}");',
+        "  }",
+        f"  lu_table_template (constraint_{len(constraints)}x{len(constraints)}) {{",
+        "    variable_1 : related_pin_transition;",
+        "    variable_2 : constrained_pin_transition;",
+        f'    index_1 ("{_row(constraints)}");',
+        f'    index_2 ("{_row(constraints)}");',
         "  }",
     ]
 
@@ -310,6 +325,108 @@ def cell_lines(record, area, index, flags=()):
     return lines
 
 
+def _vector(record, what, values, size):
+    if not isinstance(values, list) or len(values) != size:
+        raise RhbdError(f"{record['cell']} at {record['corner']}: {what} is not a list of {size}")
+    for value in values:
+        try:
+            number(value)
+        except ValueError as error:
+            raise RhbdError(f"{record['cell']} at {record['corner']}: {what}: {error}") from None
+    return values
+
+
+def _square(record, what, table, size):
+    if (not isinstance(table, list) or len(table) != size
+            or not all(isinstance(row, list) and len(row) == size for row in table)):
+        raise RhbdError(f"{record['cell']} at {record['corner']}: {what} is not a {size} x {size} table")
+    for row in table:
+        _vector(record, what, row, size)
+    return table
+
+
+def flop_lines(record, area, index):
+    """A rising-edge flip-flop: its ff group, clock and data pins with their constraints, and the output."""
+    cell = record["cell"]
+    where = f"{cell} at {record['corner']}"
+    try:
+        clock, data = record["ff"]["clocked_on"], record["ff"]["next_state"]
+        constraints = record["constraint_transition_ns"]
+        (output, spec), = record["outputs"].items()
+        (arc,) = record["arcs"]
+        pins = record["inputs"][clock], record["inputs"][data]
+    except (KeyError, TypeError, ValueError) as error:
+        raise RhbdError(f"{where}: flip-flop record is garbled ({error!r})") from None
+    size = len(constraints)
+    template, energy = f"constraint_{size}x{size}", f"energy_{len(index[0])}"
+    lines = [f"  cell ({cell}) {{", f"    area : {number(area)};"]
+    _pg_pins(lines)
+    lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{clock}";', f'      next_state : "{data}";', "    }"]
+
+    leakage = record["leakage"]
+    try:
+        states = {state["when"]: state["power_pw"] for state in leakage}
+        if sorted(states) != sorted((output, f"!{output}")):
+            raise RhbdError(f"{where}: leakage states are {sorted(states)}, not {output} and !{output}")
+        lines.append(f"    cell_leakage_power : {number(sum(states.values()) / len(states))};")
+        for state in leakage:
+            lines += ["    leakage_power () {", f'      when : "{state["when"]}";',
+                      f"      value : {number(state['power_pw'])};", "    }"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise RhbdError(f"{where}: leakage entry is garbled ({error})") from None
+
+    for pin, caps in ((clock, pins[0]), (data, pins[1])):
+        try:
+            rise, fall = caps["rise_capacitance_pf"], caps["fall_capacitance_pf"]
+            lines += [f"    pin ({pin}) {{", "      direction : input;",
+                      "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+            lines += ["      clock : true;"] * (pin == clock)
+            lines += [f"      capacitance : {number((rise + fall) / 2)};",
+                      f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};"]
+        except (KeyError, TypeError, ValueError) as error:
+            raise RhbdError(f"{where}: input {pin} capacitance is garbled ({error})") from None
+        if pin == clock:
+            lines.append("      internal_power () {")
+            for group, key in ENERGIES:
+                values = _vector(record, f"pin {pin} {key}", caps.get(key), len(index[0]))
+                lines += [f"        {group} ({energy}) {{", f'          index_1 ("{_row(index[0])}");',
+                          f'          values ("{_row(values)}");', "        }"]
+            lines.append("      }")
+        else:
+            for kind in ("setup_rising", "hold_rising"):
+                found = [entry for entry in record.get("constraints", []) if isinstance(entry, dict)
+                         and entry.get("type") == kind and entry.get("pin") == pin]
+                if len(found) != 1:
+                    raise RhbdError(f"{where}: expected one {kind} constraint of {pin}, found {len(found)}")
+                if found[0].get("related") != clock:
+                    raise RhbdError(f"{where}: {kind} of {pin} is related to {found[0].get('related')!r}, not {clock}")
+                lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {kind};"]
+                for group in ("rise_constraint", "fall_constraint"):
+                    table = _square(record, f"{kind} {group}", found[0].get(group), size)
+                    _table(lines, group, template, table, (constraints, constraints), "        ")
+                lines.append("      }")
+        lines.append("    }")
+
+    if not isinstance(spec, dict) or spec.get("function") != "IQ":
+        raise RhbdError(f"{where}: output {output} of a flip-flop must have function IQ")
+    if arc.get("input") != clock or arc.get("output") != output or arc.get("type") != "rising_edge":
+        raise RhbdError(f"{where}: the flip-flop's arc must be rising_edge from {clock} to {output}")
+    lines += [f"    pin ({output}) {{", "      direction : output;", "      related_power_pin : VDD;",
+              "      related_ground_pin : VSS;", '      function : "IQ";',
+              f"      max_capacitance : {number(index[1][-1])};",
+              "      timing () {", f'        related_pin : "{clock}";', "        timing_type : rising_edge;",
+              "        timing_sense : non_unate;"]
+    for group in TABLES:
+        _table(lines, group, "delay_7x7", _grid(record, f"arc {clock} to {output} {group}", arc.get(group), index),
+               index, "        ")
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{clock}";']
+    for group, key in ENERGIES:
+        _table(lines, group, "energy_7x7", _grid(record, f"arc {clock} to {output} {key}", arc.get(key), index),
+               index, "        ")
+    lines += ["      }", "    }", "  }"]
+    return lines
+
+
 def physical_lines(cell, area):
     lines = [f"  cell ({cell}) {{", f"    area : {number(area)};", "    dont_touch : true;",
              "    dont_use : true;"]
@@ -332,7 +449,7 @@ def cell_area(build, cell):
 def write(corner, cells, build, path):
     """Write one corner's library; cells without logic (tap, fill) get area and supplies only."""
     name = corner_name(corner)
-    index = None
+    index = constraints = None
     body = []
     for cell in cells:
         area, device = cell_area(build, cell)
@@ -348,10 +465,17 @@ def write(corner, cells, build, path):
             index = mine
         elif mine != index:
             raise RhbdError(f"{cell} at {corner['name']}: index grid differs from the other cells'")
-        body += cell_lines(record, area, index)
+        if "ff" in record:
+            mine = record.get("constraint_transition_ns")
+            if constraints is not None and mine != constraints:
+                raise RhbdError(f"{cell} at {corner['name']}: constraint index differs from the other flip-flops'")
+            constraints = mine
+            body += flop_lines(record, area, index)
+        else:
+            body += cell_lines(record, area, index)
     if index is None:
         raise RhbdError(f"{name}: no characterised cell")
-    lines = _header(name, corner, index) + body + ["}", ""]
+    lines = _header(name, corner, index, constraints) + body + ["}", ""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".lib.part")

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from rhbd import ROOT, RhbdError
+from rhbd.compare import POINT as FIGURE_POINT, lookup
 from rhbd.liberty import parse
 
 # Each specify delay is the table entry at this (transition, load) index,
@@ -54,8 +55,56 @@ def _entry(timing, group, cell, pin):
         raise RhbdError(f"{cell}: {group} of the arc to {pin} is smaller than the specify point") from None
 
 
+def _constraint(timing, cell, pin):
+    """The larger of a constraint's rise and fall tables at the figure point's transition, on both axes."""
+    values = []
+    for group in ("rise_constraint", "fall_constraint"):
+        tables = timing.children(group)
+        if len(tables) != 1:
+            raise RhbdError(f"{cell}: {timing.attributes.get('timing_type')} of {pin} has no single {group} table")
+        values.append(lookup(tables[0], f"{cell} {pin}", (FIGURE_POINT[0], FIGURE_POINT[0])))
+    return max(values)
+
+
+def flop_module(cell_group, ff):
+    cell = cell_group.args[0]
+    state = ff.args[0] if ff.args else None
+    clock, data = (ff.attributes.get(key) for key in ("clocked_on", "next_state"))
+    pins = {pin.args[0]: pin for pin in cell_group.children("pin")}
+    outputs = [name for name, pin in pins.items() if pin.attributes.get("direction") == "output"]
+    inputs = [name for name, pin in pins.items() if pin.attributes.get("direction") == "input"]
+    if clock not in inputs or data not in inputs or len(outputs) != 1:
+        raise RhbdError(f"{cell}: ff group needs clocked_on and next_state input pins and one output")
+    output = outputs[0]
+    if pins[output].attributes.get("function") != state:
+        raise RhbdError(f"{cell}: output {output} has function {pins[output].attributes.get('function')!r}, not {state}")
+    arcs = [timing for timing in pins[output].children("timing") if timing.attributes.get("related_pin") == clock
+            and timing.attributes.get("timing_type") == "rising_edge"]
+    if len(arcs) != 1:
+        raise RhbdError(f"{cell}: expected one rising_edge arc from {clock} to {output}, found {len(arcs)}")
+    rise, fall = (_entry(arcs[0], group, cell, output) for group in ("cell_rise", "cell_fall"))
+    limits = {}
+    for kind in ("setup_rising", "hold_rising"):
+        found = [timing for timing in pins[data].children("timing") if timing.attributes.get("timing_type") == kind]
+        if len(found) != 1:
+            raise RhbdError(f"{cell}: expected one {kind} group on {data}, found {len(found)}")
+        limits[kind] = _constraint(found[0], cell, data)
+    ports = [clock, data, output]
+    return ["`celldefine", f"module {cell} ({', '.join(ports)});",
+            f"  input  {clock};", f"  input  {data};", f"  output {output};", f"  reg    {output};", "",
+            f"  always @(posedge {clock})", f"    {output} <= {data};", "",
+            "  specify",
+            f"    (posedge {clock} => ({output} +: {data})) = ({rise:.3f}, {fall:.3f});",
+            f"    $setup({data}, posedge {clock}, {limits['setup_rising']:.3f});",
+            f"    $hold(posedge {clock}, {data}, {limits['hold_rising']:.3f});",
+            "  endspecify", "endmodule", "`endcelldefine", ""]
+
+
 def module(cell_group):
     cell = cell_group.args[0]
+    flops = cell_group.children("ff")
+    if flops:
+        return flop_module(cell_group, flops[0])
     inputs, outputs, lines = [], [], []
     for pin in cell_group.children("pin"):
         direction = pin.attributes.get("direction")

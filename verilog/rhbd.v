@@ -15,6 +15,24 @@ endmodule
 `endcelldefine
 
 `celldefine
+module rhbd_dffdice_x1 (CLK, D, Q);
+  input  CLK;
+  input  D;
+  output Q;
+  reg    Q;
+
+  always @(posedge CLK)
+    Q <= D;
+
+  specify
+    (posedge CLK => (Q +: D)) = (0.381, 0.391);
+    $setup(D, posedge CLK, 0.599);
+    $hold(posedge CLK, D, -0.174);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module rhbd_fill_x1 ();
 endmodule
 `endcelldefine

@@ -74,6 +74,10 @@ export MIN_ROUTING_LAYER ?= Metal2
 export MAX_ROUTING_LAYER ?= Metal5
 export FASTROUTE_TCL     ?= $(PLATFORM_DIR)/fastroute.tcl
 
+# The flip-flop's Metal2 runs close to its rails, so the rail-to-strap via
+# stacks over it are cleared once placement is final.
+export PRE_DETAIL_ROUTE_TCL ?= $(PLATFORM_DIR)/strap_vias.tcl
+
 # ----------------------------------------------------------------------------
 # Finishing
 # ----------------------------------------------------------------------------

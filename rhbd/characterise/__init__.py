@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# __init__.py  ngspice characteriser of combinational and tie cells
+# __init__.py  ngspice characteriser of logic, tie and flip-flop cells
 # ----------------------------------------------------------------------------
 """Delay, transition, energy, capacitance and leakage records of rhbd cells."""
 

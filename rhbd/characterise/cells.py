@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rhbd import ROOT, RhbdError, rules
-from rhbd.characterise import function as boolean, spice, tables
+from rhbd.characterise import function as boolean, sequential, spice, tables
 from rhbd.characterise.spice import node
 from rhbd.characterise.tables import Grid, Settings, Table
 
@@ -25,6 +25,12 @@ class Cell:
     name: str
     netlist: Path
     function: str
+    clocked_on: str = None
+    next_state: str = None
+
+    @property
+    def sequential(self):
+        return self.clocked_on is not None or self.next_state is not None
 
 
 @dataclass(frozen=True)
@@ -59,10 +65,19 @@ def project_cell(name, build, source=None):
     """A cell of the library, with its function from its recipe and the extracted netlist."""
     path = Path(source or ROOT / "cells") / name / "cell.toml"
     recipe = rules._read_toml(path, f"{name}: recipe")
-    text = recipe.get("cell", {}).get("function")
+    table = recipe.get("cell", {})
+    text = table.get("function")
     if not isinstance(text, str):
         raise RhbdError(f"{name}: recipe {path} has no [cell] function")
-    return Cell(name, Path(build) / "extracted" / f"{name}.spice", text)
+    netlist = Path(build) / "extracted" / f"{name}.spice"
+    if "clocked_on" in table or "next_state" in table:
+        pins = [table.get(key) for key in ("clocked_on", "next_state")]
+        if not all(isinstance(pin, str) and pin for pin in pins):
+            raise RhbdError(f"{name}: recipe {path} needs both clocked_on and next_state as pin names")
+        if text.strip():
+            raise RhbdError(f"{name}: recipe {path} gives a function beside clocked_on and next_state")
+        return Cell(name, netlist, text, *pins)
+    return Cell(name, netlist, text)
 
 
 def _relative(path):
@@ -171,6 +186,13 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
+def _tasks(item):
+    if isinstance(item, sequential.Plan):
+        return [(job, sequential.run, (job, item.folder)) for job in item.jobs]
+    return ([(table, _run_table, (table, item.folder)) for table in item.tables]
+            + [("leakage", _run_leakage, (item.leakage, item.folder))])
+
+
 def execute(plans, count=None):
     """Run every table and leakage deck of the plans in a pool, and return their results.
 
@@ -180,9 +202,8 @@ def execute(plans, count=None):
     tasks, results = {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=count or workers()) as pool:
         for index, item in enumerate(plans):
-            for table in item.tables:
-                tasks[pool.submit(_run_table, table, item.folder)] = (index, table)
-            tasks[pool.submit(_run_leakage, item.leakage, item.folder)] = (index, "leakage")
+            for key, work, arguments in _tasks(item):
+                tasks[pool.submit(work, *arguments)] = (index, key)
         for future in concurrent.futures.as_completed(tasks):
             if future.exception() is not None:
                 pool.shutdown(wait=True, cancel_futures=True)
@@ -265,24 +286,32 @@ def record_path(build, corner, cell):
     return Path(build) / "char" / corner.name / f"{cell}.json"
 
 
-def characterise(cells, corners, build, grid=Grid(), settings=Settings(), count=None, echo=None):
+def characterise(cells, corners, build, grid=Grid(), settings=Settings(), count=None, echo=None,
+                 timing=sequential.Timing()):
     """Characterise cells at corners and write their records, all of them only once every run has passed."""
     build = Path(build)
     for cell, corner in itertools.product(cells, corners):
         record_path(build, corner, cell.name).unlink(missing_ok=True)
-    plans = [plan(cell, corner, build, grid, settings) for cell, corner in itertools.product(cells, corners)]
+    plans = [sequential.plan(cell, corner, build, grid, timing) if cell.sequential
+             else plan(cell, corner, build, grid, settings) for cell, corner in itertools.product(cells, corners)]
     results = execute(plans, count)
 
     records = []
     for index, item in enumerate(plans):
         found = {key[1]: value for key, value in results.items() if key[0] == index}
-        records.append((record_path(build, item.corner, item.cell.name), _record(item, found)))
+        if isinstance(item, sequential.Plan):
+            content = _round({"generator": GENERATOR, **sequential.record(item, found),
+                              "netlist": _relative(item.cell.netlist)})
+        else:
+            content = _record(item, found)
+        records.append((record_path(build, item.corner, item.cell.name), content))
     written = []
     for path, content in records:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(dumps(content))
         written.append(path)
         if echo:
-            echo(f"{content['cell']} at {content['corner']}: {_count(content['arcs'], 'arc')}, "
+            constraints = f"{_count(content['constraints'], 'constraint')}, " if "constraints" in content else ""
+            echo(f"{content['cell']} at {content['corner']}: {_count(content['arcs'], 'arc')}, {constraints}"
                  f"{_count(content['leakage'], 'leakage state')}, {_relative(path)}")
     return written

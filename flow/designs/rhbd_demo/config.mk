@@ -14,7 +14,7 @@ export SDC_FILE      = $(DESIGN_DIR)/constraint.sdc
 # The core's edges lie on whole sites and rows, where the floorplan would
 # snap them anyway. The margin holds the I/O pins and the strap ends.
 
-export DIE_AREA  = 0 0 103.68 99.96
-export CORE_AREA = 6.72 5.88 96.96 94.08
+export DIE_AREA  = 0 0 195.84 194.04
+export CORE_AREA = 6.72 5.88 189.12 188.16
 
 export PLACE_DENSITY = 0.60

@@ -1,36 +1,65 @@
 // ----------------------------------------------------------------------------
-// rhbd_demo.v  LFSR next state and pattern compare of the demo block
+// rhbd_demo.v  LFSR pattern, DICE shift register and upset check
 // ----------------------------------------------------------------------------
-// The state and the observed pattern are registers of the test chip, which
-// wait for the DICE flip-flops. Until then they are ports of this block.
 
 module rhbd_demo (
-    input  wire [15:0] state,
-    input  wire [15:0] observed,
-    output wire [15:0] next_state,
+    input  wire        clock,
     output wire [15:0] difference,
     output wire        mismatch,
     output wire [1:0]  revision
 );
 
     // ------------------------------------------------------------------------
-    // Pattern source
+    // Sequence law
     // ------------------------------------------------------------------------
     // Fibonacci LFSR on x^16 + x^14 + x^13 + x^11 + 1. The zero term takes the
-    // sequence through the all-zero state, so all 65536 states occur and a
-    // cleared register starts the pattern by itself.
+    // sequence through the all-zero state, so all 65536 states lie on one
+    // cycle and the register needs no reset.
 
-    wire taps = state[15] ^ state[13] ^ state[12] ^ state[10];
-    wire zero = ~|state[14:0];
-
-    assign next_state = {state[14:0], taps ^ zero};
+    function feedback (input [15:0] window);
+        feedback = window[15] ^ window[13] ^ window[12] ^ window[10] ^ ~|window[14:0];
+    endfunction
 
     // ------------------------------------------------------------------------
-    // Pattern compare
+    // Pattern source
     // ------------------------------------------------------------------------
 
-    assign difference = observed ^ state;
-    assign mismatch   = |difference;
+    reg [15:0] state;
+
+    always @(posedge clock)
+        state <= {state[14:0], feedback(state)};
+
+    // ------------------------------------------------------------------------
+    // Shift register
+    // ------------------------------------------------------------------------
+    // The chain takes the bit that leaves the LFSR, so chain and state
+    // together hold the last 32 bits of the sequence (chain[0] follows
+    // state[15]).
+
+    reg [15:0] chain;
+
+    always @(posedge clock)
+        chain <= {chain[14:0], state[15]};
+
+    // ------------------------------------------------------------------------
+    // Upset check
+    // ------------------------------------------------------------------------
+    // Each bit of the sequence must be the feedback of the 16 bits before it.
+    // difference[j] checks state[j] and has chain[j] on its first tap, so an
+    // upset in either register shows at once. The chain holds
+    // arbitrary bits for 16 cycles after power-up, and mismatch is ignored
+    // until then.
+
+    wire [31:0] history = {chain, state};
+
+    genvar j;
+    generate
+        for (j = 0; j < 16; j = j + 1) begin : check
+            assign difference[j] = history[j] ^ feedback(history[j+16:j+1]);
+        end
+    endgenerate
+
+    assign mismatch = |difference;
 
     // ------------------------------------------------------------------------
     // Revision code
