@@ -14,14 +14,14 @@ Two commands do all of the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make` | makes the Python environment in build/venv, builds every cell and view into build/ and runs the sign-off |
-| `make test` | runs the unit tests, rebuilds every cell and view from source (layout, extraction, characterisation, Liberty and Verilog), runs the template proofs and runs `signoff run signoff/rhbd.toml` |
+| `make test` | runs the unit tests, rebuilds every cell and view from source (layout, extraction, characterisation, Liberty and Verilog), runs the template proofs, runs `signoff run signoff/rhbd.toml` and the flip-flop's hand check |
 
 `make test` is the test command of this project, and `.ci/run` calls it. The library built by
 every target is the cell list of signoff/rhbd.toml, so a cell folder under cells/ whose layout
 is not drawn yet stays out of the build. Other targets are
 `make cells` (layouts, LEF and device records of every cell), `make lib` (extraction by
-`signoff extract`, characterisation at both corners, the Liberty files and the Verilog models;
-the flip-flop rhbd_dffdice_x1 is not characterised yet and is left out of the Liberty files),
+`signoff extract`, characterisation at both corners, the Liberty files and the Verilog models),
+`make hand` (the flip-flop's CLK to Q delay in the Liberty file against a deck of its own),
 `make placement` (the placement and drain spacing tables of the datasheet, from the recipe),
 `make views` (copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for commit),
 `make compare` (the kit comparison table of the datasheet, from lib/), `make block` (the routed
@@ -54,7 +54,7 @@ Cells are drawn by the project's own klayout.db engine (`python -m rhbd.layout N
 the devices of each row in islands at the hardening pitches, draws the rings, rails, wells and
 implants of the template, and joins every net with a maze router on a 20 nm Metal1 grid that keeps
 the kit's Metal1 spacing to every other net. In the flip-flops the router also uses Metal2 and
-Via1, all of it OBS in the LEF. The flip-flop takes about five minutes of one core to route.
+Via1, all of it OBS in the LEF. The flip-flop takes about three minutes of one core to route.
 
 The plan named LibreCell's lclayout 0.0.18 as the first engine. `make lclayout-trial` runs it on
 INV_X1 and NAND2_X1 at unit widths of 0.48 um and 0.96 um (`LCLAYOUT_UNITS`), checks every layout
