@@ -495,10 +495,12 @@ At 0.0234 pF the two delays lie only 2.5 % apart, which is why the larger load i
 Each rhbd cell with a kit match is compared below with the kit's cell at the same corner.
 Delays, transitions and the rise plus fall internal energy are those of the arc from the first
 input, at an input transition of 0.0966 ns and a load of 0.0234 pF. Capacitance is the Liberty
-pin capacitance, leakage the cell's mean. The tables are written by ``make compare`` (module
-``rhbd.compare``) from the committed ``lib/`` files and the kit's sg13g2_stdcell Liberty, and a
-unit test holds them equal to what the committed libraries give. ``lib/`` was written by
-``make views`` for commit d3eb4fb, and the CI runs of Section 8 rebuilt it equal.
+pin capacitance, leakage the cell's mean. For the flip-flop the arc is CLK to Q, and its setup
+and hold of D are read at a D and a CLK transition of 0.0966 ns. The kit's sg13g2_dfrbp_1 has an
+asynchronous reset, which rhbd_dffdice_x1 has not. The tables are written by ``make compare``
+(module ``rhbd.compare``) from the committed ``lib/`` files and the kit's sg13g2_stdcell Liberty,
+and a unit test holds them equal to what the committed libraries give. ``lib/`` was written by
+``make views`` for commit 603c963, and the CI runs of Section 9 rebuilt it equal.
 
 .. include:: kit_comparison.rst
 
@@ -583,12 +585,14 @@ block is timed only at tt.
 9. CI run time
 ==============
 
-Each step of ``.ci/run`` was timed on a fresh clone of commit adb1486 with an empty HOME, once
-on this 8-core machine and once under ``taskset -c 0,1``. The steps were run one after another
-as the make targets that ``make test`` calls (sign-off as ``signoff run signoff/rhbd.toml``), and
-then ``bash .ci/run`` was run again as a whole with its environment in place. ``make block``
-remakes the library views before it runs the flow. The characterisation of five cells at both
-corners took 16.8 s of the library step on 8 cores and 43.4 s on 2 cores (1.4 core-minutes).
+``bash .ci/run`` was run on fresh clones of commit 1ea5e70 with an empty HOME, once on this
+8-core machine and once under ``taskset -c 0,1``. The steps are the make targets that
+``make test`` calls, in its order, and each step's time is taken from the time stamps of the
+run's output, from the first command of the step to the first command of the next. Most of the
+time goes to the characterisation of rhbd_dffdice_x1 in the library step and to routing the
+flip-flop in the cells step. Timed alone with ``/usr/bin/time`` at commit 1ea5e70, the
+characterisation of the flip-flop at both corners took 2114 s of CPU (620 s on four cores), most
+of it in the setup and hold bisections and the CLK to Q tables, and its routing 167 s.
 
 .. list-table:: CI steps (seconds)
    :header-rows: 1
@@ -598,26 +602,32 @@ corners took 16.8 s of the library step on 8 cores and 43.4 s on 2 cores (1.4 co
      - 8 cores
      - 2 cores
    * - Python environment (``make venv``)
-     - 24.2
-     - 23.1
+     - 21.8
+     - 23.7
    * - Unit tests (``make unit``)
-     - 57.3
-     - 57.9
+     - 82.5
+     - 125.0
    * - Cells (``make cells``)
-     - 13.2
-     - 12.3
-   * - Extraction, characterisation, Liberty and Verilog (``make lib``)
-     - 32.3
-     - 59.7
+     - 141.5
+     - 174.5
    * - Template proofs (``make proofs``)
-     - 37.1
-     - 34.7
+     - 17.3
+     - 20.1
+   * - Extraction, characterisation, Liberty and Verilog (``make lib``)
+     - 373.5
+     - 1471.1
    * - Routed block (``make block``)
-     - 106.1
-     - 118.0
+     - 167.5
+     - 262.1
    * - Sign-off (``signoff run signoff/rhbd.toml``)
-     - 32.9
-     - 60.6
-   * - ``bash .ci/run`` with the environment in place
-     - 208.6
-     - 290.4
+     - 72.5
+     - 231.6
+   * - Flip-flop hand check (``make hand``)
+     - 17.9
+     - 24.8
+   * - ``bash .ci/run`` as a whole
+     - 894.7
+     - 2333.7
+
+Under ``taskset -c 0,1`` the whole run took 38.9 minutes, within the 60 minutes allowed on two
+cores, and the library step took 63 % of it.

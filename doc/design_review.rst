@@ -77,10 +77,10 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        24 minutes, the critical-charge study about 55 minutes).
      - Budget in core-minutes with a 2-core column, one 1000 fC screen per storage node at
        every corner, full bisections at tt only, one ngspice process per search.
-     - Partly. Every step of ``.ci/run`` built so far, characterisation at both corners among
-       them, is timed on 8 cores and under ``taskset -c 0,1`` in the datasheet (section 8). The
-       routed block and the study are not built yet (``library:block:rhbd_demo``,
-       ``library:study:report``).
+     - Partly. Every step of ``.ci/run`` built so far, the characterisation of the flip-flop
+       and the routed block with its registers among them, is timed on 8 cores and under
+       ``taskset -c 0,1`` in the datasheet (section 9). The study is not built yet
+       (``library:study:report``).
    * - DR-6
      - medium
      - 14 bisection steps resolve 0.06 %, but a 10 fF capacitor struck with 6 fC at a 10 ps
