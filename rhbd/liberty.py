@@ -156,11 +156,7 @@ def _grid(record, what, table, size):
         raise RhbdError(f"{record['cell']} at {record['corner']}: {what} is not a "
                         f"{rows} x {columns} table")
     for row in table:
-        for value in row:
-            try:
-                number(value)
-            except ValueError as error:
-                raise RhbdError(f"{record['cell']} at {record['corner']}: {what}: {error}") from None
+        _vector(record, what, row, columns)
     return table
 
 

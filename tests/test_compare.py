@@ -33,8 +33,9 @@ def test_kit_inverter_figures_at_the_point(kit_tt):
     assert found["Area (um2)"] == pytest.approx(5.4432)
 
 
-# Bilinear by hand in the kit's 4 x 4 tables of sg13g2_dfrbp_1 (index 0.0186
-# and 0.51636 ns), 15.67 % of the way along both indices
+# Expected values: bilinear interpolation between the first two index points
+# (0.0186 and 0.51636 ns) of the kit's 4 x 4 tables of sg13g2_dfrbp_1, 15.67 %
+# of the way along both indices, worked out from the table values
 def test_kit_flip_flop_setup_and_hold_at_the_point(kit_tt):
     found = compare.figures(kit_tt["sg13g2_dfrbp_1"])
     assert found["D setup to CLK, D rise (ps)"] == pytest.approx(125.78, abs=0.05)
