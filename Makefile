@@ -22,11 +22,20 @@ all: signoff
 # Environment
 # ----------------------------------------------------------------------------
 
+# Only the dependencies go into the venv. Every command runs python -m from the
+# project root, so it imports the rhbd package of the tree it is started in, and
+# a copied or moved checkout builds into itself.
+DEPENDENCIES := $(shell $(BASE) -c "import shlex, tomllib; project = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
+                  print(shlex.join(project['dependencies'] + project['optional-dependencies']['test']))")
+
 venv: $(VENV)/.installed
+	@test -x $(PYTHON) || { echo "make: $(PYTHON) is missing; remove $(VENV) and run make venv" >&2; exit 1; }
+	@$(PYTHON) -m rhbd.environment
 
 $(VENV)/.installed: pyproject.toml
+	rm -rf $(VENV)
 	$(BASE) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(DEPENDENCIES)
 	touch $@
 
 # ----------------------------------------------------------------------------

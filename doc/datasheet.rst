@@ -459,15 +459,25 @@ differs from that of the gates as listed below.
 
    * - Item
      - Method
+   * - Held state
+     - every table, clock run and setup or hold search starts from one held state. A short run
+       first stores the old value through the pins (a CLK pulse with D at that value, then the
+       D change) and lets every node settle for 2 ns. Its final node voltages then start each
+       point of the table through ``.ic``, so the preset's edges are simulated once per table
+       and not once per point
    * - CLK to Q
      - rise and fall delay and transition on the 7 x 7 grid (CLK transition by Q load), each point
-       run after the output has settled from the edge that sets the old state
+       a single CLK edge from the held state
    * - Setup and hold
      - for D rising and D falling against the rising CLK edge, on a 3 x 3 grid of D and CLK
        transitions (0.0186, 0.3294 and 1.263 ns), at the least load; the least setup or hold at
-       which Q takes D with a CLK to Q delay at most 10 % longer than with D far from the edge,
-       found by 10 bisection steps from a bracket whose two ends are checked first, and the
-       passing end is reported
+       which Q takes D with a CLK to Q delay at most 10 % longer than with D far from the edge.
+       The first run, with D far from the edge, gives that reference and checks the passing end.
+       Points of the first row and column check the failing end and halve the bracket 10 times.
+       The other four points start from the guess that setup and hold add up over the grid
+       (left neighbour plus upper neighbour less the corner between them), run 8 resolutions to
+       either side of it, and halve what is left until the bracket is one resolution wide. The
+       resolution is that of 10 halvings of the full bracket, and the passing end is reported
    * - Pin capacitance
      - CLK and D, charge over swing as for the gates
    * - Internal energy

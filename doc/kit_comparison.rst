@@ -120,9 +120,9 @@ rhbd_dffdice_x1 beside sg13g2_dfrbp_1.
      - 599
      - 123
      - 4.86
-     - 831
+     - 830
      - 191
-     - 4.35
+     - 4.34
    * - D hold to CLK, D rise (ps)
      - -174
      - -68.8
@@ -154,7 +154,7 @@ rhbd_dffdice_x1 beside sg13g2_dfrbp_1.
    * - CLK to Q rise transition (ps)
      - 112
      - 103
-     - 1.08
+     - 1.09
      - 174
      - 160
      - 1.09
@@ -162,16 +162,16 @@ rhbd_dffdice_x1 beside sg13g2_dfrbp_1.
      - 98.9
      - 79
      - 1.25
-     - 161
+     - 162
      - 130
      - 1.24
    * - CLK to Q rise plus fall energy (fJ)
      - 112
      - 93.9
      - 1.19
-     - 87.5
+     - 87.2
      - 75
-     - 1.17
+     - 1.16
 
 rhbd_inv_x1 beside sg13g2_inv_1.
 

@@ -206,17 +206,17 @@ library (rhbd_ss_1p08V_125C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00320309;
-      rise_capacitance : 0.00320305;
-      fall_capacitance : 0.00320314;
+      capacitance : 0.00320299;
+      rise_capacitance : 0.00320298;
+      fall_capacitance : 0.003203;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0255016, 0.0253429, 0.0252262, 0.0250802, 0.0250323, 0.0252996, 0.0264394");
+          values ("0.0256037, 0.0254634, 0.0253655, 0.0252587, 0.02529, 0.0257131, 0.0271638");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0308658, 0.0307368, 0.0306602, 0.0305821, 0.0306456, 0.0310908, 0.0324726");
+          values ("0.0308653, 0.0307354, 0.0306586, 0.0305804, 0.0306457, 0.0310914, 0.032472");
         }
       }
     }
@@ -224,9 +224,9 @@ library (rhbd_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0034524;
-      rise_capacitance : 0.00352231;
-      fall_capacitance : 0.00338249;
+      capacitance : 0.00345219;
+      rise_capacitance : 0.00352215;
+      fall_capacitance : 0.00338223;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -235,17 +235,17 @@ library (rhbd_ss_1p08V_125C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "0.457871, 0.608125, 1.0796", \
-            "0.284687, 0.435205, 0.908055", \
-            "0.0355781, 0.187209, 0.640205" \
+            "0.284687, 0.434941, 0.906414", \
+            "0.0355781, 0.185832, 0.638232" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.82924, 0.985, 1.56479", \
-            "0.68125, 0.840045, 1.41603", \
-            "0.343152, 0.496834, 1.07251" \
+            "0.826934, 0.985, 1.56479", \
+            "0.68125, 0.839316, 1.4191", \
+            "0.343152, 0.496381, 1.07617" \
           );
         }
       }
@@ -257,17 +257,17 @@ library (rhbd_ss_1p08V_125C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "-0.261807, -0.41125, -0.884656", \
-            "-0.172187, -0.322381, -0.78227", \
-            "0.0423984, -0.104965, -0.551201" \
+            "-0.172187, -0.321631, -0.785361", \
+            "0.0423984, -0.107045, -0.551703" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "-0.593963, -0.745938, -1.32219", \
-            "-0.45625, -0.60776, -1.18381", \
-            "-0.117887, -0.274291, -0.85" \
+            "-0.593963, -0.745938, -1.31786", \
+            "-0.45625, -0.608225, -1.18498", \
+            "-0.117887, -0.274699, -0.851459" \
           );
         }
       }
@@ -286,52 +286,52 @@ library (rhbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.435987, 0.554573, 0.623841, 0.736139, 0.923083, 1.23403, 1.75186", \
-            "0.47194, 0.590529, 0.659799, 0.772101, 0.95904, 1.26998, 1.78781", \
-            "0.508045, 0.626639, 0.695911, 0.808204, 0.995148, 1.30609, 1.82392", \
-            "0.580822, 0.699432, 0.768704, 0.880996, 1.06794, 1.37888, 1.89671", \
-            "0.714892, 0.833575, 0.902841, 1.01513, 1.20205, 1.513, 2.03083", \
-            "0.920111, 1.03908, 1.10834, 1.22061, 1.40751, 1.71846, 2.23631", \
-            "1.20914, 1.32882, 1.39812, 1.51038, 1.69726, 2.00821, 2.52607" \
+            "0.435986, 0.554596, 0.623864, 0.736173, 0.923137, 1.23418, 1.75203", \
+            "0.47194, 0.590545, 0.659813, 0.772123, 0.959092, 1.27009, 1.78809", \
+            "0.508051, 0.626656, 0.695924, 0.808234, 0.995199, 1.30623, 1.82419", \
+            "0.580828, 0.699442, 0.768712, 0.881021, 1.06798, 1.379, 1.89691", \
+            "0.714916, 0.833589, 0.902851, 1.01515, 1.20211, 1.51307, 2.03111", \
+            "0.920143, 1.03908, 1.10834, 1.2206, 1.40755, 1.71857, 2.23664", \
+            "1.20912, 1.32879, 1.39808, 1.51034, 1.69725, 2.0083, 2.52629" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.047756, 0.173971, 0.266287, 0.422847, 0.688059, 1.13232, 1.87336", \
-            "0.047754, 0.173972, 0.266327, 0.422845, 0.688043, 1.13231, 1.87335", \
-            "0.047762, 0.17398, 0.266327, 0.422894, 0.688055, 1.13232, 1.87336", \
-            "0.04777, 0.173979, 0.266292, 0.422892, 0.688056, 1.13232, 1.87336", \
-            "0.047809, 0.174024, 0.266348, 0.422878, 0.688082, 1.13233, 1.87335", \
-            "0.048076, 0.174203, 0.266494, 0.422944, 0.688142, 1.13228, 1.87336", \
-            "0.048929, 0.174623, 0.266713, 0.423037, 0.68809, 1.13225, 1.87335" \
+            "0.047804, 0.174024, 0.26642, 0.422863, 0.6883, 1.13276, 1.87437", \
+            "0.0478182, 0.174017, 0.266421, 0.422915, 0.688416, 1.13297, 1.87422", \
+            "0.0478091, 0.174019, 0.266414, 0.422868, 0.688384, 1.13298, 1.87441", \
+            "0.0478146, 0.17406, 0.266466, 0.422971, 0.688388, 1.13267, 1.8746", \
+            "0.047873, 0.174112, 0.266475, 0.422947, 0.68841, 1.13298, 1.87436", \
+            "0.048122, 0.174283, 0.26646, 0.423146, 0.688569, 1.13315, 1.87479", \
+            "0.048984, 0.174711, 0.266707, 0.423302, 0.688594, 1.13288, 1.87514" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.432008, 0.56242, 0.625876, 0.723857, 0.883506, 1.14784, 1.58782", \
-            "0.468013, 0.598408, 0.661863, 0.759844, 0.919494, 1.18382, 1.62381", \
-            "0.504187, 0.634557, 0.698012, 0.795992, 0.955641, 1.21997, 1.65996", \
-            "0.577051, 0.707365, 0.770814, 0.868795, 1.02845, 1.29277, 1.73277", \
-            "0.711929, 0.841824, 0.905245, 1.00323, 1.16289, 1.42725, 1.86725", \
-            "0.921105, 1.04971, 1.11305, 1.21103, 1.37073, 1.63513, 2.07516", \
-            "1.21936, 1.34576, 1.40897, 1.50692, 1.66666, 1.93111, 2.3712" \
+            "0.43199, 0.56241, 0.625868, 0.723856, 0.883503, 1.14785, 1.58788", \
+            "0.467982, 0.598391, 0.661851, 0.759836, 0.919483, 1.18383, 1.62385", \
+            "0.504151, 0.634539, 0.697997, 0.79598, 0.955632, 1.21998, 1.66001", \
+            "0.577015, 0.707339, 0.770794, 0.868777, 1.02841, 1.29276, 1.73281", \
+            "0.71192, 0.841808, 0.905235, 1.00322, 1.16287, 1.42726, 1.86729", \
+            "0.921108, 1.0497, 1.11304, 1.21102, 1.37072, 1.63513, 2.07519", \
+            "1.21931, 1.3457, 1.40892, 1.50687, 1.66661, 1.93107, 2.37118" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.066675, 0.161433, 0.230093, 0.349347, 0.556541, 0.90824, 1.49828", \
-            "0.066665, 0.161427, 0.230079, 0.34934, 0.556539, 0.90826, 1.49825", \
-            "0.066647, 0.161392, 0.230094, 0.349346, 0.556484, 0.90823, 1.49826", \
-            "0.066608, 0.16138, 0.230073, 0.349335, 0.556462, 0.90826, 1.49825", \
-            "0.066339, 0.161281, 0.230025, 0.349345, 0.556539, 0.90821, 1.49829", \
-            "0.065588, 0.160891, 0.22981, 0.349257, 0.556493, 0.90821, 1.49828", \
-            "0.063756, 0.16016, 0.229472, 0.349081, 0.55649, 0.9082, 1.4983" \
+            "0.0666993, 0.161546, 0.230214, 0.349544, 0.556666, 0.908933, 1.4994", \
+            "0.0666948, 0.161532, 0.230194, 0.349556, 0.556749, 0.908943, 1.4992", \
+            "0.0666787, 0.161515, 0.230194, 0.349533, 0.556787, 0.908946, 1.49928", \
+            "0.0666361, 0.161511, 0.230212, 0.349551, 0.55692, 0.908853, 1.49925", \
+            "0.066379, 0.161338, 0.230145, 0.349516, 0.556929, 0.909041, 1.49928", \
+            "0.065633, 0.16094, 0.229927, 0.349436, 0.556932, 0.908913, 1.49924", \
+            "0.063809, 0.160272, 0.229564, 0.349299, 0.556969, 0.908848, 1.49999" \
           );
         }
       }
@@ -341,26 +341,26 @@ library (rhbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0403904, 0.0457501, 0.0457962, 0.0458647, 0.0459323, 0.0459925, 0.0460322", \
-            "0.0420917, 0.0457725, 0.0458196, 0.0458874, 0.0459554, 0.0460156, 0.0460553", \
-            "0.0433452, 0.0458031, 0.0458513, 0.045919, 0.0459863, 0.0460464, 0.0460861", \
-            "0.0450161, 0.0459868, 0.0460368, 0.0461036, 0.0461705, 0.04623, 0.0462697", \
-            "0.0472778, 0.0472654, 0.0473165, 0.0473815, 0.0474467, 0.0475062, 0.0475465", \
-            "0.0501391, 0.0501496, 0.0502004, 0.0502623, 0.0503256, 0.0503854, 0.0504275", \
-            "0.054627, 0.054755, 0.0548025, 0.0548591, 0.0549195, 0.0549769, 0.0550229" \
+            "0.0402914, 0.0456418, 0.0456884, 0.045755, 0.0458194, 0.045869, 0.0458937", \
+            "0.0419743, 0.045645, 0.0456923, 0.0457581, 0.045823, 0.0458727, 0.0458978", \
+            "0.0432089, 0.0456566, 0.045704, 0.0457703, 0.0458346, 0.0458835, 0.0459092", \
+            "0.0448402, 0.0458027, 0.045849, 0.0459158, 0.0459772, 0.0460262, 0.0460519", \
+            "0.0470223, 0.047004, 0.0470517, 0.0471159, 0.0471779, 0.0472212, 0.0472475", \
+            "0.0497267, 0.0497312, 0.0497823, 0.0498391, 0.0499032, 0.0499468, 0.0499671", \
+            "0.053899, 0.0540224, 0.0540694, 0.054128, 0.0541965, 0.0541984, 0.054244" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0355759, 0.0416891, 0.0417309, 0.0417986, 0.0418518, 0.0418858, 0.0419049", \
-            "0.0373894, 0.0417099, 0.0417536, 0.0418216, 0.0418748, 0.0419088, 0.0419279", \
-            "0.0388379, 0.0417379, 0.0417834, 0.0418516, 0.0419048, 0.041939, 0.0419581", \
-            "0.0409065, 0.0419126, 0.041961, 0.0420297, 0.0420837, 0.0421182, 0.0421377", \
-            "0.0435404, 0.0431321, 0.0431865, 0.0432571, 0.0433141, 0.0433518, 0.0433737", \
-            "0.0461648, 0.0459025, 0.0459664, 0.0460396, 0.0461023, 0.0461467, 0.0461742", \
-            "0.0503107, 0.0503811, 0.0504438, 0.0505168, 0.0505849, 0.0506378, 0.0506734" \
+            "0.035476, 0.0415831, 0.041626, 0.0416952, 0.0417503, 0.041787, 0.0418107", \
+            "0.0372718, 0.0415853, 0.0416303, 0.0416997, 0.0417548, 0.0417916, 0.041815", \
+            "0.0387002, 0.0415945, 0.0416412, 0.0417108, 0.0417658, 0.041803, 0.0418266", \
+            "0.0407307, 0.0417299, 0.0417799, 0.04185, 0.0419059, 0.0419431, 0.0419672", \
+            "0.0432857, 0.0428734, 0.0429297, 0.0430015, 0.0430606, 0.0431009, 0.0431275", \
+            "0.0457519, 0.0454889, 0.0455562, 0.045631, 0.0456958, 0.0457428, 0.0457751", \
+            "0.0495832, 0.0496537, 0.0497214, 0.0497968, 0.0498669, 0.0499221, 0.0499629" \
           );
         }
       }

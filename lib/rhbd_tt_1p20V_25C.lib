@@ -206,17 +206,17 @@ library (rhbd_tt_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00332144;
-      rise_capacitance : 0.00332145;
-      fall_capacitance : 0.00332143;
+      capacitance : 0.00332126;
+      rise_capacitance : 0.0033213;
+      fall_capacitance : 0.00332122;
       internal_power () {
         rise_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0316027, 0.0313686, 0.0312549, 0.0313007, 0.0318263, 0.0334851, 0.0376932");
+          values ("0.0316178, 0.0313869, 0.0312756, 0.0313279, 0.0318668, 0.0335491, 0.037804");
         }
         fall_power (energy_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.0385359, 0.0383031, 0.0382128, 0.0382849, 0.0388586, 0.0405908, 0.0449025");
+          values ("0.0385351, 0.0383017, 0.0382114, 0.0382838, 0.038859, 0.0405901, 0.0449014");
         }
       }
     }
@@ -224,9 +224,9 @@ library (rhbd_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00351981;
-      rise_capacitance : 0.00366229;
-      fall_capacitance : 0.00337734;
+      capacitance : 0.00351963;
+      rise_capacitance : 0.00366202;
+      fall_capacitance : 0.00337724;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -235,17 +235,17 @@ library (rhbd_tt_1p20V_25C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "0.271033, 0.419687, 0.841336", \
-            "0.11875, 0.265969, 0.680674", \
-            "-0.0423984, 0.104965, 0.493984" \
+            "0.11875, 0.267404, 0.679377", \
+            "-0.0423984, 0.106256, 0.492799" \
           );
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
-            "0.591656, 0.757188, 1.36984", \
-            "0.45625, 0.621033, 1.23219", \
-            "0.178535, 0.342021, 0.945361" \
+            "0.591656, 0.754375, 1.36984", \
+            "0.45625, 0.618969, 1.23444", \
+            "0.178535, 0.341254, 0.944008" \
           );
         }
       }
@@ -257,8 +257,8 @@ library (rhbd_tt_1p20V_25C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "-0.155701, -0.304375, -0.711375", \
-            "-0.079375, -0.226148, -0.622619", \
-            "0.0857188, -0.0614238, -0.443125" \
+            "-0.079375, -0.228049, -0.625373", \
+            "0.0857188, -0.0629551, -0.441207" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -266,8 +266,8 @@ library (rhbd_tt_1p20V_25C) {
           index_2 ("0.0186, 0.3294, 1.263");
           values ( \
             "-0.453258, -0.616563, -1.23122", \
-            "-0.329688, -0.491617, -1.10641", \
-            "-0.0745664, -0.240426, -0.843643" \
+            "-0.329688, -0.492992, -1.10281", \
+            "-0.0745664, -0.237871, -0.841332" \
           );
         }
       }
@@ -286,52 +286,52 @@ library (rhbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.270302, 0.345949, 0.390218, 0.461935, 0.581273, 0.77975, 1.1102", \
-            "0.305444, 0.381096, 0.425363, 0.497084, 0.616412, 0.81489, 1.14535", \
-            "0.340577, 0.416239, 0.460508, 0.532225, 0.651558, 0.85003, 1.18048", \
-            "0.406537, 0.482242, 0.526512, 0.598222, 0.717553, 0.91601, 1.24648", \
-            "0.509914, 0.585781, 0.630051, 0.701758, 0.821061, 1.01955, 1.35001", \
-            "0.655776, 0.732029, 0.776318, 0.848011, 0.967319, 1.16576, 1.49626", \
-            "0.853645, 0.930777, 0.975127, 1.04681, 1.16608, 1.36456, 1.69504" \
+            "0.270303, 0.345964, 0.390223, 0.461948, 0.581305, 0.77983, 1.1104", \
+            "0.30544, 0.381106, 0.425367, 0.497085, 0.616449, 0.814895, 1.14555", \
+            "0.340572, 0.416247, 0.460509, 0.53223, 0.651582, 0.850103, 1.18068", \
+            "0.406537, 0.482251, 0.526513, 0.598225, 0.717577, 0.916036, 1.24668", \
+            "0.509916, 0.585786, 0.630049, 0.701761, 0.821094, 1.01963, 1.35021", \
+            "0.655762, 0.732014, 0.776301, 0.848, 0.967302, 1.16576, 1.49642", \
+            "0.853591, 0.930728, 0.975081, 1.04676, 1.16605, 1.36453, 1.69514" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.030572, 0.112059, 0.17185, 0.273148, 0.444847, 0.73215, 1.21154", \
-            "0.030573, 0.112067, 0.17183, 0.273094, 0.444844, 0.73213, 1.21156", \
-            "0.030579, 0.112065, 0.171854, 0.273043, 0.444847, 0.73216, 1.21156", \
-            "0.030606, 0.112084, 0.171851, 0.273083, 0.444839, 0.73208, 1.21159", \
-            "0.030751, 0.112184, 0.171934, 0.273188, 0.444848, 0.73217, 1.21156", \
-            "0.031163, 0.112423, 0.172049, 0.273265, 0.4448, 0.73207, 1.21159", \
-            "0.032238, 0.112929, 0.172355, 0.273271, 0.44488, 0.73215, 1.21159" \
+            "0.0306101, 0.112105, 0.171908, 0.273235, 0.44493, 0.732847, 1.21284", \
+            "0.0306161, 0.112113, 0.171919, 0.273156, 0.444859, 0.732695, 1.21294", \
+            "0.0306187, 0.112109, 0.171906, 0.273184, 0.444846, 0.732933, 1.21302", \
+            "0.0306399, 0.112134, 0.171934, 0.273269, 0.444988, 0.732869, 1.21304", \
+            "0.030787, 0.112209, 0.171953, 0.273402, 0.445181, 0.732591, 1.21316", \
+            "0.031199, 0.112442, 0.172064, 0.2734, 0.445049, 0.732783, 1.2134", \
+            "0.032278, 0.112977, 0.172409, 0.273437, 0.445082, 0.73309, 1.21268" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.275952, 0.355611, 0.394298, 0.453528, 0.549332, 0.70748, 0.97056", \
-            "0.311146, 0.390786, 0.429474, 0.488703, 0.584502, 0.74265, 1.00574", \
-            "0.346333, 0.425948, 0.464633, 0.523862, 0.619667, 0.77782, 1.0409", \
-            "0.412722, 0.492151, 0.530821, 0.590049, 0.685857, 0.84402, 1.10711", \
-            "0.518123, 0.596937, 0.635566, 0.694784, 0.79061, 0.94878, 1.21189", \
-            "0.668352, 0.746139, 0.784704, 0.843914, 0.939755, 1.09795, 1.3611", \
-            "0.874131, 0.950846, 0.989355, 1.04857, 1.14444, 1.30267, 1.56584" \
+            "0.275932, 0.355602, 0.394293, 0.453523, 0.549324, 0.707495, 0.970587", \
+            "0.311116, 0.390774, 0.429465, 0.488695, 0.584497, 0.742667, 1.00576", \
+            "0.346306, 0.425934, 0.464621, 0.523849, 0.619656, 0.777816, 1.04092", \
+            "0.412699, 0.49214, 0.530812, 0.590038, 0.685854, 0.844026, 1.10713", \
+            "0.518111, 0.59693, 0.635563, 0.694782, 0.790607, 0.948789, 1.21192", \
+            "0.668323, 0.746116, 0.784684, 0.843896, 0.93974, 1.09793, 1.36111", \
+            "0.874067, 0.950795, 0.989308, 1.04851, 1.14439, 1.30263, 1.56579" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.040013, 0.098905, 0.140502, 0.212137, 0.336496, 0.54813, 0.90356", \
-            "0.039994, 0.098904, 0.140494, 0.212091, 0.336474, 0.54807, 0.90352", \
-            "0.039971, 0.098893, 0.14048, 0.21213, 0.33652, 0.54813, 0.90356", \
-            "0.039802, 0.09883, 0.140461, 0.212095, 0.336437, 0.54806, 0.90356", \
-            "0.039233, 0.098643, 0.140332, 0.212062, 0.33645, 0.54808, 0.90356", \
-            "0.038128, 0.098294, 0.140185, 0.211976, 0.336355, 0.5481, 0.90351", \
-            "0.036613, 0.097981, 0.140072, 0.212004, 0.33649, 0.54812, 0.90357" \
+            "0.0400345, 0.0989418, 0.140583, 0.212215, 0.33669, 0.548392, 0.904599", \
+            "0.0400187, 0.0989372, 0.140567, 0.212214, 0.336698, 0.548397, 0.9046", \
+            "0.0399956, 0.0989394, 0.140558, 0.212224, 0.33672, 0.548424, 0.904599", \
+            "0.0398237, 0.0988975, 0.140534, 0.212213, 0.33673, 0.548266, 0.904507", \
+            "0.03925, 0.098709, 0.140435, 0.212153, 0.336707, 0.548368, 0.904009", \
+            "0.038157, 0.098349, 0.14025, 0.212091, 0.336386, 0.548349, 0.904717", \
+            "0.036643, 0.098035, 0.140138, 0.212116, 0.336812, 0.548529, 0.904452" \
           );
         }
       }
@@ -341,26 +341,26 @@ library (rhbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0587635, 0.0586604, 0.0587329, 0.0588221, 0.0589117, 0.0589936, 0.0590608", \
-            "0.0587827, 0.0586702, 0.0587437, 0.0588314, 0.0589215, 0.0590031, 0.0590703", \
-            "0.0588945, 0.0587833, 0.058856, 0.0589445, 0.0590334, 0.0591147, 0.0591819", \
-            "0.0599488, 0.0598699, 0.0599421, 0.060028, 0.0601151, 0.0601962, 0.060264", \
-            "0.0626719, 0.0626941, 0.0627617, 0.0628437, 0.0629294, 0.0630104, 0.0630805", \
-            "0.0671535, 0.0672601, 0.067322, 0.0674024, 0.0674677, 0.0675566, 0.0676331", \
-            "0.0736617, 0.0737664, 0.0738233, 0.073889, 0.0739665, 0.0740538, 0.0741233" \
+            "0.0587478, 0.0586366, 0.0587039, 0.0587852, 0.058865, 0.0589239, 0.0589621", \
+            "0.0587631, 0.0586432, 0.0587106, 0.0587907, 0.0588756, 0.0589267, 0.0589566", \
+            "0.0588721, 0.0587536, 0.0588215, 0.0589001, 0.058982, 0.0590315, 0.0590647", \
+            "0.0599212, 0.0598353, 0.0599021, 0.0599804, 0.0600609, 0.0601054, 0.0601417", \
+            "0.0626319, 0.0626474, 0.0627103, 0.0627796, 0.0628655, 0.0629225, 0.0629482", \
+            "0.0670879, 0.0671894, 0.067247, 0.067327, 0.0673621, 0.0674363, 0.0674711", \
+            "0.0735462, 0.0736453, 0.0736978, 0.0737555, 0.0738301, 0.0739036, 0.0738566" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0538533, 0.0534617, 0.0535602, 0.0536524, 0.0537244, 0.0537737, 0.0538053", \
-            "0.0538828, 0.0534703, 0.0535691, 0.0536613, 0.0537334, 0.0537829, 0.0538145", \
-            "0.0539888, 0.053579, 0.0536778, 0.0537701, 0.0538426, 0.0538924, 0.0539244", \
-            "0.0549731, 0.0546236, 0.0547211, 0.0548142, 0.0548889, 0.0549413, 0.0549751", \
-            "0.0574879, 0.0573441, 0.0574383, 0.057533, 0.0576132, 0.0576717, 0.057711", \
-            "0.061721, 0.0617806, 0.061868, 0.0619622, 0.0620482, 0.0621157, 0.0621627", \
-            "0.0680837, 0.0681659, 0.0682421, 0.0683312, 0.0684207, 0.0684964, 0.0685528" \
+            "0.0538359, 0.053441, 0.0535387, 0.0536305, 0.0537028, 0.0537522, 0.0537841", \
+            "0.0538615, 0.0534464, 0.0535443, 0.0536368, 0.0537088, 0.0537581, 0.0537901", \
+            "0.0539649, 0.0535531, 0.0536508, 0.0537432, 0.053816, 0.0538656, 0.0538979", \
+            "0.0549441, 0.0545935, 0.0546903, 0.054783, 0.0548584, 0.0549105, 0.0549449", \
+            "0.0574478, 0.057304, 0.0573976, 0.0574918, 0.0575728, 0.057631, 0.0576709", \
+            "0.0616556, 0.0617154, 0.0618021, 0.0618963, 0.0619823, 0.0620501, 0.062098", \
+            "0.0679676, 0.0680518, 0.0681268, 0.0682162, 0.0683062, 0.0683817, 0.0684383" \
           );
         }
       }

@@ -61,8 +61,9 @@ def test_plan_finds_the_output_and_every_job():
     item = sequential.plan(flop_cell(), TT, "/nonexistent")
     assert (item.flop.clock, item.flop.data, item.flop.output) == ("CLK", "D", "Q")
     kinds = sorted(job.stem for job in item.jobs)
-    assert kinds == sorted(["table-rise", "table-fall", "clock", "data", "leakage", "constraint-setup-rise",
-                            "constraint-setup-fall", "constraint-hold-rise", "constraint-hold-fall"])
+    assert kinds == sorted(["table-rise", "table-fall", "clock-0", "clock-1", "data", "leakage",
+                            "constraint-setup-rise", "constraint-setup-fall", "constraint-hold-rise",
+                            "constraint-hold-fall"])
 
 
 @pytest.mark.parametrize("cell, message", [
@@ -98,7 +99,7 @@ def test_bracket_puts_the_data_edge_clear_of_the_clock_edge(kind):
             assert times["high"] == pytest.approx(ramps + (far if kind == "setup" else near))
             assert times["low"] == pytest.approx(-ramps - (near if kind == "setup" else far))
             earliest = times["middle"] - max(abs(times["low"]), times["high"]) - times["data_ramp"] / 2
-            assert earliest >= max(item.timing.preset_ns) + item.timing.edge_ns
+            assert earliest >= item.timing.lead_ns - 1e-9
 
 
 def test_levels_of_each_race():
@@ -110,10 +111,12 @@ def test_levels_of_each_race():
 
 def test_constraint_deck_has_a_fixed_step_count():
     item = flop()
-    deck = sequential.constraint_deck(sequential.Job(item, "constraint", "rise", "setup"))
+    deck = sequential.constraint_deck(sequential.Job(item, "constraint", "rise", "setup"), {"v(q)": 0.0})
     assert deck.count(f"repeat {item.timing.steps}") == 9
     assert "while" not in deck
     assert f"le {1 + item.timing.pushout:.9g} * p2_2_ref" in deck
+    assert "let p2_1_guess = p2_0_high + p1_1_high - p1_0_high" in deck
+    assert deck.count("_guess = p") == 4 and ".ic v(q)=0" in deck
 
 
 # ----------------------------------------------------------------------------
@@ -145,7 +148,7 @@ def test_constraint_is_the_passing_end():
 @pytest.mark.parametrize("values, message", [
     ({(1, 2): {"okhigh": 0}}, "passing end .* fails"),
     ({(0, 1): {"oklow": 1}}, "failing end .* passes"),
-    ({(2, 2): {"low": 2e-10, "high": 1e-10}}, "bisection ended"),
+    ({(2, 2): {"low": 2e-10, "high": 1e-10}}, "search ended"),
     ({(0, 0): {"high": "nan"}}, "high is nan"),
 ])
 def test_constraint_bracket_or_bisection_fault_fails(values, message):
@@ -260,8 +263,11 @@ def test_record_takes_the_clock_energy_out_of_the_arc():
         if job.kind == "table":
             found[job] = {f"cell_{job.edge}": rows, f"{job.edge}_transition": rows, f"{job.edge}_energy_pj": rows}
         elif job.kind == "clock":
-            found[job] = {"energy": {"rise": [0.25 * row for row in range(7)], "fall": [0.1] * 7},
-                          "capacitance": {"rise": [0.001 * row for row in range(7)], "fall": [0.002] * 7}}
+            # The two stored levels differ, so the record must take their mean
+            shift = 0.1 * job.level
+            found[job] = {"energy": {"rise": [0.25 * row + shift for row in range(7)], "fall": [0.1] * 7},
+                          "capacitance": {"rise": [0.001 * row + shift / 100 for row in range(7)],
+                                          "fall": [0.002] * 7}}
         elif job.kind == "data":
             found[job] = {"rise_capacitance_pf": 0.003, "fall_capacitance_pf": 0.004}
         elif job.kind == "leakage":
@@ -270,9 +276,9 @@ def test_record_takes_the_clock_energy_out_of_the_arc():
             found[job] = square(1.0 if job.constraint == "setup" else -1.0, 3)
     content = sequential.record(item, found)
     arc = content["arcs"][0]
-    assert arc["rise_energy_pj"][2] == [pytest.approx(3.0 - 0.5)] * 7
-    assert arc["fall_energy_pj"][6] == [pytest.approx(7.0 - 1.5)] * 7
-    assert content["inputs"]["CLK"]["rise_capacitance_pf"] == pytest.approx(0.001)
+    assert arc["rise_energy_pj"][2] == [pytest.approx(3.0 - 0.55)] * 7
+    assert arc["fall_energy_pj"][6] == [pytest.approx(7.0 - 1.55)] * 7
+    assert content["inputs"]["CLK"]["rise_capacitance_pf"] == pytest.approx(0.0015)
     assert [entry["type"] for entry in content["constraints"]] == ["setup_rising", "hold_rising"]
 
 
@@ -369,12 +375,18 @@ def test_verilog_without_hold_fails(build):
         verilog.module(liberty.parse(path).children("cell")[0])
 
 
-def test_table_edge_waits_for_the_preset_output_at_a_heavy_load():
-    job = sequential.Job(flop(), "table", "rise")
-    far = flop().timing.far_ns
-    light = sequential.found_start(job, 0.001)
-    assert light == pytest.approx(sequential.found_start(job, (far - 0.5) / 50 - 0.001))
-    assert sequential.found_start(job, (far - 0.5) / 50 + 0.01) == pytest.approx(light + 0.5e-9)
+def test_table_points_start_from_the_held_state():
+    item = flop()
+    deck = sequential.table_deck(sequential.Job(item, "table", "fall"), {"v(q)": 1.2, "v(xdut.n1)": 0.0})
+    assert ".ic v(q)=1.2 v(xdut.n1)=0" in deck
+    assert "vd d 0 0\n" in deck and "vclk clk 0 0\n" in deck
+    lead = item.timing.lead_ns * 1e-9
+    assert f"alter @vclk[pwl] = [ 0 0 {lead:.9g} 0 {lead + 0.0186e-9 / 0.6:.9g} 1.2 ]" in deck
+    assert sequential.Job(item, "table", "rise").held == (0, 1)
+    assert sequential.Job(item, "table", "fall").held == (1, 0)
+    assert sequential.Job(item, "clock", level=1).held == (1, 1)
+    assert sequential.Job(item, "constraint", "fall", "hold").held == (0, 1)
+    assert sequential.Job(item, "leakage").held is None
 
 
 def test_preset_stores_then_sets_the_data():
@@ -382,3 +394,126 @@ def test_preset_stores_then_sets_the_data():
     assert [level for _, level in clock] == [0, 0, 1.2, 1.2, 0]
     assert [level for _, level in data] == [1.2, 1.2, 0]
     assert data[1][0] > clock[-1][0]
+
+
+# ----------------------------------------------------------------------------
+# Held state
+# ----------------------------------------------------------------------------
+
+def raw_file(path, names=("time", "v(q)", "v(xdut.n1)", "v(n.xdut.x0.nsg13_lv_nmos#gp)", "v(d)"), points=None):
+    points = points or [[0.0, 0.5, 0.4, 0.3, 1.2], [1e-9, 0.001, 1.19, 0.2, 1.2]]
+    lines = ["Title: state", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, values in enumerate(points):
+        lines.append(f" {index}\t{values[0]!r}")
+        lines += [f"\t{value!r}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_held_state_takes_the_last_point_of_the_cell_and_output(tmp_path):
+    found = sequential.spice.final_values(raw_file(tmp_path / "state.raw"), "here")
+    assert found["v(q)"] == 0.001 and found["v(xdut.n1)"] == 1.19
+    job = sequential.Job(flop(), "table", "rise")
+    assert sequential.held_nodes(job, found, "here") == {"v(q)": 0.001, "v(xdut.n1)": 1.19}
+    assert sequential.held_lines({"v(q)": 0.001, "v(xdut.n1)": 1.19}, width=1) == [".ic v(q)=0.001",
+                                                                                    "+ v(xdut.n1)=1.19"]
+
+
+def test_held_state_output_just_past_its_level_fails(tmp_path):
+    job = sequential.Job(flop(), "table", "rise")
+    sequential.held_nodes(job, {"v(q)": 0.1199, "v(xdut.n1)": 1.2}, "here")
+    with pytest.raises(RhbdError, match="output Q stands at 0.1201 V after the preset, where it stores 0"):
+        sequential.held_nodes(job, {"v(q)": 0.1201, "v(xdut.n1)": 1.2}, "here")
+    with pytest.raises(RhbdError, match="no voltage of Q"):
+        sequential.held_nodes(job, {"v(xdut.n1)": 1.2, "v(d)": 1.2}, "here")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("Flags: real", "Flags: complex"), "not an ASCII raw file"),
+    (lambda text: text.replace("No. Points: 2", "No. Points: 3"), "holds 12 words, not 3 points"),
+    (lambda text: text.replace("0.001", "0.0x1"), "not a number"),
+    (lambda text: text.replace("0.001", "nan"), "not finite"),
+    (lambda text: text[:len(text) // 2], "not an ASCII raw file|variables"),
+])
+def test_garbled_state_file_fails(tmp_path, damage, message):
+    path = raw_file(tmp_path / "state.raw")
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(RhbdError, match=message):
+        sequential.spice.final_values(path, "here")
+
+
+def test_missing_state_file_fails(tmp_path):
+    with pytest.raises(RhbdError, match="waveform file .* not found"):
+        sequential.spice.final_values(tmp_path / "state.raw", "here")
+
+
+# ----------------------------------------------------------------------------
+# Constraint search on a synthetic pushout curve
+# ----------------------------------------------------------------------------
+
+BRACKET = (-0.5e-9, 1.548e-9)
+RESOLUTION = (BRACKET[1] - BRACKET[0]) / 2 ** 10
+
+
+def search(tmp_path, crossing, guess=None, bracket=BRACKET, steps=10):
+    """The printed results of one search whose runs pass from the crossing up, in ngspice itself."""
+    def trial(gap, pushout):
+        # Delay grows towards the crossing, so that the reference is the passing end's own
+        delay = f"1e-10 * (1 + 1e-11 / abs({gap} - {crossing - 1e-9:.12g}))"
+        return [f"let m_delay = {delay}", f"let m_pass = {gap} ge {crossing:.12g}", "echo run"]
+    lines = ["* synthetic constraint search", "r1 a 0 1", ".control"]
+    lines += sequential.search_declarations(["p_"])
+    lines += sequential.search_lines("p_", bracket, steps, trial, guess) + ["quit", ".endc", ".end"]
+    deck = tmp_path / "search.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    text = sequential.spice.run(deck.read_text(), tmp_path, "search", "synthetic search")
+    found = {key[2:]: value for key, value in sequential.spice.values(text).items() if key.startswith("p_")}
+    assert found["trials"] == text.splitlines().count("run")
+    return found
+
+
+@pytest.mark.parametrize("guess, trials", [(None, 12), ("0.3e-9", 7), ("0.3021e-9", 7), ("0.2979e-9", 7),
+                                           ("1.2e-9", 14), ("-0.4e-9", 12)])
+def test_search_finds_the_crossing_within_one_resolution(tmp_path, guess, trials):
+    crossing = 0.3e-9
+    found = search(tmp_path, crossing, guess)
+    assert crossing <= found["high"] <= crossing + RESOLUTION
+    assert 0 < found["high"] - found["low"] <= RESOLUTION * (1 + 1e-6)
+    assert (found["okhigh"], found["oklow"], found["trials"]) == (1, 0, trials)
+
+
+def test_search_at_either_end_of_the_bracket(tmp_path):
+    low = search(tmp_path, BRACKET[0] + RESOLUTION / 2)
+    assert low["high"] == pytest.approx(BRACKET[0] + RESOLUTION)
+    high = search(tmp_path, BRACKET[1] - RESOLUTION / 2, "1.5e-9")
+    assert high["high"] == pytest.approx(BRACKET[1])
+
+
+@pytest.mark.parametrize("crossing, guess, end", [(BRACKET[1] + 1e-12, None, "okhigh"),
+                                                  (BRACKET[0] - 1e-12, None, "oklow"),
+                                                  (BRACKET[0] - 1e-12, "0.3e-9", "oklow")])
+def test_bracket_that_does_not_straddle_the_crossing_fails(tmp_path, crossing, guess, end):
+    found = search(tmp_path, crossing, guess)
+    message = "passing end .* fails" if end == "okhigh" else "failing end .* passes"
+    values = {(0, 0): {name: found[name] for name in ("low", "high", "ref", "okhigh", "oklow")}}
+    with pytest.raises(RhbdError, match=message):
+        sequential.constraint_results(constraint_job(), constraint_log(values))
+
+
+def test_search_ending_just_past_its_resolution_fails():
+    job = constraint_job()
+    times = sequential.constraint_plan(job.flop, "setup", 1, 1)
+    step = (times["high"] - times["low"]) * 1e-9 / 2 ** job.flop.timing.steps
+    high = 0.2e-9
+    sequential.constraint_results(job, constraint_log({(1, 1): {"low": high - step, "high": high}}))
+    with pytest.raises(RhbdError, match=r"point CLK transition 0.3294 ns, D transition 0.3294 ns: the search ended"):
+        sequential.constraint_results(job, constraint_log({(1, 1): {"low": high - step * 1.001, "high": high}}))
+
+
+def test_garbled_search_log_fails():
+    text = constraint_log().replace("p1_2_high = ", "p1_2_high = 1.0e-1x")
+    with pytest.raises(RhbdError, match="p1_2_high is nan"):
+        sequential.constraint_results(constraint_job(), text)

@@ -26,11 +26,12 @@ class Timing:
     settle_ns: float      = 1.5      # window after the last edge of a constraint run
     edge_ns: float        = 0.03     # ramps of the edges that set the state
     preset_ns: tuple      = (0.1, 1.1, 1.2)    # clock rise, clock fall, data change
+    lead_ns: float        = 0.1      # from the release of a held state to the first edge
     segment_ns: float     = 6.0      # each leakage state, averaged over its last nanosecond
     level: float          = 0.1      # share of vdd within which a settled output stands
-    options: str          = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12 vntol=1e-7"
-    table_options: str    = "klu method=gear reltol=1e-4 chgtol=1e-17 trtol=0.15 abstol=1e-12 vntol=1e-7"
-    table_step_ns: float  = 0.02     # largest time step of the clock-to-output tables
+    options: str          = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5 abstol=1e-12 vntol=1e-7"
+    table_options: str    = "klu method=gear reltol=1e-4 chgtol=1e-17 trtol=0.5 abstol=1e-12 vntol=1e-7"
+    table_step_ns: float  = 0.1      # largest time step of the clock-to-output tables
 
 
 @dataclass(frozen=True)
@@ -66,14 +67,27 @@ class Job:
     kind: str       # table, clock, data, constraint, leakage
     edge: str = ""  # output edge of a table, data edge of a constraint
     constraint: str = ""
+    level: int = None  # stored level of a clock job
 
     @property
     def stem(self):
-        return "-".join(part for part in (self.kind, self.constraint, self.edge) if part)
+        level = "" if self.level is None else str(self.level)
+        return "-".join(part for part in (self.kind, self.constraint, self.edge, level) if part)
+
+    @property
+    def held(self):
+        """(stored level, data level) of the state that every run of the deck starts from, or None."""
+        if self.kind == "table":
+            return (0, 1) if self.edge == "rise" else (1, 0)
+        if self.kind == "clock":
+            return self.level, self.level
+        if self.kind == "constraint":
+            return constraint_levels(self.constraint, self.edge)[:2]
+        return None
 
     def where(self, point=None):
         text = {"table": f"arc {self.flop.clock} to {self.flop.output} ({self.edge})",
-                "clock": f"pin {self.flop.clock} with no data change",
+                "clock": f"pin {self.flop.clock} with no data change, {self.flop.output} at {self.level}",
                 "data": f"pin {self.flop.data}",
                 "constraint": f"{self.constraint} of {self.flop.data} ({self.edge})",
                 "leakage": "leakage"}[self.kind]
@@ -86,6 +100,8 @@ class Job:
             elif self.kind == "table":
                 grid = self.flop.grid
                 text += f", point transition {grid.transitions[row]} ns, load {grid.loads[column]} pF"
+            elif self.kind == "clock":
+                text += f", transition {self.flop.grid.transitions[row]} ns"
             else:
                 text += f", transition {self.flop.grid.transitions[row]} ns"
         return self.flop.where(text)
@@ -118,7 +134,8 @@ def plan(cell, corner, build, grid=Grid(), timing=Timing()):
     flop = Flop(cell.name, corner, str(Path(cell.netlist).resolve()), tuple(ports), cell.clocked_on,
                 cell.next_state, outputs[0], grid, timing)
     jobs = [Job(flop, "table", edge) for edge in EDGES]
-    jobs += [Job(flop, "clock"), Job(flop, "data"), Job(flop, "leakage")]
+    jobs += [Job(flop, "clock", level=level) for level in (0, 1)]
+    jobs += [Job(flop, "data"), Job(flop, "leakage")]
     jobs += [Job(flop, "constraint", edge, kind) for kind in KINDS for edge in EDGES]
     folder = Path(build) / "char" / corner.name / "runs" / cell.name
     return Plan(cell, corner, flop, jobs, folder, grid)
@@ -132,13 +149,14 @@ def _pwl(points):
     return "[ " + " ".join(f"{value:.9g}" for point in points for value in point) + " ]"
 
 
-def _opening(flop, job, inputs, options):
+def _opening(flop, job, inputs, options, state=None):
     corner = flop.corner
     lines = spice.header(corner, f"{job.stem} of {flop.cell} at {corner.name}, written by rhbd.characterise")
     lines += spice.instance(flop.cell, flop.netlist, flop.ports, corner)
     lines += [f"v{node(pin)} {node(pin)} 0 {level:g}" for pin, level in inputs.items()]
-    lines += [f"cload_{node(flop.output)} {node(flop.output)} 0 {min(flop.grid.loads)}p",
-              f".option {options}", ".control"]
+    lines += [f"cload_{node(flop.output)} {node(flop.output)} 0 {min(flop.grid.loads)}p"]
+    lines += held_lines(state) if state else []
+    lines += [f".option {options}", ".control"]
     return lines
 
 
@@ -154,21 +172,19 @@ def _preset(flop, stored, data_after):
     return clock, data
 
 
-def table_deck(job):
-    """Clock-to-output delay, transition and energy over the grid, each point from its own preset."""
+def table_deck(job, state=None):
+    """Clock-to-output delay, transition and energy over the grid, each point from the held state."""
     flop, vdd, grid = job.flop, job.flop.corner.vdd, job.flop.grid
     rises = job.edge == "rise"
     output, clock = node(flop.output), node(flop.clock)
     final = vdd if rises else 0.0
-    lines = _opening(flop, job, {flop.clock: 0, flop.data: 0}, flop.timing.table_options)
-    clock_points, data_points = _preset(flop, 0 if rises else 1, 1 if rises else 0)
-    lines.append(f"alter @v{node(flop.data)}[pwl] = {_pwl(data_points)}")
+    start = flop.timing.lead_ns
+    lines = _opening(flop, job, {flop.clock: 0, flop.data: vdd * job.held[1]}, flop.timing.table_options, state)
     for row, transition in enumerate(grid.transitions):
         ramp = transition / RAMP_SHARE
         for column, load in enumerate(grid.loads):
             prefix = f"p{row}_{column}_"
-            start = found_start(job, load) * 1e9
-            edge = clock_points + [(start * 1e-9, 0), ((start + ramp) * 1e-9, vdd)]
+            edge = [(0, 0), (start * 1e-9, 0), ((start + ramp) * 1e-9, vdd)]
             lines += [f"echo point {row} {column}", f"alter cload_{output} = {load * 1e-12:.9g}",
                       f"alter @v{clock}[pwl] = {_pwl(edge)}"]
             windows = Settings().windows(ramp, load)
@@ -204,44 +220,41 @@ def _ready(flop):
     return max(flop.timing.preset_ns) + flop.timing.edge_ns + 0.1
 
 
-def clock_deck(job):
-    """Clock rise and fall with the data input at the stored level, at each transition and level."""
+def clock_deck(job, state=None):
+    """Clock rise and fall with the data input at the stored level, at each transition."""
     flop, vdd, timing = job.flop, job.flop.corner.vdd, job.flop.timing
     clock = node(flop.clock)
-    start = _ready(flop) + 0.6
-    lines = _opening(flop, job, {flop.clock: 0, flop.data: 0}, timing.table_options)
+    start = timing.lead_ns
+    lines = _opening(flop, job, {flop.clock: 0, flop.data: vdd * job.level}, timing.table_options, state)
     for row, transition in enumerate(flop.grid.transitions):
         ramp = transition / RAMP_SHARE
         hold = ramp + 1.0
-        for level in (0, 1):
-            clock_points, data_points = _preset(flop, level, level)
-            edges = clock_points + [(start * 1e-9, 0), ((start + ramp) * 1e-9, vdd),
-                                    ((start + hold) * 1e-9, vdd), ((start + hold + ramp) * 1e-9, 0)]
-            stop = (start + 2 * hold) * 1e-9
-            step = min(hold / 200, timing.table_step_ns) * 1e-9
-            after = stop + 1e-11
-            lines += [f"echo point {row} {level}",
-                      f"alter @v{node(flop.data)}[pwl] = {_pwl(data_points)}",
-                      f"alter @v{clock}[pwl] = {_pwl(edges)}",
-                      f"tran {step:.6g} {after:.9g} 0 {step:.6g}"]
-            for edge, begin, end in (("rise", start * 1e-9, (start + hold) * 1e-9), ("fall", (start + hold) * 1e-9, stop)):
-                prefix = f"c{row}_{level}_{edge}_"
-                lines += [f"meas tran {prefix}qdd integ i(vvdd) from={begin:.9g} to={end:.9g}",
-                          f"meas tran {prefix}qclk integ i(v{clock}) from={begin:.9g} to={end:.9g}",
-                          f"meas tran {prefix}idd0 find i(vvdd) at={begin:.9g}",
-                          f"meas tran {prefix}idd1 find i(vvdd) at={end:.9g}",
-                          f"meas tran {prefix}iclk0 find i(v{clock}) at={begin:.9g}",
-                          f"meas tran {prefix}iclk1 find i(v{clock}) at={end:.9g}",
-                          f"meas tran {prefix}vout find v({node(flop.output)}) at={end:.9g}",
-                          f"let {prefix}window = {end - begin:.9g}"]
-                lines += [f"print {prefix}{name}" for name in ("qdd", "qclk", "idd0", "idd1", "iclk0", "iclk1",
-                                                               "vout", "window")]
-            lines.append("destroy all")
+        edges = [(0, 0), (start * 1e-9, 0), ((start + ramp) * 1e-9, vdd),
+                 ((start + hold) * 1e-9, vdd), ((start + hold + ramp) * 1e-9, 0)]
+        stop = (start + 2 * hold) * 1e-9
+        step = min(hold / 200, timing.table_step_ns) * 1e-9
+        after = stop + 1e-11
+        lines += [f"echo point {row} {job.level}",
+                  f"alter @v{clock}[pwl] = {_pwl(edges)}",
+                  f"tran {step:.6g} {after:.9g} 0 {step:.6g}"]
+        for edge, begin, end in (("rise", start * 1e-9, (start + hold) * 1e-9), ("fall", (start + hold) * 1e-9, stop)):
+            prefix = f"c{row}_{edge}_"
+            lines += [f"meas tran {prefix}qdd integ i(vvdd) from={begin:.9g} to={end:.9g}",
+                      f"meas tran {prefix}qclk integ i(v{clock}) from={begin:.9g} to={end:.9g}",
+                      f"meas tran {prefix}idd0 find i(vvdd) at={begin:.9g}",
+                      f"meas tran {prefix}idd1 find i(vvdd) at={end:.9g}",
+                      f"meas tran {prefix}iclk0 find i(v{clock}) at={begin:.9g}",
+                      f"meas tran {prefix}iclk1 find i(v{clock}) at={end:.9g}",
+                      f"meas tran {prefix}vout find v({node(flop.output)}) at={end:.9g}",
+                      f"let {prefix}window = {end - begin:.9g}"]
+            lines += [f"print {prefix}{name}" for name in ("qdd", "qclk", "idd0", "idd1", "iclk0", "iclk1",
+                                                           "vout", "window")]
+        lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def data_deck(job):
+def data_deck(job, state=None):
     """Data rise and fall at the capacitance transition, with the clock low and high."""
     flop, vdd = job.flop, job.flop.corner.vdd
     data = node(flop.data)
@@ -273,7 +286,7 @@ def leakage_states(flop):
     return [(0, 0, 0), (1, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1), (1, 0, 1), (0, 0, 1), (0, 1, 1)]
 
 
-def leakage_deck(job):
+def leakage_deck(job, state=None):
     flop, vdd, timing = job.flop, job.flop.corner.vdd, job.flop.timing
     edge, length = timing.edge_ns * 1e-9, timing.segment_ns * 1e-9
     clock_points, data_points = _preset(flop, 0, 0)
@@ -308,7 +321,7 @@ def constraint_plan(flop, kind, row, column):
     timing = flop.timing
     clock_ramp = timing.constraints[row] / RAMP_SHARE
     data_ramp = timing.constraints[column] / RAMP_SHARE
-    start = _ready(flop) + data_ramp + timing.far_ns
+    start = timing.lead_ns + data_ramp + timing.far_ns
     ramps = clock_ramp / 2 + data_ramp / 2
     low, high = (-(ramps + timing.near_ns), ramps + timing.far_ns) if kind == "setup" else \
         (-(ramps + timing.far_ns), ramps + timing.near_ns)
@@ -325,66 +338,103 @@ def constraint_levels(kind, edge):
     return after, 1 - after, 1 - after
 
 
-def constraint_deck(job):
-    """Setup or hold of one data edge at each point, by bisection with a fixed step count.
+SEARCH_VECTORS = ("low", "high", "ref", "okhigh", "oklow", "guess", "trials")
+
+
+def search_declarations(prefixes):
+    """The search's vectors, made before the first run so that destroy all leaves them."""
+    lines = [f"let {prefix}{name} = 0" for prefix in prefixes for name in SEARCH_VECTORS]
+    return lines + [f"let {name} = 0" for name in ("mid", "probe", "m_pass", "m_delay", "m_above", "m_below")]
+
+
+def search_lines(prefix, bracket, steps, trial, guess=None, reach=8):
+    """ngspice lines of one setup or hold search over bracket (low, high), in s.
+
+    The first run, at the passing end, gives the reference delay. With no guess, the failing
+    end is run next and the bracket is halved steps times. A guess (an expression in earlier
+    points' results) is tried first reach resolutions to either side, and the bisection then
+    halves whichever bracket those runs leave until it is one resolution wide, so the result
+    has the resolution of the plain bisection and never needs more than steps halvings.
+    trial(vector, pushout) gives the lines of one run, which set m_pass and m_delay."""
+    low, high = bracket
+    step = (high - low) / 2 ** steps
+    counted = [f"let {prefix}trials = {prefix}trials + 1", "destroy all"]
+    lines = [f"let {prefix}low = {low:.9g}", f"let {prefix}high = {high:.9g}", f"let {prefix}trials = 0"]
+    lines += trial(f"{prefix}high", False) + [f"let {prefix}ref = m_delay", f"let {prefix}okhigh = m_pass"] + counted
+    if guess is None:
+        lines += trial(f"{prefix}low", True) + [f"let {prefix}oklow = m_pass"] + counted
+    else:
+        # The failing end is run only where both probes pass
+        lines += [f"let {prefix}guess = {guess}",
+                  f"let probe = {prefix}guess + {reach * step:.9g}",
+                  f"if probe gt {prefix}high", f"  let probe = {prefix}high", "end"]
+        lines += trial("probe", True) + ["let m_above = m_pass"] + counted
+        lines += ["if m_above",
+                  f"  let {prefix}high = probe",
+                  f"  let probe = {prefix}guess - {reach * step:.9g}",
+                  f"  if probe lt {prefix}low", f"    let probe = {prefix}low", "  end"]
+        lines += ["  " + line for line in trial("probe", True) + ["let m_below = m_pass"] + counted]
+        lines += ["  if m_below",
+                  f"    let {prefix}high = probe"]
+        lines += ["    " + line for line in trial(f"{prefix}low", True) + [f"let {prefix}oklow = m_pass"] + counted]
+        lines += ["  else", f"    let {prefix}low = probe", f"    let {prefix}oklow = 0", "  end",
+                  "else", f"  let {prefix}low = probe", f"  let {prefix}oklow = 0", "end"]
+    lines += [f"repeat {steps}",
+              f"  if ({prefix}high - {prefix}low) gt {step * (1 + 1e-6):.9g}",
+              f"    let mid = ({prefix}low + {prefix}high) / 2"]
+    lines += ["    " + line for line in trial("mid", True)]
+    lines += ["    if m_pass", f"      let {prefix}high = mid", "    else", f"      let {prefix}low = mid", "    end"]
+    lines += ["    " + line for line in counted] + ["  end", "end"]
+    return lines + [f"print {prefix}{name}" for name in SEARCH_VECTORS]
+
+
+def constraint_deck(job, state=None):
+    """Setup or hold of one data edge at each point.
 
     A run passes where the output ends within the level share of its due rail and its
     delay from the clock's 50 % point is at most (1 + pushout) times that at the passing
-    bracket end, which serves as the reference."""
+    bracket end, which serves as the reference. Setup and hold change little more than
+    additively over the grid, so each point past the first row and column is searched from
+    the guess that its three earlier neighbours give."""
     flop, vdd, timing = job.flop, job.flop.corner.vdd, job.flop.timing
     kind, edge = job.constraint, job.edge
     stored, before, result = constraint_levels(kind, edge)
     after = 1 if edge == "rise" else 0
     output, data = node(flop.output), node(flop.data)
     crossing = "rise" if result else "fall"
-    lines = _opening(flop, job, {flop.clock: 0, flop.data: 0}, timing.options)
     size = len(timing.constraints)
-    for row in range(size):
-        for column in range(size):
-            prefix = f"p{row}_{column}_"
-            lines += [f"let {prefix}{name} = 0" for name in ("low", "high", "ref", "okhigh", "oklow")]
-    lines.append("let mid = 0")
-    lines += ["let m_pass = 0"]
+    points = [(row, column) for row in range(size) for column in range(size)]
+    lines = _opening(flop, job, {flop.clock: 0, flop.data: vdd * before}, timing.options, state)
+    lines += search_declarations(f"p{row}_{column}_" for row, column in points)
 
-    for row in range(size):
-        for column in range(size):
-            prefix = f"p{row}_{column}_"
-            times = constraint_plan(flop, kind, row, column)
-            clock_points, data_points = _preset(flop, stored, before)
-            start, clock_ramp, data_ramp = times["start"], times["clock_ramp"], times["data_ramp"]
-            clock_points += [(start * 1e-9, 0), ((start + clock_ramp) * 1e-9, vdd)]
-            middle, stop = times["middle"] * 1e-9, times["stop"] * 1e-9
-            sign = -1 if kind == "setup" else 1
-            fixed = " ".join(f"{time:.9g} {level:.9g}" for time, level in data_points)
+    for row, column in points:
+        prefix = f"p{row}_{column}_"
+        times = constraint_plan(flop, kind, row, column)
+        start, clock_ramp, data_ramp = times["start"], times["clock_ramp"], times["data_ramp"]
+        clock_points = [(0, 0), (start * 1e-9, 0), ((start + clock_ramp) * 1e-9, vdd)]
+        middle, stop = times["middle"] * 1e-9, times["stop"] * 1e-9
+        sign = -1 if kind == "setup" else 1
 
-            def trial(gap, pushout=True):
-                """ngspice lines that run the race at gap (a vector name, in s) and set m_pass."""
-                text = [f"let d_start = {middle:.9g} + {sign} * {gap} - {data_ramp * 0.5e-9:.9g}",
-                        f"let d_end = d_start + {data_ramp * 1e-9:.9g}",
-                        f"alter @v{data}[pwl] = [ {fixed} $&d_start {vdd * before:g} $&d_end {vdd * after:g} ]",
-                        f"tran 10p {stop:.9g} 0 100p",
-                        "let m_t = -1",
-                        f"meas tran m_t when v({output})={0.5 * vdd:.9g} {crossing}=last",
-                        f"let m_v = v({output})[length(time)-1]",
-                        f"let m_delay = m_t - {middle:.9g}",
-                        f"let m_pass = (abs(m_v - {vdd * result:g}) lt {timing.level * vdd:.9g}) & (m_t gt {middle:.9g})"]
-                if pushout:
-                    text.append(f"let m_pass = m_pass & (m_delay le {1 + timing.pushout:.9g} * {prefix}ref)")
-                return text
+        def trial(gap, pushout):
+            """ngspice lines that run the race at gap (a vector name, in s) and set m_pass."""
+            text = [f"let d_start = {middle:.9g} + {sign} * {gap} - {data_ramp * 0.5e-9:.9g}",
+                    f"let d_end = d_start + {data_ramp * 1e-9:.9g}",
+                    f"alter @v{data}[pwl] = [ 0 {vdd * before:g} $&d_start {vdd * before:g} $&d_end {vdd * after:g} ]",
+                    f"tran 10p {stop:.9g} 0 100p",
+                    "let m_t = -1",
+                    f"meas tran m_t when v({output})={0.5 * vdd:.9g} {crossing}=last",
+                    f"let m_v = v({output})[length(time)-1]",
+                    f"let m_delay = m_t - {middle:.9g}",
+                    f"let m_pass = (abs(m_v - {vdd * result:g}) lt {timing.level * vdd:.9g}) & (m_t gt {middle:.9g})"]
+            if pushout:
+                text.append(f"let m_pass = m_pass & (m_delay le {1 + timing.pushout:.9g} * {prefix}ref)")
+            return text
 
-            lines += [f"echo point {row} {column}",
-                      f"alter @v{node(flop.clock)}[pwl] = {_pwl(clock_points)}",
-                      f"let {prefix}low = {times['low'] * 1e-9:.9g}",
-                      f"let {prefix}high = {times['high'] * 1e-9:.9g}"]
-            lines += trial(f"{prefix}high", pushout=False)
-            lines += [f"let {prefix}ref = m_delay", f"let {prefix}okhigh = m_pass", "destroy all"]
-            lines += trial(f"{prefix}low")
-            lines += [f"let {prefix}oklow = m_pass", "destroy all"]
-            lines += [f"repeat {timing.steps}", f"  let mid = ({prefix}low + {prefix}high) / 2"]
-            lines += ["  " + line for line in trial("mid")]
-            lines += ["  if m_pass", f"    let {prefix}high = mid", "  else", f"    let {prefix}low = mid", "  end",
-                      "  destroy all", "end"]
-            lines += [f"print {prefix}{name}" for name in ("low", "high", "ref", "okhigh", "oklow")]
+        guess = None
+        if row and column:
+            guess = f"p{row}_{column - 1}_high + p{row - 1}_{column}_high - p{row - 1}_{column - 1}_high"
+        lines += [f"echo point {row} {column}", f"alter @v{node(flop.clock)}[pwl] = {_pwl(clock_points)}"]
+        lines += search_lines(prefix, (times["low"] * 1e-9, times["high"] * 1e-9), timing.steps, trial, guess)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -426,7 +476,7 @@ def table_results(job, text, log=None):
                                 f"the longest window ({found['window'] * 1e9:.4g} ns), not settled at {final:g} V")
             found.update({quantity: read(prefix + quantity, point) for quantity in QUANTITIES})
             ramp, window = index_transition / RAMP_SHARE * 1e-9, found["window"]
-            delay[row][column] = (found["t50"] - found_start(job, load) - ramp / 2) * 1e9
+            delay[row][column] = (found["t50"] - flop.timing.lead_ns * 1e-9 - ramp / 2) * 1e9
             transition[row][column] = abs(found["t80"] - found["t20"]) * 1e9
 
             # Supply currents are negative where a source delivers charge
@@ -440,41 +490,26 @@ def table_results(job, text, log=None):
             "capacitance_pf": capacitance}
 
 
-def found_start(job, load):
-    """Start in s of the measured clock ramp of a table point.
-
-    The output must stand at its rail before the edge, or the supply current there would be
-    taken for leakage, so the preset's output edge is given as long as the point's own."""
-    settings = Settings()
-    settle = max(job.flop.timing.far_ns, settings.settle_ns + settings.settle_ns_per_pf * load)
-    return (_ready(job.flop) + settle) * 1e-9
-
-
 def clock_results(job, text, log=None):
-    """{edge: [energy in pJ at each transition]} and the clock's capacitances, each the mean of both stored levels."""
-    flop, vdd = job.flop, job.flop.corner.vdd
+    """{edge: [energy in pJ at each transition]} and the clock's capacitances, at the job's stored level."""
+    flop, vdd, level = job.flop, job.flop.corner.vdd, job.level
     read = _reader(job, text, log)
     energy = {edge: [] for edge in EDGES}
     capacitance = {edge: [] for edge in EDGES}
     for row in range(len(flop.grid.transitions)):
-        sums = {edge: [0.0, 0.0] for edge in EDGES}
-        for level in (0, 1):
-            for edge in EDGES:
-                prefix = f"c{row}_{level}_{edge}_"
-                found = {name: read(prefix + name, (row, level)) for name in
-                         ("qdd", "qclk", "idd0", "idd1", "iclk0", "iclk1", "vout", "window")}
-                if abs(found["vout"] - vdd * level) > flop.timing.level * vdd:
-                    raise RhbdError(f"{job.where((row, level))}: output {flop.output} stands at {found['vout']:.4g} V "
-                                    f"after the clock {edge}, where it stores {level}")
-                window = found["window"]
-                leakage = -vdd * (found["idd0"] + found["idd1"]) / 2
-                sums[edge][0] += (-vdd * found["qdd"] - leakage * window) * 1e12 / 2
-                static = (found["iclk0"] + found["iclk1"]) / 2 * window
-                charge = -(found["qclk"] - static)
-                sums[edge][1] += (charge if edge == "rise" else -charge) / vdd * 1e12 / 2
         for edge in EDGES:
-            energy[edge].append(sums[edge][0])
-            capacitance[edge].append(sums[edge][1])
+            prefix = f"c{row}_{edge}_"
+            found = {name: read(prefix + name, (row, level)) for name in
+                     ("qdd", "qclk", "idd0", "idd1", "iclk0", "iclk1", "vout", "window")}
+            if abs(found["vout"] - vdd * level) > flop.timing.level * vdd:
+                raise RhbdError(f"{job.where((row, level))}: output {flop.output} stands at {found['vout']:.4g} V "
+                                f"after the clock {edge}, where it stores {level}")
+            window = found["window"]
+            leakage = -vdd * (found["idd0"] + found["idd1"]) / 2
+            energy[edge].append((-vdd * found["qdd"] - leakage * window) * 1e12)
+            static = (found["iclk0"] + found["iclk1"]) / 2 * window
+            charge = -(found["qclk"] - static)
+            capacitance[edge].append((charge if edge == "rise" else -charge) / vdd * 1e12)
     return {"energy": energy, "capacitance": capacitance}
 
 
@@ -533,8 +568,11 @@ def constraint_results(job, text, log=None):
                 raise RhbdError(f"{job.where(point)}: the bracket's failing end ({read(prefix + 'low', point) * 1e9:.4g} ns) "
                                 f"passes" + (f" (see {log})" if log else ""))
             low, high = read(prefix + "low", point), read(prefix + "high", point)
-            if not low < high:
-                raise RhbdError(f"{job.where(point)}: bisection ended at {low * 1e9:.4g} to {high * 1e9:.4g} ns")
+            times = constraint_plan(job.flop, job.constraint, row, column)
+            step = (times["high"] - times["low"]) * 1e-9 / 2 ** timing.steps
+            if not 0 < high - low <= step * (1 + 1e-6):
+                raise RhbdError(f"{job.where(point)}: the search ended at {low * 1e9:.6g} to {high * 1e9:.6g} ns, "
+                                f"not within its resolution of {step * 1e12:.4g} ps")
             rows[row][column] = high * 1e9 + 0.0
     return rows
 
@@ -552,22 +590,88 @@ def locate(job):
 
 def run(job, folder):
     folder = Path(folder) / job.stem
-    text = spice.run(DECKS[job.kind](job), folder, job.kind, job.where(), locate(job))
+    state = held_state(job, folder) if job.held else None
+    text = spice.run(DECKS[job.kind](job, state), folder, job.kind, job.where(), locate(job))
     return RESULTS[job.kind](job, text, folder / f"{job.kind}.log")
+
+
+# ----------------------------------------------------------------------------
+# Held state
+# ----------------------------------------------------------------------------
+
+STATE_FILE = "state.raw"
+
+
+def state_deck(job):
+    """The preset of a job's held state, saved over its last instants, once every node stands still."""
+    flop, timing = job.flop, job.flop.timing
+    stored, data = job.held
+    clock_points, data_points = _preset(flop, stored, data)
+    stop = (_ready(flop) + timing.far_ns) * 1e-9
+    options, step = (timing.options, 0.1e-9) if job.kind == "constraint" else \
+        (timing.table_options, timing.table_step_ns * 1e-9)
+    lines = _opening(flop, job, {flop.clock: 0, flop.data: 0}, options)
+    lines += ["set filetype=ascii",
+              f"alter @v{node(flop.clock)}[pwl] = {_pwl(clock_points)}",
+              f"alter @v{node(flop.data)}[pwl] = {_pwl(data_points)}",
+              f"tran 10p {stop:.9g} {stop - 5 * step:.9g} {step:.6g}",
+              f"write {STATE_FILE}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def held_state(job, folder):
+    """{node vector: volts} of the flip-flop's own nodes and its output at the end of the job's preset.
+
+    Every run of the job starts from these levels through .ic, so the preset's edges are
+    simulated once and not again before each point."""
+    where = f"{job.where()}, held state"
+    folder = Path(folder)
+    (folder / STATE_FILE).unlink(missing_ok=True)
+    spice.run(state_deck(job), folder, "state", where)
+    return held_nodes(job, spice.final_values(folder / STATE_FILE, where), where)
+
+
+def held_nodes(job, found, where):
+    """The voltages of a held state that .ic sets: the cell's own nodes and its output."""
+    flop, vdd = job.flop, job.flop.corner.vdd
+    output = f"v({node(flop.output)})"
+    state = {name: value for name, value in found.items()
+             if name == output or (name.startswith("v(xdut.") and "#" not in name)}
+    if output not in state or len(state) < 2:
+        raise RhbdError(f"{where}: the preset gives no voltage of {flop.output} or of the cell's nodes")
+    stored = job.held[0]
+    if abs(state[output] - vdd * stored) > flop.timing.level * vdd:
+        raise RhbdError(f"{where}: output {flop.output} stands at {state[output]:.4g} V after the preset, "
+                        f"where it stores {stored}")
+    return state
+
+
+def held_lines(state, width=6):
+    """.ic lines that start every run from a held state."""
+    items = [f"{name}={value:.9g}" for name, value in state.items()]
+    return [(".ic " if index == 0 else "+ ") + " ".join(items[index:index + width])
+            for index in range(0, len(items), width)]
 
 
 # ----------------------------------------------------------------------------
 # Record
 # ----------------------------------------------------------------------------
 
+def _mean_clock(levels):
+    """The clock's energies and capacitances, each the mean of both stored levels."""
+    return {quantity: {edge: [sum(values) / len(values) for values in zip(*(level[quantity][edge] for level in levels))]
+                       for edge in EDGES}
+            for quantity in ("energy", "capacitance")}
+
+
 def record(item, found):
     """The record of one flip-flop at one corner from the results of its jobs, keyed by job."""
     flop, corner, grid = item.flop, item.corner, item.grid
-    results = {(job.kind, job.constraint, job.edge): value for job, value in found.items()}
-    clock = results[("clock", "", "")]
+    results = {(job.kind, job.constraint, job.edge, job.level): value for job, value in found.items()}
+    clock = _mean_clock([results[("clock", "", "", level)] for level in (0, 1)])
     arc = {"input": flop.clock, "output": flop.output, "type": "rising_edge", "sense": "non_unate"}
     for edge in EDGES:
-        tables = results[("table", "", edge)]
+        tables = results[("table", "", edge, None)]
         arc[f"cell_{edge}"] = tables[f"cell_{edge}"]
         arc[f"{edge}_transition"] = tables[f"{edge}_transition"]
 
@@ -579,7 +683,7 @@ def record(item, found):
     for kind in KINDS:
         entry = {"pin": flop.data, "related": flop.clock, "type": f"{kind}_rising"}
         for edge in EDGES:
-            entry[f"{edge}_constraint"] = results[("constraint", kind, edge)]
+            entry[f"{edge}_constraint"] = results[("constraint", kind, edge, None)]
         constraints.append(entry)
     row = grid.capacitance_point[0]
     return {
@@ -591,12 +695,12 @@ def record(item, found):
             flop.clock: {"clock": True, "rise_capacitance_pf": clock["capacitance"]["rise"][row],
                          "fall_capacitance_pf": clock["capacitance"]["fall"][row],
                          "rise_energy_pj": clock["energy"]["rise"], "fall_energy_pj": clock["energy"]["fall"]},
-            flop.data: results[("data", "", "")],
+            flop.data: results[("data", "", "", None)],
         },
         "outputs": {flop.output: {"function": "IQ"}},
         "arcs": [arc],
         "constraints": constraints,
-        "leakage": results[("leakage", "", "")],
+        "leakage": results[("leakage", "", "", None)],
         "setup_hold_definition": f"least time at which the output takes the data with at most "
                                  f"{flop.timing.pushout:.0%} more clock-to-output delay than with the data far away",
     }

@@ -166,3 +166,35 @@ def values(text):
             except ValueError:
                 found[match[1].lower()] = math.nan
     return found
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def final_values(path, where):
+    """{vector name: value} at the last point of an ASCII raw file of one real analysis."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError:
+        raise RhbdError(f"{where}: waveform file {path} not found") from None
+    head, marker, body = text.partition("\nValues:\n")
+    count = re.search(r"^No\. Variables:\s*(\d+)\s*$", head, re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", head, re.M)
+    if not marker or not count or not points or not re.search(r"^Flags:\s*real\s*$", head, re.M):
+        raise RhbdError(f"{where}: {path} is not an ASCII raw file of a real analysis")
+    count, points = int(count[1]), int(points[1])
+    names = re.findall(r"^\s+(\d+)\s+(\S+)\s+\S+\s*$", head.partition("\nVariables:\n")[2], re.M)
+    if [int(index) for index, _ in names] != list(range(count)) or points < 1:
+        raise RhbdError(f"{where}: {path} lists {len(names)} of {count} variables, or no point")
+    words = body.split()
+    if len(words) != points * (count + 1) or words[-count - 1] != str(points - 1):
+        raise RhbdError(f"{where}: {path} holds {len(words)} words, not {points} points of {count} values")
+    try:
+        values = [float(word) for word in words[-count:]]
+    except ValueError:
+        raise RhbdError(f"{where}: {path} holds a value that is not a number") from None
+    if not all(map(math.isfinite, values)):
+        raise RhbdError(f"{where}: {path} holds a value that is not finite")
+    return {name: value for (_, name), value in zip(names, values)}

@@ -16,7 +16,8 @@ Two commands do all of the set-up on a fresh machine.
 | `make` | makes the Python environment in build/venv, builds every cell and view into build/ and runs the sign-off |
 | `make test` | runs the unit tests, rebuilds every cell and view from source (layout, extraction, characterisation, Liberty and Verilog), runs the template proofs, runs `signoff run signoff/rhbd.toml` and the flip-flop's hand check |
 
-`make test` is the test command of this project, and `.ci/run` calls it. The library built by
+`make test` is the test command of this project, and `.ci/run` calls it. Every target runs from
+the project root. The library built by
 every target is the cell list of signoff/rhbd.toml, so a cell folder under cells/ whose layout
 is not drawn yet stays out of the build. Other targets are
 `make cells` (layouts, LEF and device records of every cell), `make lib` (extraction by
@@ -29,6 +30,22 @@ block rhbd_demo, by OpenROAD-flow-scripts on a copy of the kit's platform with t
 flow/platform), `make proofs` (the template proof cells of tests/cases, checked by
 `signoff run signoff/template.toml --only drc` in the kit's DRC decks) and `make lock`, which
 copies the locked limits file into signoff/ and is never called by CI.
+
+## Python environment and copies
+
+`make venv` installs only the dependencies named in pyproject.toml (klayout, numpy and pytest)
+into build/venv. The rhbd package itself is not installed. Every command runs as
+`build/venv/bin/python -m rhbd...` from the project root, so it imports the package of the tree it
+is started in, reads that tree's cells/, rules/ and signoff/, and writes into that tree's build/.
+A moved checkout, or a copy made with its build folder (`cp -a`, as signoff makes one for each
+fault), therefore builds into itself and never touches the original.
+
+Before any target runs, `make venv` checks build/venv with `python -m rhbd.environment`. A venv
+whose Python is gone, which lacks klayout or numpy, or which holds an installed rhbd package (an
+older `pip install -e .` above all, which would point at the tree it was made in) stops the
+target with a message naming the fault. The remedy is to remove build/venv and run `make venv`.
+`tests/test_copy.py` copies a small project tree with its venv, builds a cell there and checks
+that the original build/ is unchanged.
 
 ## Tools
 
