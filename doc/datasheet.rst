@@ -595,49 +595,116 @@ block is timed only at tt.
 9. CI run time
 ==============
 
-``bash .ci/run`` was run on fresh clones of commit 1ea5e70 with an empty HOME, once on this
+``bash .ci/run`` was run on fresh clones of commit ee544b2 with an empty HOME, once on this
 8-core machine and once under ``taskset -c 0,1``. The steps are the make targets that
 ``make test`` calls, in its order, and each step's time is taken from the time stamps of the
-run's output, from the first command of the step to the first command of the next. Most of the
-time goes to the characterisation of rhbd_dffdice_x1 in the library step and to routing the
-flip-flop in the cells step. Timed alone with ``/usr/bin/time`` at commit 1ea5e70, the
-characterisation of the flip-flop at both corners took 2114 s of CPU (620 s on four cores), most
-of it in the setup and hold bisections and the CLK to Q tables, and its routing 167 s.
+run's output, from the first command of the step to the first command of the next. The columns
+of commit 1ea5e70 are the runs of the same kind before the flip-flop's characterisation was
+reworked.
 
 .. list-table:: CI steps (seconds)
    :header-rows: 1
-   :widths: 40 15 15
+   :widths: 40 15 15 15 15
 
    * - Step
-     - 8 cores
-     - 2 cores
+     - 1ea5e70, 8 cores
+     - 1ea5e70, 2 cores
+     - ee544b2, 8 cores
+     - ee544b2, 2 cores
    * - Python environment (``make venv``)
      - 21.8
      - 23.7
+     - 19.3
+     - 21.7
    * - Unit tests (``make unit``)
      - 82.5
      - 125.0
+     - 130.4
+     - 123.8
    * - Cells (``make cells``)
      - 141.5
      - 174.5
+     - 216.9
+     - 186.8
    * - Template proofs (``make proofs``)
      - 17.3
      - 20.1
+     - 15.4
+     - 19.8
    * - Extraction, characterisation, Liberty and Verilog (``make lib``)
      - 373.5
      - 1471.1
+     - 122.7
+     - 365.5
    * - Routed block (``make block``)
      - 167.5
      - 262.1
+     - 218.6
+     - 235.8
    * - Sign-off (``signoff run signoff/rhbd.toml``)
      - 72.5
      - 231.6
+     - 97.9
+     - 165.6
    * - Flip-flop hand check (``make hand``)
      - 17.9
      - 24.8
+     - 15.8
+     - 18.8
    * - ``bash .ci/run`` as a whole
      - 894.7
      - 2333.7
+     - 837.0
+     - 1137.8
 
-Under ``taskset -c 0,1`` the whole run took 38.9 minutes, within the 60 minutes allowed on two
-cores, and the library step took 63 % of it.
+Under ``taskset -c 0,1`` the whole run took 19.0 minutes at commit ee544b2, against 38.9 minutes
+before, and the library step fell from 63 % of the run to 32 %. The cells step is now the
+largest on eight cores, because the generator draws the cells one after another and routing
+the flip-flop alone takes about three minutes of one core.
+
+The characterisation of rhbd_dffdice_x1 at both corners was timed alone with
+``/usr/bin/time`` on the extracted netlist of the 8-core CI run. Most of the saving comes from
+the held state, which simulates each table's preset once instead of before every point (about
+two thirds of every CLK to Q point and a third of every setup or hold run). The rest comes
+from a looser truncation error tolerance (``trtol`` 0.5 instead of 0.15) and a 0.1 ns step
+limit in place of 0.02 ns for the tables, and from the guessed setup and hold searches, which
+took 704 runs at both corners against 864 for plain bisection.
+
+.. list-table:: CPU of the flip-flop's characterisation at tt and ss (seconds)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Cores
+     - CPU
+     - Wall
+   * - commit 1ea5e70
+     - 4
+     - 2114
+     - 620
+   * - commit ee544b2
+     - 4
+     - 509
+     - 132
+   * - commit ee544b2, first run
+     - 8
+     - 519
+     - 82
+   * - commit ee544b2, second run
+     - 8
+     - 598
+     - 103
+
+The two 8-core runs of the same code differ by 15 %, which is the spread of CPU time on this
+machine. In the second 8-core run the wall time of each job, summed per kind, was as follows:
+the two CLK to Q tables 96 s at tt and 83 s at ss, the four setup and hold searches 191 s and
+180 s, the two clock runs 23 s and 18 s, and the data pin and leakage runs 6 s and 5 s.
+
+Against the records of commit 357f901 the new characterisation moves no delay by more than
+0.02 % and no transition by more than 0.15 %. Every setup and hold lies within one resolution of
+its search (one step of the old bisection) of the old value. The committed Liberty files were
+rewritten for two reasons. Setup and hold values that moved by one resolution differ by more
+than 1 % where they lie near zero. The clock's rise energy at the two slowest CLK transitions
+at ss rose by up to 2.7 %, because the old clock runs read the supply current 0.8 ns after the
+preset's CLK fall, while the cell still drew 164 nA to 407 nA, against 6 nA to 9 nA of leakage
+once it had settled, and took that current for leakage.
