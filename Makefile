@@ -42,8 +42,11 @@ $(VENV)/.installed: pyproject.toml
 # Cells and views
 # ----------------------------------------------------------------------------
 
+# One generator process per cell, as many at once as there are cores, because
+# routing each flip-flop takes minutes of one core.
 cells: venv
-	$(PYTHON) -m rhbd.layout --site build/lef/rhbd_site.lef $(CELLS)
+	$(PYTHON) -m rhbd.layout --site build/lef/rhbd_site.lef
+	printf '%s\n' $(CELLS) | xargs -P $$(nproc) -I CELL $(PYTHON) -m rhbd.layout CELL
 
 # Characterisation runs on the netlists that signoff extracts, because
 # signoff's arcs check simulates those same netlists again.
@@ -64,7 +67,7 @@ compare: venv
 
 # Placement and drain spacing tables of the DICE cells, from their recipes
 placement: venv
-	$(PYTHON) -m rhbd.placement rhbd_dffdice_x1
+	$(PYTHON) -m rhbd.placement rhbd_dffdice_x1 rhbd_dffdicecom_x1
 
 # Template proofs: cells at the extremes of the row template, in the kit's
 # DRC decks only.

@@ -272,8 +272,10 @@ The engine of each cell is written in its device record (``build/cells/NAME.json
 The cells drawn so far are listed below with their area beside the kit cell of the same
 function. Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/rhbd.toml`` (those of
 rhbd_inv_x1, rhbd_nand2_x1 and rhbd_tap on a fresh clone of commit 3ef3214, those of the fill cells
-in ``bash .ci/run`` on a fresh clone of commit ec9477c, the others in the CI step timing of Section 8), and the
-kit's area is the one in its typical Liberty file.
+in ``bash .ci/run`` on a fresh clone of commit ec9477c, that of rhbd_dffdicecom_x1 in a run of
+``signoff run signoff/rhbd.toml --only drc,abutment,lvs,pex,lef,original`` on the tree that added
+it, the others in the CI step timing of Section 8), and the kit's area is the one in its typical
+Liberty file.
 
 .. list-table:: Cell areas
    :header-rows: 1
@@ -297,6 +299,12 @@ kit's area is the one in its typical Liberty file.
      - sg13g2_dfrbp_1
      - 52.62
      - 4.99
+   * - rhbd_dffdicecom_x1
+     - 38.88
+     - 228.61
+     - sg13g2_dfrbp_1
+     - 52.62
+     - 4.34
    * - rhbd_fill_x1
      - 0.48
      - 2.82
@@ -369,6 +377,28 @@ sg13g2_dfrbp_1, which has a reset and no hardening. The tables are written from 
 against the GDS.
 
 .. include:: placement_rhbd_dffdice_x1.rst
+
+rhbd_dffdicecom_x1 is the same circuit in the common topology of the reference study (Impact of
+adjacent transistors on the SEU sensitivity of DICE flip-flop, Section 2), the reference against
+which the separation topology is judged. Its schematic is that of rhbd_dffdice_x1 with the
+subcircuit renamed, and a unit test holds the two equal. The two storage devices of each
+sensitive pair stand side by side on one island and share their supply source, so only their
+own drains lie between the two nodes of the pair. The clock and data inverters and the two
+inverters of each slave buffer share their supply source as well. The write gates stand alone.
+Placements that shared the data net of two write gates left a net unrouted: with island gaps of
+0.45 um the generator stopped after 40 rounds with sw2 still overlapping, and with gaps of 0.60
+and 0.90 um it found no path for d_b, d_n or sw2 in the first round. With supply sharing alone
+and island gaps of 0.60 um the cell routes in about 3.5 minutes of one core and is 38.88 um wide,
+5.76 um narrower than rhbd_dffdice_x1. Its pins CLK, D and Q stand on tracks 1, 5 and 79.
+
+The common cell is not held to the pair spacing rule, which the specification sets for
+rhbd_dffdice_x1 alone. Its pairs lie 1.07 um to 1.32 um apart, against 3.94 um in the
+separation cell. Both cells keep the NMOS drain of node i and the PMOS drain of node i-1 in
+different columns. The tables below are written by ``make placement`` from the recipes.
+
+.. include:: placement_comparison.rst
+
+.. include:: placement_rhbd_dffdicecom_x1.rst
 
 rhbd_buf_x2 has the kit's buf_2 sizes (first stage 0.64 um and 1.00 um, two output fingers of
 0.74 um and 1.12 um). The tie cells drive their output from the drain of an X1 transistor whose
@@ -489,6 +519,19 @@ differs from that of the gates as listed below.
      - ``specify`` delays as for the gates; ``$setup`` and ``$hold`` the larger of the rise and
        fall constraint at 0.0966 ns on both axes
 
+rhbd_dffdicecom_x1 is characterised by the same method on its own extracted netlist. Section 7
+lists both flip-flops beside sg13g2_dfrbp_1. At tt and at the comparison point, the common cell's
+CLK to Q delays are 377 ps (rise) and 390 ps (fall) against 381 ps and 391 ps, and its setup
+times are 186 ps (D rise) and 533 ps (D fall) against 270 ps and 599 ps. The two cells have the
+same devices, so the differences come from the layout: the common cell is 5.76 um narrower and
+its nets are shorter.
+
+Both flip-flops must be written by an X1 gate on their first clock edge. The write bench
+(``rhbd.write``, the bench ``write`` of signoff/rhbd.toml) drives D of each from the extracted
+rhbd_inv_x1, stores the opposite value first, and counts the captures missed on the first rising
+CLK edge, for both data values. In ``signoff run`` it misses none on either cell at tt and ss,
+so the specification row dice_write holds.
+
 signoff's arcs check runs the cell at the setup and hold of one grid point, which it draws
 itself, and 30 % short of them. The cell must work at the first and be disturbed at the second. A
 negative value is held to the same test, so every point of the grid is meant to be true.
@@ -553,13 +596,16 @@ settings are listed below.
 The block follows the test chip of the reference study (Impact of adjacent transistors on the SEU
 sensitivity of DICE flip-flop, Section 4.1) as far as the cells allow.
 It holds a 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, with the zero state included, so the
-register needs no reset) and a 16-bit shift register fed by the bit that leaves it, both of
-rhbd_dffdice_x1 on one clock port. Each output bit of ``difference`` checks one bit of the
+register needs no reset) of rhbd_dffdice_x1 and a 16-bit shift register of rhbd_dffdicecom_x1
+fed by the bit that leaves it, on one clock port. Synthesis maps the LFSR to rhbd_dffdice_x1.
+The shift register is instantiated by name, because the platform lists the common-topology
+reference among the cells that synthesis and repair never pick. Each output bit of ``difference`` checks one bit of the
 32-bit history against the feedback of the 16 bits before it, so an upset in either register
 shows at once, and ``mismatch`` is their OR. Two revision bits are driven by rhbd_tiehi and
 rhbd_tielo, instantiated by name. The block is timed at tt against a 10 ns clock on its clock
-port. The figures below come from ``make block`` on the tree of the commit that added the
-registers, read from the final database and the flow's logs.
+port. The figures below come from ``make block`` on the tree of the commit that added
+rhbd_dffdicecom_x1, read from the final database and the flow's logs, except the flow stage time,
+which comes from the 8-core CI run of Section 9.
 
 .. list-table:: rhbd_demo
    :header-rows: 1
@@ -568,27 +614,27 @@ registers, read from the final database and the flow's logs.
    * - Figure
      - Value
    * - Flip-flops
-     - 32 rhbd_dffdice_x1
+     - 16 rhbd_dffdice_x1 and 16 rhbd_dffdicecom_x1
    * - Logic cells
-     - 578 (195 rhbd_inv_x1, 359 rhbd_nand2_x1, 22 rhbd_buf_x2, 1 rhbd_tiehi, 1 rhbd_tielo)
+     - 604 (194 rhbd_inv_x1, 386 rhbd_nand2_x1, 22 rhbd_buf_x2, 1 rhbd_tiehi, 1 rhbd_tielo)
    * - Clock tree
      - 5 rhbd_buf_x2 (two on every clock path) and 3 rhbd_inv_x1 dummy loads, counted in the
        logic cells
    * - End caps and fill
-     - 62 rhbd_tap, 1281 rhbd_fill_x4, 170 rhbd_fill_x2, 160 rhbd_fill_x1
+     - 62 rhbd_tap, 1278 rhbd_fill_x4, 174 rhbd_fill_x2, 198 rhbd_fill_x1
    * - Die and core
      - 195.84 x 194.04 um, core 182.4 x 182.28 um in 31 rows
    * - Utilisation
-     - 52 % (17200 um2 of cells, 8399 um2 of them flip-flops)
+     - 52 % (17279 um2 of cells, 7858 um2 of them flip-flops)
    * - Worst setup slack at tt
-     - 5.45 ns
+     - 5.55 ns
    * - Rail vias removed
-     - 58 stacks (174 vias)
+     - 55 stacks (165 vias)
    * - Flow stages
      - 133 s on 8 cores, summed over the stage logs from synthesis to the final database
 
 signoff's routed check passes on this block: every row cell is used as now drawn, and the block's
-GDS is clean in the kit's DRC decks and matches its netlist in LVS (3818 devices). That check
+GDS is clean in the kit's DRC decks and matches its netlist in LVS (3902 devices). That check
 judges neither timing, antennas nor density, and the flow's metal fill step is not run. The
 block is timed only at tt.
 

@@ -173,6 +173,110 @@ rhbd_dffdice_x1 beside sg13g2_dfrbp_1.
      - 75
      - 1.16
 
+rhbd_dffdicecom_x1 beside sg13g2_dfrbp_1.
+
+.. list-table:: rhbd_dffdicecom_x1 and sg13g2_dfrbp_1
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 229
+     - 52.6
+     - 4.34
+     - 229
+     - 52.6
+     - 4.34
+   * - Leakage (pW)
+     - 1892
+     - 567
+     - 3.34
+     - 10313
+     - 2634
+     - 3.92
+   * - CLK capacitance (fF)
+     - 3.71
+     - 2.8
+     - 1.33
+     - 3.59
+     - 2.61
+     - 1.37
+   * - D capacitance (fF)
+     - 3.71
+     - 1.55
+     - 2.40
+     - 3.58
+     - 1.46
+     - 2.45
+   * - D setup to CLK, D rise (ps)
+     - 186
+     - 126
+     - 1.48
+     - 307
+     - 205
+     - 1.50
+   * - D setup to CLK, D fall (ps)
+     - 533
+     - 123
+     - 4.33
+     - 731
+     - 191
+     - 3.82
+   * - D hold to CLK, D rise (ps)
+     - -148
+     - -68.8
+     - 2.15
+     - -231
+     - -109
+     - 2.12
+   * - D hold to CLK, D fall (ps)
+     - -427
+     - -40.8
+     - 10.48
+     - -548
+     - -55.3
+     - 9.90
+   * - CLK to Q rise delay (ps)
+     - 377
+     - 287
+     - 1.32
+     - 584
+     - 429
+     - 1.36
+   * - CLK to Q fall delay (ps)
+     - 390
+     - 262
+     - 1.49
+     - 596
+     - 398
+     - 1.50
+   * - CLK to Q rise transition (ps)
+     - 110
+     - 103
+     - 1.07
+     - 171
+     - 160
+     - 1.07
+   * - CLK to Q fall transition (ps)
+     - 97.4
+     - 79
+     - 1.23
+     - 159
+     - 130
+     - 1.23
+   * - CLK to Q rise plus fall energy (fJ)
+     - 112
+     - 93.9
+     - 1.20
+     - 87.4
+     - 75
+     - 1.16
+
 rhbd_inv_x1 beside sg13g2_inv_1.
 
 .. list-table:: rhbd_inv_x1 and sg13g2_inv_1

@@ -366,6 +366,194 @@ library (rhbd_ss_1p08V_125C) {
       }
     }
   }
+  cell (rhbd_dffdicecom_x1) {
+    area : 228.614;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    cell_leakage_power : 10313;
+    leakage_power () {
+      when : "!Q";
+      value : 10484.3;
+    }
+    leakage_power () {
+      when : "Q";
+      value : 10141.8;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00358943;
+      rise_capacitance : 0.00358948;
+      fall_capacitance : 0.00358937;
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0264496, 0.0262765, 0.0261545, 0.026003, 0.0259785, 0.0263379, 0.0277395");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0301285, 0.0299645, 0.0298621, 0.0297413, 0.0297566, 0.0301555, 0.0315046");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00358148;
+      rise_capacitance : 0.00362513;
+      fall_capacitance : 0.00353784;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.296406, 0.445, 0.919312", \
+            "0.191875, 0.340469, 0.800268", \
+            "-0.00341016, 0.145184, 0.58591" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.727748, 0.886562, 1.46948", \
+            "0.582813, 0.741627, 1.32454", \
+            "0.239184, 0.39316, 0.969721" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.213367, -0.363438, -0.819676", \
+            "-0.132812, -0.279564, -0.721289", \
+            "0.0770547, -0.0696973, -0.505064" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.543217, -0.698125, -1.27887", \
+            "-0.405625, -0.560533, -1.14128", \
+            "-0.0485742, -0.20832, -0.789066" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.428499, 0.54836, 0.61767, 0.729943, 0.916877, 1.22778, 1.74572", \
+            "0.464274, 0.584135, 0.653449, 0.765722, 0.952657, 1.26356, 1.78146", \
+            "0.500268, 0.620128, 0.689442, 0.801721, 0.988652, 1.29957, 1.81747", \
+            "0.572933, 0.692816, 0.762132, 0.874412, 1.06134, 1.37226, 1.89014", \
+            "0.707761, 0.827744, 0.897064, 1.00933, 1.19625, 1.50717, 2.02509", \
+            "0.915552, 1.03602, 1.10534, 1.2176, 1.40451, 1.71546, 2.23339", \
+            "1.20825, 1.33, 1.3994, 1.51166, 1.69854, 2.00949, 2.52741" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0445062, 0.171441, 0.263679, 0.420233, 0.685656, 1.13016, 1.87182", \
+            "0.0445134, 0.171446, 0.263681, 0.420245, 0.685578, 1.13022, 1.87173", \
+            "0.0445134, 0.171447, 0.263759, 0.420253, 0.685546, 1.13025, 1.87185", \
+            "0.044531, 0.171455, 0.26374, 0.420262, 0.68564, 1.1303, 1.87189", \
+            "0.044619, 0.1715, 0.263799, 0.420141, 0.685818, 1.13007, 1.87141", \
+            "0.045072, 0.1718, 0.263931, 0.420521, 0.685845, 1.13042, 1.87183", \
+            "0.046362, 0.172542, 0.264336, 0.42049, 0.685657, 1.13049, 1.8723" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.426864, 0.560198, 0.623681, 0.721656, 0.881288, 1.14564, 1.58559", \
+            "0.462713, 0.596026, 0.659507, 0.757485, 0.917112, 1.18146, 1.62146", \
+            "0.49886, 0.632117, 0.6956, 0.793575, 0.953209, 1.21753, 1.65751", \
+            "0.571919, 0.705035, 0.768507, 0.866481, 1.02611, 1.29047, 1.73044", \
+            "0.708235, 0.840746, 0.904176, 1.00214, 1.16179, 1.42613, 1.86614", \
+            "0.92129, 1.05214, 1.11546, 1.21341, 1.37308, 1.63749, 2.07754", \
+            "1.22568, 1.35381, 1.41696, 1.51485, 1.67453, 1.93898, 2.37909" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0640314, 0.159398, 0.22793, 0.347093, 0.554441, 0.906238, 1.49711", \
+            "0.0640284, 0.159353, 0.227924, 0.347043, 0.554451, 0.90642, 1.49662", \
+            "0.0639809, 0.159372, 0.227905, 0.347003, 0.554375, 0.906605, 1.4972", \
+            "0.0638896, 0.159281, 0.227881, 0.347009, 0.554231, 0.906327, 1.49728", \
+            "0.063478, 0.159062, 0.227729, 0.346983, 0.55448, 0.906582, 1.49727", \
+            "0.062522, 0.158473, 0.227427, 0.346878, 0.554477, 0.906727, 1.49752", \
+            "0.060375, 0.157557, 0.226846, 0.346611, 0.554105, 0.906677, 1.49712" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0379879, 0.0423936, 0.0424091, 0.0424675, 0.0425202, 0.0425483, 0.0425532", \
+            "0.0395822, 0.0423967, 0.0424134, 0.0424708, 0.0425236, 0.0425516, 0.0425571", \
+            "0.0407382, 0.0424018, 0.0424197, 0.0424771, 0.0425282, 0.0425572, 0.0425629", \
+            "0.0422404, 0.0425172, 0.0425383, 0.0425955, 0.042644, 0.0426719, 0.0426791", \
+            "0.0442352, 0.0436697, 0.0436979, 0.0437496, 0.0437972, 0.0438224, 0.0438305", \
+            "0.0466509, 0.046387, 0.0464251, 0.0464733, 0.0465155, 0.0465421, 0.0465468", \
+            "0.050562, 0.0506496, 0.0506882, 0.050733, 0.0507796, 0.0507771, 0.0508061" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0383865, 0.0449642, 0.0450149, 0.0450749, 0.0451206, 0.0451472, 0.0451553", \
+            "0.0402161, 0.0449666, 0.045018, 0.0450778, 0.0451238, 0.0451503, 0.0451585", \
+            "0.0416149, 0.0449719, 0.0450242, 0.0450841, 0.04513, 0.0451564, 0.0451648", \
+            "0.0435388, 0.0450924, 0.0451456, 0.0452058, 0.0452522, 0.045279, 0.0452876", \
+            "0.046062, 0.0462309, 0.0462863, 0.046348, 0.0463968, 0.0464266, 0.0464373", \
+            "0.0489125, 0.0489031, 0.0489627, 0.0490274, 0.0490811, 0.0491168, 0.0491324", \
+            "0.053037, 0.0531049, 0.0531634, 0.0532277, 0.0532867, 0.05333, 0.0533532" \
+          );
+        }
+      }
+    }
+  }
   cell (rhbd_fill_x1) {
     area : 2.8224;
     dont_touch : true;

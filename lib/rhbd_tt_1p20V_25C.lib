@@ -366,6 +366,194 @@ library (rhbd_tt_1p20V_25C) {
       }
     }
   }
+  cell (rhbd_dffdicecom_x1) {
+    area : 228.614;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    cell_leakage_power : 1892.04;
+    leakage_power () {
+      when : "!Q";
+      value : 1912.6;
+    }
+    leakage_power () {
+      when : "Q";
+      value : 1871.48;
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00370765;
+      rise_capacitance : 0.00370766;
+      fall_capacitance : 0.00370765;
+      internal_power () {
+        rise_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0325688, 0.0322814, 0.0321242, 0.0321215, 0.0326114, 0.0342571, 0.0384896");
+        }
+        fall_power (energy_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0375873, 0.0372878, 0.0371503, 0.0371636, 0.0376919, 0.0393949, 0.0436962");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00371334;
+      rise_capacitance : 0.0038098;
+      fall_capacitance : 0.00361689;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.169541, 0.318438, 0.724371", \
+            "0.0878125, 0.233391, 0.624811", \
+            "-0.0640586, 0.0815195, 0.453867" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "0.524764, 0.6925, 1.3092", \
+            "0.391563, 0.55598, 1.17268", \
+            "0.104891, 0.269309, 0.873289" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.128021, -0.27625, -0.659391", \
+            "-0.0596875, -0.201279, -0.579582", \
+            "0.0987148, -0.0477148, -0.406945" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 1.263");
+          index_2 ("0.0186, 0.3294, 1.263");
+          values ( \
+            "-0.416352, -0.582813, -1.19656", \
+            "-0.293125, -0.459586, -1.07334", \
+            "-0.022582, -0.189043, -0.796436" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.26558, 0.34209, 0.386387, 0.458097, 0.577393, 0.77585, 1.1063", \
+            "0.300577, 0.377093, 0.421393, 0.493103, 0.612406, 0.810851, 1.1413", \
+            "0.335641, 0.41217, 0.45647, 0.528183, 0.647476, 0.845928, 1.17643", \
+            "0.401867, 0.47846, 0.522763, 0.594467, 0.713752, 0.91222, 1.24269", \
+            "0.506476, 0.583327, 0.62764, 0.699339, 0.818636, 1.01709, 1.34758", \
+            "0.654226, 0.731712, 0.776061, 0.847759, 0.96704, 1.16548, 1.49603", \
+            "0.854048, 0.932938, 0.977413, 1.04912, 1.16839, 1.36686, 1.69735" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0285026, 0.110462, 0.170201, 0.271488, 0.443208, 0.730705, 1.21064", \
+            "0.0284913, 0.11044, 0.170216, 0.271504, 0.443189, 0.730734, 1.2106", \
+            "0.0285168, 0.110448, 0.170217, 0.271486, 0.443209, 0.730745, 1.21092", \
+            "0.0285613, 0.110495, 0.170242, 0.271496, 0.443213, 0.730724, 1.21077", \
+            "0.028798, 0.110642, 0.170337, 0.271462, 0.443143, 0.730552, 1.21063", \
+            "0.029398, 0.111036, 0.170544, 0.271501, 0.443156, 0.730782, 1.2114", \
+            "0.03079, 0.111854, 0.17103, 0.271746, 0.44314, 0.731061, 1.21013" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.273604, 0.354616, 0.393265, 0.452461, 0.548254, 0.706395, 0.969507", \
+            "0.308704, 0.389687, 0.428334, 0.487526, 0.583314, 0.741479, 1.00457", \
+            "0.343948, 0.424874, 0.463517, 0.522711, 0.618506, 0.776665, 1.03975", \
+            "0.410897, 0.491562, 0.530183, 0.589372, 0.685168, 0.843333, 1.10642", \
+            "0.51815, 0.598033, 0.636599, 0.69577, 0.791573, 0.949736, 1.21288", \
+            "0.671352, 0.749996, 0.788477, 0.847621, 0.943444, 1.10162, 1.36476", \
+            "0.88114, 0.958514, 0.996914, 1.05604, 1.15187, 1.31008, 1.57327" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.038131, 0.0973766, 0.138959, 0.210631, 0.335201, 0.547035, 0.902843", \
+            "0.03811, 0.097354, 0.138925, 0.210652, 0.335137, 0.546881, 0.902694", \
+            "0.0380557, 0.0973238, 0.138919, 0.210612, 0.335014, 0.546894, 0.902487", \
+            "0.0378016, 0.0972327, 0.138859, 0.210577, 0.335071, 0.547006, 0.902761", \
+            "0.037108, 0.096971, 0.138684, 0.210542, 0.335112, 0.546964, 0.902735", \
+            "0.035857, 0.096498, 0.138481, 0.210441, 0.334878, 0.547034, 0.902838", \
+            "0.034279, 0.096065, 0.138272, 0.210311, 0.334942, 0.547134, 0.902798" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0551538, 0.0546438, 0.0547063, 0.0547734, 0.0548498, 0.0548703, 0.0548624", \
+            "0.0551522, 0.0546432, 0.0547063, 0.0547789, 0.0548496, 0.0548685, 0.054866", \
+            "0.0552156, 0.0547259, 0.0547893, 0.0548593, 0.0549318, 0.0549492, 0.0549465", \
+            "0.0561454, 0.0557428, 0.0558048, 0.0558727, 0.0559442, 0.0559652, 0.0559555", \
+            "0.0586863, 0.0585219, 0.0585796, 0.0586454, 0.0587144, 0.0587295, 0.0587362", \
+            "0.0629539, 0.0630156, 0.0630678, 0.0631382, 0.0631797, 0.0632191, 0.0632187", \
+            "0.0692442, 0.0693326, 0.0693786, 0.069428, 0.0694839, 0.0695445, 0.0694928" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.057859, 0.0578205, 0.0579077, 0.0579914, 0.0580588, 0.0581062, 0.0581371", \
+            "0.0578872, 0.0578161, 0.0579033, 0.0579872, 0.0580547, 0.058102, 0.0581332", \
+            "0.057989, 0.0578988, 0.057986, 0.05807, 0.0581377, 0.0581854, 0.0582165", \
+            "0.0589895, 0.0588978, 0.058984, 0.0590685, 0.0591382, 0.059188, 0.059221", \
+            "0.0616389, 0.0616184, 0.0617019, 0.0617877, 0.0618623, 0.0619181, 0.061956", \
+            "0.0659784, 0.0660355, 0.0661133, 0.066199, 0.0662787, 0.0663425, 0.0663878", \
+            "0.0722203, 0.072286, 0.0723549, 0.0724359, 0.0725193, 0.0725901, 0.0726432" \
+          );
+        }
+      }
+    }
+  }
   cell (rhbd_fill_x1) {
     area : 2.8224;
     dont_touch : true;

@@ -12,6 +12,13 @@ from pathlib import Path
 from rhbd import ROOT, RhbdError, netlist, recipe as recipes, rules as rule_table
 from rhbd.layout import pairs, place
 
+COMPARISON = "placement_comparison.rst"
+COMPARISON_HEAD = """.. ----------------------------------------------------------------------------
+.. placement_comparison.rst  written by `make placement` (rhbd/placement.py)
+.. ----------------------------------------------------------------------------
+.. Do not edit: the recipes of {cells} are the source.
+"""
+
 HEAD = """.. ----------------------------------------------------------------------------
 .. placement_{cell}.rst  written by `make placement` (rhbd/placement.py)
 .. ----------------------------------------------------------------------------
@@ -52,7 +59,7 @@ def columns(placement, subckt, sensitive):
     return table
 
 
-def render(cell, placement, subckt, spacing, sensitive):
+def render(cell, placement, subckt, spacing, sensitive, held=True):
     lines = [HEAD.format(cell=cell)]
     lines += [f".. list-table:: {cell} placement, {placement.width / 1000:.2f} um wide "
               "(x of the Activ island in um)",
@@ -68,8 +75,9 @@ def render(cell, placement, subckt, spacing, sensitive):
         cells = [str(index)] + left + right
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {value}" if value else "     -" for value in cells[1:]]
-    lines += ["", f".. list-table:: {cell} drain spacing of each sensitive pair (um, at least "
-              f"{spacing['rule_um']:.2f} um by the specification)",
+    rule = (f"at least {spacing['rule_um']:.2f} um by the specification" if held else
+            f"not held to the {spacing['rule_um']:.2f} um rule")
+    lines += ["", f".. list-table:: {cell} drain spacing of each sensitive pair (um, {rule})",
               "   :header-rows: 1", "",
               "   * - Pair", "     - NMOS drains", "     - PMOS drains", "     - Least"]
     for entry in spacing["pairs"]:
@@ -87,7 +95,7 @@ def render(cell, placement, subckt, spacing, sensitive):
     return "\n".join(lines) + "\n"
 
 
-def table(cell, root=ROOT, rules=None):
+def _layout(cell, root, rules):
     root = Path(root)
     rules = rules or rule_table.load()
     folder = root / "cells" / cell
@@ -97,8 +105,46 @@ def table(cell, root=ROOT, rules=None):
         raise RhbdError(f"{cell}: the recipe names no sensitive latches")
     placement = place.place(rules, subckt, recipe)
     spacing = pairs.spacing(placement, recipe, rules.pair_spacing)
+    held = cell in rules["topology"]["separation_cells"]
+    return placement, subckt, recipe, spacing, held
+
+
+def table(cell, root=ROOT, rules=None):
+    placement, subckt, recipe, spacing, held = _layout(cell, root, rules)
     sensitive = {node for latch in recipe.sensitive_latches for node in latch}
-    return render(cell, placement, subckt, spacing, sensitive)
+    return render(cell, placement, subckt, spacing, sensitive, held)
+
+
+def comparison(cells, root=ROOT, rules=None):
+    """The pair and neighbour spacings of several cells side by side."""
+    found = [(cell, *_layout(cell, root, rules)) for cell in cells]
+    keys = [tuple(entry["pair"]) for entry in found[0][4]["pairs"]]
+    neighbours = [(entry["nmos"], entry["pmos"]) for entry in found[0][4]["neighbours"]]
+    for cell, _, _, _, spacing, _ in found[1:]:
+        if [tuple(entry["pair"]) for entry in spacing["pairs"]] != keys or \
+                [(entry["nmos"], entry["pmos"]) for entry in spacing["neighbours"]] != neighbours:
+            raise RhbdError(f"{cell}: its sensitive pairs or latches differ from those of {found[0][0]}")
+    head = [COMPARISON_HEAD.format(cells=", ".join(cells))]
+
+    def block(title, first, rows):
+        lines = ["", f".. list-table:: {title}", "   :header-rows: 1", "", f"   * - {first}"]
+        lines += [f"     - {cell}" for cell, *_ in found]
+        for name, values in rows:
+            lines.append(f"   * - {name}")
+            lines += [f"     - {value}" for value in values]
+        return lines
+
+    widths = [("Width (um)", [_um(placement.width) for _, placement, *_ in found]),
+              ("Held to the pair rule", ["yes" if held else "no" for *_, held in found])]
+    same = [(f"{a} / {b}", [f"{spacing['pairs'][index]['least_um']:.2f}" for *_, spacing, _ in found])
+            for index, (a, b) in enumerate(keys)]
+    across = [(f"{nmos} NMOS / {pmos} PMOS", [f"{spacing['neighbours'][index]['um']:.2f}" for *_, spacing, _ in found])
+              for index, (nmos, pmos) in enumerate(neighbours)]
+    lines = head[0].splitlines()
+    lines += block("Cells", "Item", widths)
+    lines += block("Least same-type drain spacing of each sensitive pair (um)", "Pair", same)
+    lines += block("NMOS drain of node i to PMOS drain of node i-1 (um)", "Drains", across)
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
@@ -111,6 +157,10 @@ def main(argv=None):
             path = Path(args.out) / f"placement_{cell}.rst"
             path.write_text(table(cell))
             print(f"{cell}: {path}")
+        if len(args.cells) > 1:
+            path = Path(args.out) / COMPARISON
+            path.write_text(comparison(args.cells))
+            print(f"comparison: {path}")
     except RhbdError as error:
         print(f"rhbd.placement: {error}", file=sys.stderr)
         return 1

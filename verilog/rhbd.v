@@ -33,6 +33,24 @@ endmodule
 `endcelldefine
 
 `celldefine
+module rhbd_dffdicecom_x1 (CLK, D, Q);
+  input  CLK;
+  input  D;
+  output Q;
+  reg    Q;
+
+  always @(posedge CLK)
+    Q <= D;
+
+  specify
+    (posedge CLK => (Q +: D)) = (0.377, 0.390);
+    $setup(D, posedge CLK, 0.533);
+    $hold(posedge CLK, D, -0.148);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module rhbd_fill_x1 ();
 endmodule
 `endcelldefine

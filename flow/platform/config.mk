@@ -28,7 +28,9 @@ export GDS_FILES = $(sort $(wildcard $(RHBD_BUILD)/gds/rhbd_*.gds))
 # plain fill cells alone.
 export FILL_CELLS = rhbd_fill_x4 rhbd_fill_x2 rhbd_fill_x1
 
-export DONT_USE_CELLS = rhbd_tap $(FILL_CELLS)
+# The common-topology flip-flop is the reference of the SEU study and is only
+# ever instantiated by name.
+export DONT_USE_CELLS = rhbd_tap rhbd_dffdicecom_x1 $(FILL_CELLS)
 
 # ----------------------------------------------------------------------------
 # Synthesis

@@ -34,12 +34,18 @@ module rhbd_demo (
     // ------------------------------------------------------------------------
     // The chain takes the bit that leaves the LFSR, so chain and state
     // together hold the last 32 bits of the sequence (chain[0] follows
-    // state[15]).
+    // state[15]). Its stages are the common-topology flip-flop, which
+    // synthesis never picks, so the block holds both DICE layouts.
 
-    reg [15:0] chain;
+    wire [15:0] chain;
+    wire [16:0] link = {chain, state[15]};
 
-    always @(posedge clock)
-        chain <= {chain[14:0], state[15]};
+    genvar k;
+    generate
+        for (k = 0; k < 16; k = k + 1) begin : stage
+            rhbd_dffdicecom_x1 flop (.CLK(clock), .D(link[k]), .Q(chain[k]));
+        end
+    endgenerate
 
     // ------------------------------------------------------------------------
     // Upset check
