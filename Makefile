@@ -14,7 +14,8 @@ TT_LIB   := build/lib/rhbd_tt_1p20V_25C.lib
 PROOFS   := proof_inv_full proof_inv_inner proof_ring
 LOCK_DIR ?= ../shared/lock
 
-.PHONY: all venv cells lib views compare placement proofs block unit signoff hand test lock lclayout-trial clean
+.PHONY: all venv cells lib views compare placement proofs block unit signoff hand study study-check test lock \
+        lclayout-trial clean
 
 all: signoff
 
@@ -69,6 +70,19 @@ compare: venv
 placement: venv
 	$(PYTHON) -m rhbd.placement rhbd_dffdice_x1 rhbd_dffdicecom_x1
 
+# Drain spacing of both DICE flip-flops measured on the GDS, and the study
+# report's tables written from it (study) or held against the committed ones
+# (study-check). Both read the cells that are already built.
+SPACING_CELLS := rhbd_dffdice_x1 rhbd_dffdicecom_x1
+
+study: venv
+	$(PYTHON) -m rhbd.spacing $(SPACING_CELLS)
+	$(PYTHON) -m rhbd.study
+
+study-check: venv
+	$(PYTHON) -m rhbd.spacing $(SPACING_CELLS)
+	$(PYTHON) -m rhbd.study --check
+
 # Template proofs: cells at the extremes of the row template, in the kit's
 # DRC decks only.
 proofs: cells
@@ -117,7 +131,7 @@ signoff: lib block
 hand: lib
 	$(PYTHON) -m rhbd.handcheck
 
-test: unit proofs signoff hand
+test: unit proofs signoff hand study-check
 
 # The engine trial of the datasheet runs in a venv of its own, which CI never
 # builds. lclayout 0.0.18 stops in its notch filling under klayout 0.30.12,
