@@ -68,20 +68,18 @@ compare: venv
 
 # Placement and drain spacing tables of the DICE cells, from their recipes
 placement: venv
-	$(PYTHON) -m rhbd.placement rhbd_dffdice_x1 rhbd_dffdicecom_x1
+	$(PYTHON) -m rhbd.placement $(DICE_CELLS)
 
-# Drain spacing of both DICE flip-flops measured on the GDS, and the study
-# report's tables written from it (study) or held against the committed ones
-# (study-check). Both read the cells that are already built.
-SPACING_CELLS := rhbd_dffdice_x1 rhbd_dffdicecom_x1
+# Drain spacing of both DICE flip-flops measured on the GDS and their
+# single-strike screen at both corners, and the study report's tables written
+# from them (study) or held against the committed ones (study-check). Both
+# read the cells and netlists that are already built.
+DICE_CELLS := rhbd_dffdice_x1 rhbd_dffdicecom_x1
 
-study: venv
-	$(PYTHON) -m rhbd.spacing $(SPACING_CELLS)
-	$(PYTHON) -m rhbd.study
-
-study-check: venv
-	$(PYTHON) -m rhbd.spacing $(SPACING_CELLS)
-	$(PYTHON) -m rhbd.study --check
+study study-check: venv
+	$(PYTHON) -m rhbd.spacing $(DICE_CELLS)
+	$(PYTHON) -m rhbd.seu $(DICE_CELLS) --netlist build/extracted/rhbd_dffdicecom_x1.spice --corner tt --corner ss
+	$(PYTHON) -m rhbd.study $(if $(filter study-check,$@),--check)
 
 # Template proofs: cells at the extremes of the row template, in the kit's
 # DRC decks only.

@@ -40,8 +40,8 @@ The study has three parts, listed below with their state.
      - measured
    * - Single-strike screen
      - 1000 fC on every storage node of both flip-flops at tt and ss, read once every node has
-       settled
-     - not built yet (signoff/pending)
+       settled, Section 3
+     - measured
    * - Critical charge
      - per node, per sensitive pair and per neighbouring pair of both flip-flops and of
        sg13g2_dfrbp_1, and of the output node of every gate, by bisection of a
@@ -89,3 +89,62 @@ the neighbouring pairs 3.31 um to 7.37 um. The common topology puts the pairs 1.
 apart, with only the two storage devices' gates and their shared source between them. Its
 neighbouring pairs lie 2.96 um to 8.72 um apart, about as far as in the separation cell, because
 both cells keep the NMOS drain of node i and the PMOS drain of node i-1 in different columns.
+
+3. Single-strike screen
+=======================
+
+``rhbd.seu`` strikes the netlists that ``signoff extract`` writes, with the kit's models at each
+corner. A strike is a double-exponential current (rise time constant 10 ps, fall time constant
+100 ps, equal delays), whose charge is I0 (tau_fall - tau_rise). It is drawn out of a node that
+holds 1 and driven into a node that holds 0. The time step is held at 5 ps or less for 1 ns after
+the strike by the corners of an idle source, and at 50 ps or less elsewhere. Each run loads the
+flip-flop through its pins: D at the value to store, a CLK rise that stores it, and for the
+strikes with CLK low a CLK fall 1 ns later. The strike comes 2.5 ns after the start, and the run
+goes on for 8 ns after it. The flip-flop's Q output carries 1 fF.
+
+A run is read once every storage node stands within 10 % of a rail. A node still outside at the
+end of the run fails the run, as does a Q output that stands between the bands. The flip-flop is
+upset when Q stands at the wrong rail at the end, and for every strike the time Q spends on the
+wrong side of half the supply is reported, because a flip-flop downstream can capture it. The
+strikes are listed below.
+
+.. list-table:: Strikes of the screen, each of 1000 fC, for each flip-flop and corner
+   :header-rows: 1
+   :widths: 25 45 15
+
+   * - Strike
+     - Conditions
+     - Counted
+   * - Storage node
+     - each of the eight nodes, Q at 0 and at 1, CLK held high (master holding) and held low
+       (slave holding), D equal to Q
+     - yes
+   * - Master node before CLK falls
+     - each master node with CLK high, CLK falling 100 ps and 300 ps after the strike, Q at 0
+       and at 1, so that the slave closes on whatever the master shows
+     - yes
+   * - Clock node
+     - clk_n and clk_b, Q at 0 and at 1, CLK high and low, D opposite to Q, because a clock
+       strike with D equal to Q cannot show an upset
+     - no, reported
+
+The screen is the bench ``seu`` of signoff/rhbd.toml at tt and ss. It prints the count of
+storage nodes of both flip-flops that any counted strike upsets, which the specification row
+dice_single_upsets holds at 0, and the widest Q transient of a counted strike.
+
+The engine is checked by the unit tests of tests/test_seu.py. The current of a 1000 fC and of a
+6 fC strike, integrated by ngspice, lies within 1 % of the charge asked for. A lone 10 fF
+capacitor struck with C VDD / 2 ends within 1 % of half the supply, and 2 % less or more charge
+ends on either side of it. A strike of the wrong sense on a storage node of rhbd_dffdice_x1 does
+not upset it, a strike of both nodes of the pair mn1 and mn3 does, and 1000 fC drawn out of the
+output of rhbd_inv_x1 at 1 takes it past half the supply while 1000 fC driven into it does not.
+
+The tables below were written by ``make study`` at |screen_run|.
+
+.. include:: seu_screen.rst
+
+No counted strike upsets either flip-flop at tt or ss. Every strike on a clock node with D
+opposite to Q does, in both cells: clk_n and clk_b are shared by both latches, so the clock path
+is a single point of failure, as the specification expects. Its critical charge belongs to the
+critical-charge part of the study. The widest Q transients follow strikes on mn2 with CLK high,
+when the slave is open and passes the master's disturbance to Q before the master recovers.

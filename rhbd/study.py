@@ -11,9 +11,20 @@ from pathlib import Path
 from rhbd import ROOT, RhbdError
 
 CELLS     = ("rhbd_dffdice_x1", "rhbd_dffdicecom_x1")
+CORNERS   = ("tt", "ss")
 SPACING   = "seu_spacing.rst"
+SCREEN    = "seu_screen.rst"
 RUN       = ".. |spacing_run| replace::"
+SCREEN_RUN = ".. |screen_run| replace::"
 AGREEMENT = 0.02   # um, the generator's route grid
+SCREEN_FIELDS = ("corner", "cell", "kind", "node", "sense", "stored", "clock", "data", "fall_after_ns",
+                 "charge_fc", "upset", "settle_ns", "q_wrong_ns")
+
+SCREEN_HEAD = """.. ----------------------------------------------------------------------------
+.. seu_screen.rst  written by `make study` (rhbd/study.py)
+.. ----------------------------------------------------------------------------
+.. Do not edit: build/study/screen_CORNER.csv, written by rhbd.seu, is the source.
+"""
 
 HEAD = """.. ----------------------------------------------------------------------------
 .. seu_spacing.rst  written by `make study` (rhbd/study.py)
@@ -75,6 +86,68 @@ def agreement(cell, measured, record):
     return worst
 
 
+def read_screen(path, corner):
+    """{(kind, node, sense, stored, clock, data, fall): {cell: (upset, settle, width)}} of one corner."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            records = list(reader)
+            fields = reader.fieldnames
+    except OSError:
+        raise RhbdError(f"screen table {path} not found") from None
+    if tuple(fields or ()) != SCREEN_FIELDS or not records:
+        raise RhbdError(f"screen table {path} is empty or has other columns")
+    found = {}
+    for number, record in enumerate(records, 2):
+        try:
+            key = (record["kind"], record["node"], record["sense"], int(record["stored"]), int(record["clock"]),
+                   int(record["data"]), record["fall_after_ns"])
+            verdict = (int(record["upset"]), float(record["settle_ns"]), float(record["q_wrong_ns"]))
+            charge = float(record["charge_fc"])
+        except (TypeError, ValueError):
+            raise RhbdError(f"line {number} of {path} is garbled") from None
+        if record["corner"] != corner or record["cell"] not in CELLS or verdict[0] not in (0, 1) \
+                or charge != 1000.0 or record["kind"] not in ("storage", "edge", "clock"):
+            raise RhbdError(f"line {number} of {path} is garbled")
+        found.setdefault(key, {})[record["cell"]] = verdict
+    for key, cells in found.items():
+        if set(cells) != set(CELLS):
+            raise RhbdError(f"{path}: the strike {key[1]} ({key[0]}) is not listed for both cells")
+    return found
+
+
+def render_screen(screens, run):
+    """The screen part of the study report: a summary, then each strike at each corner."""
+    lines = SCREEN_HEAD.splitlines() + ["", f"{SCREEN_RUN} {run}", ""]
+    lines += [".. list-table:: Single strikes of 1000 fC, summary", "   :header-rows: 1", "",
+              "   * - Corner", "     - Cell", "     - Storage nodes upset", "     - Widest Q transient (ns)",
+              "     - Longest settling (ns)", "     - Clock strikes that upset"]
+    for corner in CORNERS:
+        for cell in CELLS:
+            counted = [(key, found[cell]) for key, found in screens[corner].items() if key[0] != "clock"]
+            clock = [found[cell] for key, found in screens[corner].items() if key[0] == "clock"]
+            upset = len({key[1] for key, verdict in counted if verdict[0]})
+            lines += [f"   * - {corner}", f"     - {cell}", f"     - {upset}",
+                      f"     - {max(verdict[2] for _, verdict in counted):.2f}",
+                      f"     - {max(verdict[1] for _, verdict in counted):.2f}",
+                      f"     - {sum(verdict[0] for verdict in clock)} of {len(clock)}"]
+    lines.append("")
+    for corner in CORNERS:
+        lines += [f".. list-table:: Single strikes of 1000 fC at {corner} (Q wrong in ns, or upset)",
+                  "   :header-rows: 1", "", "   * - Strike", "     - Node", "     - Q", "     - CLK", "     - D"]
+        lines += [f"     - {cell}" for cell in CELLS]
+        for key, found in screens[corner].items():
+            kind, node, sense, stored, clock, data, fall = key
+            label = f"CLK falls {float(fall) * 1000:.0f} ps later" if kind == "edge" else \
+                {"storage": "storage", "clock": "clock node"}[kind]
+            arrow = "pulled down" if sense == "down" else "pulled up"
+            lines += [f"   * - {label}", f"     - {node} {arrow}", f"     - {stored}", f"     - {clock}", f"     - {data}"]
+            lines += [f"     - {'upset' if found[cell][0] else f'{found[cell][2]:.2f}'}" for cell in CELLS]
+        lines.append("")
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
 def render(tables, run):
     """The spacing part of the study report, both cells side by side."""
     first = tables[CELLS[0]]["measured"]
@@ -131,29 +204,34 @@ def tables_of(build):
 
 
 def same_but_run(text, other):
-    strip = [line for line in text.splitlines() if not line.startswith(RUN)]
-    return strip == [line for line in other.splitlines() if not line.startswith(RUN)]
+    def strip(lines):
+        return [line for line in lines.splitlines() if not line.startswith((RUN, SCREEN_RUN))]
+    return strip(text) == strip(other)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rhbd.study", description="tables of the SEU study report")
     parser.add_argument("--build", default="build", metavar="DIR", help="build folder (default: build)")
-    parser.add_argument("--out", default=str(ROOT / "doc" / SPACING), metavar="PATH")
+    parser.add_argument("--out", default=str(ROOT / "doc"), metavar="DIR", help="folder of the tables")
     parser.add_argument("--check", action="store_true",
                         help="compare with the committed tables instead of writing them (the run line aside)")
     args = parser.parse_args(argv)
-    out = Path(args.out)
     try:
-        text = render(tables_of(args.build), commit())
-        if args.check:
-            if not out.is_file():
-                raise RhbdError(f"{out} not found")
-            if not same_but_run(text, out.read_text()):
-                raise RhbdError(f"{out} differs from the tables of this build; run make study and commit it")
-            print(f"rhbd.study: {out} holds the tables of this build")
-        else:
-            out.write_text(text)
-            print(f"rhbd.study: {out}")
+        run = commit()
+        build = Path(args.build)
+        screens = {corner: read_screen(build / "study" / f"screen_{corner}.csv", corner) for corner in CORNERS}
+        written = {SPACING: render(tables_of(build), run), SCREEN: render_screen(screens, run)}
+        for name, text in written.items():
+            out = Path(args.out) / name
+            if args.check:
+                if not out.is_file():
+                    raise RhbdError(f"{out} not found")
+                if not same_but_run(text, out.read_text()):
+                    raise RhbdError(f"{out} differs from the tables of this build; run make study and commit it")
+                print(f"rhbd.study: {out} holds the tables of this build")
+            else:
+                out.write_text(text)
+                print(f"rhbd.study: {out}")
     except RhbdError as error:
         print(f"rhbd.study: {error}", file=sys.stderr)
         return 1

@@ -85,3 +85,56 @@ def test_check_ignores_only_the_run_line():
     text = f"a\n{study.RUN} commit 1234567\nb\n"
     assert study.same_but_run(text, text.replace("1234567", "89abcde"))
     assert not study.same_but_run(text, text.replace("b\n", "c\n"))
+
+
+SCREEN_HEADER = ",".join(study.SCREEN_FIELDS) + "\n"
+
+
+def screen_file(path, corner="tt", widths=(0.2, 0.7), upset=(0, 0)):
+    lines = [SCREEN_HEADER]
+    for cell, width, flag in zip(study.CELLS, widths, upset):
+        lines.append(f"{corner},{cell},storage,mn1,up,0,1,0,,1000.0,{flag},1.000,{width}\n")
+        lines.append(f"{corner},{cell},clock,clk_n,down,0,1,1,,1000.0,1,0.100,8.000\n")
+        lines.append(f"{corner},{cell},edge,mn2,down,0,1,0,0.1,1000.0,0,0.900,{width / 2}\n")
+    path.write_text("".join(lines))
+    return path
+
+
+@pytest.mark.parametrize("widths", [(0.2, 0.7), (0.7, 0.2)])
+def test_screen_summary_takes_the_widest_transient_in_either_order(tmp_path, widths):
+    screens = {corner: study.read_screen(screen_file(tmp_path / f"{corner}.csv", corner, widths), corner)
+               for corner in study.CORNERS}
+    text = study.render_screen(screens, "commit 1234567")
+    rows = text.split(".. list-table:: Single strikes of 1000 fC at tt")[0]
+    assert "     - 0.70" in rows and "     - 0.20" in rows
+    assert "     - 1 of 1" in rows
+
+
+def test_screen_counts_an_upset_storage_node(tmp_path):
+    screens = {corner: study.read_screen(screen_file(tmp_path / f"{corner}.csv", corner, upset=(1, 0)), corner)
+               for corner in study.CORNERS}
+    text = study.render_screen(screens, "commit 1234567")
+    summary = text.split(".. list-table:: Single strikes of 1000 fC at tt")[0]
+    assert summary.count("     - 1\n") == 2
+    assert "     - upset" in text
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("1000.0,0,1.000,0.2", "1000.0,2,1.000,0.2", 1), "line 2 .* garbled"),
+    (lambda text: text.replace(",0.2\n", ",0.2x\n", 1), "line 2 .* garbled"),
+    (lambda text: text.replace("tt,", "ss,", 1), "line 2 .* garbled"),
+    (lambda text: "".join(line for line in text.splitlines(True) if "dffdicecom" not in line or "storage" not in line),
+     "not listed for both cells"),
+    (lambda text: text.replace("q_wrong_ns", "width"), "other columns"),
+    (lambda text: SCREEN_HEADER, "empty"),
+])
+def test_garbled_screen_table_fails(tmp_path, damage, message):
+    path = screen_file(tmp_path / "tt.csv")
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(RhbdError, match=message):
+        study.read_screen(path, "tt")
+
+
+def test_missing_screen_table_fails(tmp_path):
+    with pytest.raises(RhbdError, match="screen table .* not found"):
+        study.read_screen(tmp_path / "none.csv", "tt")

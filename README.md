@@ -24,9 +24,10 @@ is not drawn yet stays out of the build. Other targets are
 `signoff extract`, characterisation at both corners, the Liberty files and the Verilog models),
 `make hand` (the flip-flop's CLK to Q delay in the Liberty file against a deck of its own),
 `make placement` (the placement and drain spacing tables of the datasheet, from the recipes),
-`make study` (the drain spacing of both DICE flip-flops measured on the GDS by `rhbd.spacing`, and
-the spacing tables of doc/seu_study.rst written from it; `make test` runs `make study-check`,
-which holds the committed tables to the ones just measured),
+`make study` (the drain spacing of both DICE flip-flops measured on the GDS by `rhbd.spacing`,
+their single-strike screen by `rhbd.seu` at tt and ss, and the tables of doc/seu_study.rst
+written from both; `make test` runs `make study-check`, which holds the committed tables to the
+ones just measured),
 `make views` (copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for commit),
 `make compare` (the kit comparison table of the datasheet, from lib/), `make block` (the routed
 block rhbd_demo, by OpenROAD-flow-scripts on a copy of the kit's platform with the rhbd overlay of
@@ -94,11 +95,11 @@ because lclayout's layout changes from run to run unless address randomisation i
 
 | Path | Contents |
 |---|---|
-| rhbd/ | the Python package (rule loader, netlist and recipe readers, layout generator, LEF writer, characteriser, Liberty and Verilog writers, kit comparison, the flip-flop write bench, the drain spacing measurement and the study tables) |
+| rhbd/ | the Python package (rule loader, netlist and recipe readers, layout generator, LEF writer, characteriser, Liberty and Verilog writers, kit comparison, the flip-flop write bench, the drain spacing measurement, the strike engine and the study tables) |
 | rules/rhbd.toml | row template and hardening rules |
 | cells/NAME/ | schematic and recipe (function, drive, kit match, pins, placement) of each cell |
 | flow/ | platform overlay (flow/platform) and the demo block (flow/designs/rhbd_demo) |
 | lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, written by `make views` and compared with build/ by signoff |
 | signoff/ | rhbd.toml, template.toml (the template proofs), the locked rhbd.limits.toml and the pending list |
 | tests/ | unit tests, with inputs written here in tests/cases (test cells, template proof cells, review decks) and the fault patches of signoff/rhbd.toml in tests/faults |
-| doc/ | datasheet.rst, kit_comparison.rst (written by `make compare`), the placement tables (written by `make placement`), seu_study.rst with its tables in seu_spacing.rst (written by `make study`) and design_review.rst |
+| doc/ | datasheet.rst, kit_comparison.rst (written by `make compare`), the placement tables (written by `make placement`), seu_study.rst with its tables in seu_spacing.rst and seu_screen.rst (written by `make study`) and design_review.rst |
