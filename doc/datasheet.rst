@@ -274,8 +274,9 @@ function. Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/rhbd.
 rhbd_inv_x1, rhbd_nand2_x1 and rhbd_tap on a fresh clone of commit 3ef3214, those of the fill cells
 in ``bash .ci/run`` on a fresh clone of commit ec9477c, that of rhbd_dffdicecom_x1 in a run of
 ``signoff run signoff/rhbd.toml --only drc,abutment,lvs,pex,lef,original`` on the tree that added
-it, the others in the CI step timing of Section 8), and the kit's area is the one in its typical
-Liberty file.
+it, those of rhbd_inv_x4, rhbd_nor2_x1, rhbd_aoi21_x1 and rhbd_oai21_x1 in ``signoff run
+signoff/rhbd.toml`` on the tree that added them, the others in the CI step timing of Section 8),
+and the kit's area is the one in its typical Liberty file.
 
 .. list-table:: Cell areas
    :header-rows: 1
@@ -287,6 +288,12 @@ Liberty file.
      - Kit match
      - Kit area (um2)
      - Ratio
+   * - rhbd_aoi21_x1
+     - 3.84
+     - 22.58
+     - sg13g2_a21oi_1
+     - 9.07
+     - 2.49
    * - rhbd_buf_x2
      - 3.84
      - 22.58
@@ -329,12 +336,30 @@ Liberty file.
      - sg13g2_inv_1
      - 5.44
      - 2.07
+   * - rhbd_inv_x4
+     - 4.32
+     - 25.40
+     - sg13g2_inv_4
+     - 10.89
+     - 2.33
    * - rhbd_nand2_x1
      - 2.88
      - 16.93
      - sg13g2_nand2_1
      - 7.26
      - 2.33
+   * - rhbd_nor2_x1
+     - 2.88
+     - 16.93
+     - sg13g2_nor2_1
+     - 7.26
+     - 2.33
+   * - rhbd_oai21_x1
+     - 3.84
+     - 22.58
+     - sg13g2_o21ai_1
+     - 9.07
+     - 2.49
    * - rhbd_tap
      - 0.48
      - 2.82
@@ -357,6 +382,16 @@ Liberty file.
 rhbd_nand2_x1 has its NMOS series stack and its parallel PMOS pair on one island each, B's
 gates on the left. Its B pin takes the left track and A the right, because pins across the gate
 order leave one gate net walled in by the other (a listed miss of the generator).
+
+The second group adds rhbd_inv_x4, rhbd_nor2_x1, rhbd_aoi21_x1 and rhbd_oai21_x1 with the kit's
+device sizes, including the 0.15 um gates of sg13g2_o21ai_1. rhbd_inv_x4 has its four fingers of
+each type on two islands, so that Y stands at island ends only. rhbd_nor2_x1 is the mirror of
+rhbd_nand2_x1. In rhbd_aoi21_x1 and rhbd_oai21_x1 the series stack is placed in the order of the
+pins (A1, A2, then B1 from the left in both rows), because pins across the gate order leave a
+gate net walled in, the listed miss of the generator. The B1 devices of rhbd_oai21_x1 and the PMOS B1
+device of rhbd_aoi21_x1 stand on islands of their own, so that the net each shares with the A1
+and A2 devices lies at island ends. Like rhbd_buf_x2, these cells and rhbd_inv_x4 keep a pad gap of 0.52 um, one Metal1
+track between the gate pads and the devices. All four routed on the first placement tried.
 
 The fill cells hold the rails and the ring segments only, with rail contacts on the outer ring
 segments. rhbd_fill_x1 and rhbd_fill_x2 are narrower than 1.08 um, so each of their rings is one
@@ -548,12 +583,13 @@ At 0.0234 pF the two delays lie only 2.5 % apart, which is why the larger load i
 Each rhbd cell with a kit match is compared below with the kit's cell at the same corner.
 Delays, transitions and the rise plus fall internal energy are those of the arc from the first
 input, at an input transition of 0.0966 ns and a load of 0.0234 pF. Capacitance is the Liberty
-pin capacitance, leakage the cell's mean. For the flip-flop the arc is CLK to Q, and its setup
+pin capacitance, leakage the cell's mean. For the flip-flops the arc is CLK to Q, and their setup
 and hold of D are read at a D and a CLK transition of 0.0966 ns. The kit's sg13g2_dfrbp_1 has an
-asynchronous reset, which rhbd_dffdice_x1 has not. The tables are written by ``make compare``
+asynchronous reset, which neither DICE flip-flop has. The tables are written by ``make compare``
 (module ``rhbd.compare``) from the committed ``lib/`` files and the kit's sg13g2_stdcell Liberty,
-and a unit test holds them equal to what the committed libraries give. ``lib/`` was written by
-``make views`` for commit 603c963, and the CI runs of Section 9 rebuilt it equal.
+and a unit test holds them equal to what the committed libraries give. ``lib/`` was last written
+for the commit that added the second cell group, and the CI runs of Section 9 rebuilt it within
+the 1 % of the rebuilt check.
 
 .. include:: kit_comparison.rst
 
@@ -603,9 +639,11 @@ reference among the cells that synthesis and repair never pick. Each output bit 
 32-bit history against the feedback of the 16 bits before it, so an upset in either register
 shows at once, and ``mismatch`` is their OR. Two revision bits are driven by rhbd_tiehi and
 rhbd_tielo, instantiated by name. The block is timed at tt against a 10 ns clock on its clock
-port. The figures below come from ``make block`` on the tree of the commit that added
-rhbd_dffdicecom_x1, read from the final database and the flow's logs, except the flow stage time,
-which comes from the 8-core CI run of Section 9.
+port. Four status outputs are driven by rhbd_nor2_x1, rhbd_aoi21_x1, rhbd_oai21_x1 and
+rhbd_inv_x4, instantiated by name from bits of ``difference`` and ``mismatch``, so that the block
+holds every gate whatever synthesis picks. The figures below come from ``make block`` on the
+tree of the commit that added the second cell group, read from the final database and the
+flow's logs, except the flow stage time, which comes from the 8-core CI run of Section 9.
 
 .. list-table:: rhbd_demo
    :header-rows: 1
@@ -616,25 +654,25 @@ which comes from the 8-core CI run of Section 9.
    * - Flip-flops
      - 16 rhbd_dffdice_x1 and 16 rhbd_dffdicecom_x1
    * - Logic cells
-     - 604 (194 rhbd_inv_x1, 386 rhbd_nand2_x1, 22 rhbd_buf_x2, 1 rhbd_tiehi, 1 rhbd_tielo)
+     - 506 (192 rhbd_nand2_x1, 177 rhbd_nor2_x1, 52 rhbd_inv_x1, 29 rhbd_aoi21_x1,
+       26 rhbd_buf_x2, 25 rhbd_oai21_x1, 3 rhbd_inv_x4, 1 rhbd_tiehi, 1 rhbd_tielo)
    * - Clock tree
-     - 5 rhbd_buf_x2 (two on every clock path) and 3 rhbd_inv_x1 dummy loads, counted in the
-       logic cells
+     - 5 rhbd_buf_x2 (two on every clock path) and 3 dummy loads, counted in the logic cells
    * - End caps and fill
-     - 62 rhbd_tap, 1278 rhbd_fill_x4, 174 rhbd_fill_x2, 198 rhbd_fill_x1
+     - 62 rhbd_tap, 1331 rhbd_fill_x4, 178 rhbd_fill_x2, 157 rhbd_fill_x1
    * - Die and core
      - 195.84 x 194.04 um, core 182.4 x 182.28 um in 31 rows
    * - Utilisation
-     - 52 % (17279 um2 of cells, 7858 um2 of them flip-flops)
+     - 50 % (16774 um2 of cells, 7858 um2 of them flip-flops)
    * - Worst setup slack at tt
-     - 5.55 ns
+     - 5.44 ns
    * - Rail vias removed
-     - 55 stacks (165 vias)
+     - 60 stacks (180 vias)
    * - Flow stages
      - 133 s on 8 cores, summed over the stage logs from synthesis to the final database
 
 signoff's routed check passes on this block: every row cell is used as now drawn, and the block's
-GDS is clean in the kit's DRC decks and matches its netlist in LVS (3902 devices). That check
+GDS is clean in the kit's DRC decks and matches its netlist in LVS (3900 devices). That check
 judges neither timing, antennas nor density, and the flow's metal fill step is not run. The
 block is timed only at tt.
 

@@ -1,5 +1,88 @@
 .. Written by rhbd.compare from lib/ and the kit's sg13g2_stdcell Liberty. Do not edit.
 
+rhbd_aoi21_x1 beside sg13g2_a21oi_1.
+
+.. list-table:: rhbd_aoi21_x1 and sg13g2_a21oi_1
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 22.6
+     - 9.07
+     - 2.49
+     - 22.6
+     - 9.07
+     - 2.49
+   * - Leakage (pW)
+     - 105
+     - 114
+     - 0.91
+     - 434
+     - 439
+     - 0.99
+   * - A1 capacitance (fF)
+     - 3.54
+     - 3.01
+     - 1.17
+     - 3.41
+     - 2.82
+     - 1.21
+   * - A2 capacitance (fF)
+     - 3.49
+     - 3.05
+     - 1.14
+     - 3.35
+     - 2.83
+     - 1.19
+   * - B1 capacitance (fF)
+     - 3.98
+     - 2.88
+     - 1.38
+     - 3.86
+     - 2.72
+     - 1.42
+   * - A1 to Y rise delay (ps)
+     - 209
+     - 211
+     - 0.99
+     - 314
+     - 312
+     - 1.01
+   * - A1 to Y fall delay (ps)
+     - 164
+     - 176
+     - 0.93
+     - 249
+     - 258
+     - 0.96
+   * - A1 to Y rise transition (ps)
+     - 215
+     - 210
+     - 1.03
+     - 335
+     - 323
+     - 1.04
+   * - A1 to Y fall transition (ps)
+     - 154
+     - 155
+     - 0.99
+     - 255
+     - 247
+     - 1.03
+   * - A1 to Y rise plus fall energy (fJ)
+     - 8.84
+     - 7.57
+     - 1.17
+     - 7.32
+     - 6.2
+     - 1.18
+
 rhbd_buf_x2 beside sg13g2_buf_2.
 
 .. list-table:: rhbd_buf_x2 and sg13g2_buf_2
@@ -346,6 +429,75 @@ rhbd_inv_x1 beside sg13g2_inv_1.
      - 2.97
      - 1.09
 
+rhbd_inv_x4 beside sg13g2_inv_4.
+
+.. list-table:: rhbd_inv_x4 and sg13g2_inv_4
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 25.4
+     - 10.9
+     - 2.33
+     - 25.4
+     - 10.9
+     - 2.33
+   * - Leakage (pW)
+     - 232
+     - 252
+     - 0.92
+     - 1214
+     - 1226
+     - 0.99
+   * - A capacitance (fF)
+     - 14.2
+     - 11.2
+     - 1.26
+     - 13.7
+     - 10.6
+     - 1.30
+   * - A to Y rise delay (ps)
+     - 65.7
+     - 54.2
+     - 1.21
+     - 85.1
+     - 75
+     - 1.13
+   * - A to Y fall delay (ps)
+     - 61.8
+     - 52.7
+     - 1.17
+     - 80.7
+     - 72.7
+     - 1.11
+   * - A to Y rise transition (ps)
+     - 44.1
+     - 44.3
+     - 0.99
+     - 54.6
+     - 59.3
+     - 0.92
+   * - A to Y fall transition (ps)
+     - 36.7
+     - 36.9
+     - 1.00
+     - 45.4
+     - 50.8
+     - 0.89
+   * - A to Y rise plus fall energy (fJ)
+     - 14.5
+     - 10.6
+     - 1.36
+     - 12.2
+     - 8.27
+     - 1.48
+
 rhbd_nand2_x1 beside sg13g2_nand2_1.
 
 .. list-table:: rhbd_nand2_x1 and sg13g2_nand2_1
@@ -421,6 +573,165 @@ rhbd_nand2_x1 beside sg13g2_nand2_1.
      - 5.66
      - 3.7
      - 1.53
+
+rhbd_nor2_x1 beside sg13g2_nor2_1.
+
+.. list-table:: rhbd_nor2_x1 and sg13g2_nor2_1
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 16.9
+     - 7.26
+     - 2.33
+     - 16.9
+     - 7.26
+     - 2.33
+   * - Leakage (pW)
+     - 75.9
+     - 82.9
+     - 0.91
+     - 405
+     - 409
+     - 0.99
+   * - A capacitance (fF)
+     - 3.31
+     - 3.04
+     - 1.09
+     - 3.18
+     - 2.84
+     - 1.12
+   * - B capacitance (fF)
+     - 3.9
+     - 2.92
+     - 1.34
+     - 3.78
+     - 2.76
+     - 1.37
+   * - A to Y rise delay (ps)
+     - 199
+     - 204
+     - 0.97
+     - 299
+     - 301
+     - 0.99
+   * - A to Y fall delay (ps)
+     - 109
+     - 123
+     - 0.88
+     - 153
+     - 170
+     - 0.90
+   * - A to Y rise transition (ps)
+     - 213
+     - 208
+     - 1.02
+     - 332
+     - 321
+     - 1.03
+   * - A to Y fall transition (ps)
+     - 82.6
+     - 93.2
+     - 0.89
+     - 135
+     - 139
+     - 0.98
+   * - A to Y rise plus fall energy (fJ)
+     - 7.03
+     - 6.31
+     - 1.12
+     - 5.82
+     - 5.13
+     - 1.13
+
+rhbd_oai21_x1 beside sg13g2_o21ai_1.
+
+.. list-table:: rhbd_oai21_x1 and sg13g2_o21ai_1
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 22.6
+     - 9.07
+     - 2.49
+     - 22.6
+     - 9.07
+     - 2.49
+   * - Leakage (pW)
+     - 117
+     - 127
+     - 0.92
+     - 488
+     - 493
+     - 0.99
+   * - A1 capacitance (fF)
+     - 3.72
+     - 3.37
+     - 1.10
+     - 3.55
+     - 3.13
+     - 1.13
+   * - A2 capacitance (fF)
+     - 3.84
+     - 3.34
+     - 1.15
+     - 3.68
+     - 3.14
+     - 1.17
+   * - B1 capacitance (fF)
+     - 4.44
+     - 3.21
+     - 1.38
+     - 4.29
+     - 3.03
+     - 1.42
+   * - A1 to Y rise delay (ps)
+     - 252
+     - 256
+     - 0.99
+     - 375
+     - 374
+     - 1.00
+   * - A1 to Y fall delay (ps)
+     - 168
+     - 177
+     - 0.95
+     - 260
+     - 268
+     - 0.97
+   * - A1 to Y rise transition (ps)
+     - 271
+     - 262
+     - 1.03
+     - 414
+     - 397
+     - 1.04
+   * - A1 to Y fall transition (ps)
+     - 153
+     - 155
+     - 0.99
+     - 256
+     - 252
+     - 1.02
+   * - A1 to Y rise plus fall energy (fJ)
+     - 10.3
+     - 9.73
+     - 1.06
+     - 8.38
+     - 7.83
+     - 1.07
 
 rhbd_tiehi beside sg13g2_tiehi.
 

@@ -2,6 +2,23 @@
 `timescale 1ns / 1ps
 
 `celldefine
+module rhbd_aoi21_x1 (A1, A2, B1, Y);
+  input  A1;
+  input  A2;
+  input  B1;
+  output Y;
+
+  assign Y = ~((A1 & A2) | B1);
+
+  specify
+    (A1 => Y) = (0.209, 0.164);
+    (A2 => Y) = (0.215, 0.166);
+    (B1 => Y) = (0.206, 0.108);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module rhbd_buf_x2 (A, X);
   input  A;
   output X;
@@ -79,6 +96,19 @@ endmodule
 `endcelldefine
 
 `celldefine
+module rhbd_inv_x4 (A, Y);
+  input  A;
+  output Y;
+
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.066, 0.062);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module rhbd_nand2_x1 (A, B, Y);
   input  A;
   input  B;
@@ -89,6 +119,38 @@ module rhbd_nand2_x1 (A, B, Y);
   specify
     (A => Y) = (0.122, 0.158);
     (B => Y) = (0.125, 0.160);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module rhbd_nor2_x1 (A, B, Y);
+  input  A;
+  input  B;
+  output Y;
+
+  assign Y = ~(A | B);
+
+  specify
+    (A => Y) = (0.199, 0.109);
+    (B => Y) = (0.198, 0.107);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module rhbd_oai21_x1 (A1, A2, B1, Y);
+  input  A1;
+  input  A2;
+  input  B1;
+  output Y;
+
+  assign Y = ~((A1 | A2) & B1);
+
+  specify
+    (A1 => Y) = (0.252, 0.168);
+    (A2 => Y) = (0.248, 0.162);
+    (B1 => Y) = (0.139, 0.163);
   endspecify
 endmodule
 `endcelldefine

@@ -6,6 +6,7 @@ module rhbd_demo (
     input  wire        clock,
     output wire [15:0] difference,
     output wire        mismatch,
+    output wire [3:0]  status,
     output wire [1:0]  revision
 );
 
@@ -66,6 +67,18 @@ module rhbd_demo (
     endgenerate
 
     assign mismatch = |difference;
+
+    // ------------------------------------------------------------------------
+    // Status
+    // ------------------------------------------------------------------------
+    // Gates of the second cell group, instantiated by name so that the block
+    // holds every one of them whatever synthesis picks. status[3] drives the
+    // pin from the X4 inverter.
+
+    rhbd_nor2_x1  status_nor (.A(difference[0]), .B(difference[1]), .Y(status[0]));
+    rhbd_aoi21_x1 status_aoi (.A1(difference[2]), .A2(difference[3]), .B1(difference[4]), .Y(status[1]));
+    rhbd_oai21_x1 status_oai (.A1(difference[5]), .A2(difference[6]), .B1(difference[7]), .Y(status[2]));
+    rhbd_inv_x4   status_inv (.A(mismatch), .Y(status[3]));
 
     // ------------------------------------------------------------------------
     // Revision code
