@@ -107,14 +107,8 @@ def levels(latch, stored):
 
 def inline(text, cell, where, ports=("d", "clk", "q", "vdd", "vss")):
     """The netlist with the subcircuit of cell opened at the top level, so every node is reachable."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.lstrip().startswith("+") and lines:
-            lines[-1] += " " + raw.lstrip()[1:]
-        else:
-            lines.append(raw)
     out, inside, found = [], False, False
-    for line in lines:
+    for line in spice.joined(text):
         words = line.split()
         if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
             found_ports = [word.lower() for word in words[2:] if "=" not in word]

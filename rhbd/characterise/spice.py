@@ -61,6 +61,17 @@ def corners(path=rules.LIMITS):
     return found
 
 
+def joined(text):
+    """The lines of a netlist with every '+' continuation joined to the line it continues."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.lstrip().startswith("+") and lines:
+            lines[-1] += " " + raw.lstrip()[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
 def subckt_ports(path, cell, where=None):
     """The ports of .subckt CELL in a netlist, in their order."""
     path, where = Path(path), where or cell
@@ -68,13 +79,7 @@ def subckt_ports(path, cell, where=None):
         text = path.read_text()
     except OSError:
         raise RhbdError(f"{where}: netlist {path} not found") from None
-    lines = []
-    for raw in text.splitlines():
-        if raw.lstrip().startswith("+") and lines:
-            lines[-1] += " " + raw.lstrip()[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    for line in joined(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             ports = [word for word in words[2:] if "=" not in word]
