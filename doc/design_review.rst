@@ -77,17 +77,20 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        24 minutes, the critical-charge study about 55 minutes).
      - Budget in core-minutes with a 2-core column, one 1000 fC screen per storage node at
        every corner, full bisections at tt only, one ngspice process per search.
-     - Partly. Every step of ``.ci/run`` built so far, the characterisation of the flip-flop
-       and the routed block with its registers among them, is timed on 8 cores and under
-       ``taskset -c 0,1`` in the datasheet (section 9). The study is not built yet
-       (``library:study:report``).
+     - Partly. Every step of ``.ci/run`` built so far, the characterisation of both flip-flops,
+       the routed block, the single-strike screen at tt and ss and the faults among them, is
+       timed on 8 cores and under ``taskset -c 0,1`` in the datasheet (section 9). The
+       critical-charge bisections are not built yet (``library:study:qcrit_nodes``).
    * - DR-6
      - medium
      - 14 bisection steps resolve 0.06 %, but a 10 fF capacitor struck with 6 fC at a 10 ps
        step ends at 0.604 V (0.65 % high), so a test of exactly C VDD / 2 fails by 12 steps.
      - 10 steps (0.9 %), a time step of at most 5 ps for 1 ns after the strike, and a
        capacitor test within 1 %.
-     - Not built yet. Open under ``library:study:qcrit_nodes``.
+     - Partly. ``tests/test_seu.py`` strikes a lone 10 fF capacitor with C VDD / 2 at the
+       engine's own settings (5 ps for 1 ns after the strike) and holds the end level within
+       1 % of half the supply. The bisection itself is not built yet
+       (``library:study:qcrit_nodes``).
    * - DR-7
      - medium
      - rhbd_fill_x1 fails Act.b twice (a 0.12 um hole inside each ring) and rhbd_fill_x2 fails
@@ -102,13 +105,19 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        from Q and CLK is high. With D equal to Q even 1000 fC shows nothing.
      - The single-node limit applies to storage nodes only. Clock nodes are struck with D
        opposite to the stored value and reported as numbers.
-     - Not built yet. Open under ``library:study:qcrit_nodes``.
+     - Partly. The screen of ``rhbd.seu`` strikes clk_n and clk_b with D opposite to Q and
+       does not count them, and ``tests/test_seu.py`` holds both. With 1000 fC every such
+       strike upsets both flip-flops at tt and ss (the study report, section 3). The clock
+       nodes' critical charge is not measured yet (``library:study:qcrit_nodes``).
    * - DR-9
      - medium
      - The aoi21_swap patch with a full rebuild makes the characteriser fail (a crash, not a
        catch). With no rebuild, lvs fails instead of logic.
      - The fault entry rebuilds only the layout of rhbd_aoi21_x1.
-     - Not built yet. Open under ``library:fault:aoi21_swap``.
+     - The [[fault]] aoi21_swap of ``signoff/rhbd.toml`` rebuilds that layout alone and is
+       caught by the logic check in ``signoff run``. Its patch moves the pins of A1 and B1
+       with their gates, because pins across the gate order leave a net unrouted
+       (``library:miss:crossed_pins``).
 
 2. Second review of the plan
 ============================
@@ -138,9 +147,10 @@ CI by ``tests/test_review_cases.py``, which holds each result below. The figures
        is reported. The same-type pair spacing rule stays as it is.
      - ``review_case1_neighbour_pair.sp``. In the placement of rhbd_dffdice_x1 each NMOS drain
        of node i and PMOS drain of node i-1 stand in different columns, 3.31 um apart or more,
-       which its device record and the placement table of the datasheet (section 5) give. The
-       study rows are open under ``library:study:qcrit_neighbours`` and
-       ``library:study:spacing_neighbours``.
+       which its device record, the placement table of the datasheet (section 5) and the
+       spacing measured on the GDS by ``rhbd.spacing`` (the study report, section 2) give. The
+       critical charge of the neighbouring pairs is open under
+       ``library:study:qcrit_neighbours``.
    * - RC-2
      - A slave written from one master node through a shared pair of inverters stores a
        master strike when CLK falls during it. With 1000 fC on mn1, Q is wrong 2 ns later for a
@@ -152,15 +162,19 @@ CI by ``tests/test_review_cases.py``, which holds each result below. The figures
      - ``review_case2_slave_capture.sp`` and ``review_case2_fixed_buffers.sp``. The schematic
        of rhbd_dffdice_x1 writes each slave node through its own buffer (sw1 to sw4), which
        ``tests/test_write_bench.py`` holds, and its layout keeps the four buffers as islands of
-       their own, which lvs in ``signoff run`` matches against that schematic. The screen row is open under
-       ``library:study:screen_clock_edge``.
+       their own, which lvs in ``signoff run`` matches against that schematic. The screen of
+       ``rhbd.seu`` strikes each master node 100 ps and 300 ps before CLK falls, at tt and ss,
+       and no such strike upsets either flip-flop (the study report, section 3).
    * - RC-3
      - The diffusion sharing rule forbade, in both flip-flops, the source sharing that defines
        the common-topology reference, so a generator that enforces it would draw two separated
        layouts and the study would lose its reference.
      - The rule applies to rhbd_dffdice_x1 only (``topology.sharing_rule_cells`` in
        ``rules/rhbd.toml``).
-     - Not built yet. Open under ``library:cell:rhbd_dffdicecom_x1``.
+     - rhbd_dffdicecom_x1 shares supply sources on ten islands of each row, the storage
+       devices of every sensitive pair among them, and passes every cell check of
+       ``signoff run``. ``tests/test_flop_topologies.py`` holds the sharing of its recipe
+       against the separation of rhbd_dffdice_x1.
 
 3. Flip-flop Metal2 and the block's rail vias
 =============================================
