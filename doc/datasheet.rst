@@ -669,7 +669,7 @@ flow's logs, except the flow stage time, which comes from the 8-core CI run of S
    * - Rail vias removed
      - 60 stacks (180 vias)
    * - Flow stages
-     - 133 s on 8 cores, summed over the stage logs from synthesis to the final database
+     - 155 s on 8 cores, summed over the stage logs from synthesis to the final database
 
 signoff's routed check passes on this block: every row cell is used as now drawn, and the block's
 GDS is clean in the kit's DRC decks and matches its netlist in LVS (3900 devices). That check
@@ -679,72 +679,107 @@ block is timed only at tt.
 9. CI run time
 ==============
 
-``bash .ci/run`` was run on fresh clones of commit ee544b2 with an empty HOME, once on this
-8-core machine and once under ``taskset -c 0,1``. The steps are the make targets that
-``make test`` calls, in its order, and each step's time is taken from the time stamps of the
-run's output, from the first command of the step to the first command of the next. The columns
-of commit 1ea5e70 are the runs of the same kind before the flip-flop's characterisation was
-reworked.
+``bash .ci/run`` was run on fresh clones with an empty HOME, on this 8-core machine and under
+``taskset -c 0,1``. The steps are the make targets that ``make test`` calls, in its order, and
+each step's time is taken from the time stamps of the run's output, from the first command of
+the step to the first command of the next. The columns of commit 1ea5e70 are the runs before the
+flip-flop's characterisation was reworked, those of commit ee544b2 the runs after it. The last
+two columns are the runs of the present library: commit 4acd37f on 8 cores and commit 9d201fa,
+which differs from it only by a shared helper of the netlist readers, by the pending list and by
+documents, under ``taskset -c 0,1``. A dash marks a step that the commit did not have.
 
 .. list-table:: CI steps (seconds)
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 34 11 11 11 11 11 11
 
    * - Step
      - 1ea5e70, 8 cores
      - 1ea5e70, 2 cores
      - ee544b2, 8 cores
      - ee544b2, 2 cores
+     - 4acd37f, 8 cores
+     - 9d201fa, 2 cores
    * - Python environment (``make venv``)
      - 21.8
      - 23.7
      - 19.3
      - 21.7
+     - 20.9
+     - 18.1
    * - Unit tests (``make unit``)
      - 82.5
      - 125.0
      - 130.4
      - 123.8
+     - 135.3
+     - 147.8
    * - Cells (``make cells``)
      - 141.5
      - 174.5
      - 216.9
      - 186.8
+     - 262.2
+     - 198.7
    * - Template proofs (``make proofs``)
      - 17.3
      - 20.1
      - 15.4
      - 19.8
+     - 16.4
+     - 15.9
    * - Extraction, characterisation, Liberty and Verilog (``make lib``)
      - 373.5
      - 1471.1
      - 122.7
      - 365.5
+     - 227.2
+     - 765.9
    * - Routed block (``make block``)
      - 167.5
      - 262.1
      - 218.6
      - 235.8
+     - 204.4
+     - 261.5
    * - Sign-off (``signoff run signoff/rhbd.toml``)
      - 72.5
      - 231.6
      - 97.9
      - 165.6
+     - 418.2
+     - 551.2
    * - Flip-flop hand check (``make hand``)
      - 17.9
      - 24.8
      - 15.8
      - 18.8
+     - 20.4
+     - 16.5
+   * - Study tables check (``make study-check``)
+     - -
+     - -
+     - -
+     - -
+     - 97.9
+     - 147.0
    * - ``bash .ci/run`` as a whole
      - 894.7
      - 2333.7
      - 837.0
      - 1137.8
+     - 1402.9
+     - 2122.6
 
-Under ``taskset -c 0,1`` the whole run took 19.0 minutes at commit ee544b2, against 38.9 minutes
-before, and the library step fell from 63 % of the run to 32 %. The cells step is now the
-largest on eight cores, because the generator draws the cells one after another and routing
-the flip-flop alone takes about three minutes of one core.
+At commit ee544b2 the whole run took 19.0 minutes under ``taskset -c 0,1``, against 38.9 minutes
+before, and the library step fell from 63 % of the run to 32 %. The present library adds
+rhbd_dffdicecom_x1, the second cell group, the spacing and screen benches, the two faults and the
+study check. Its run took 35.4 minutes under ``taskset -c 0,1``, within the 60 minutes allowed,
+and 23.4 minutes on 8 cores. On two cores the library step is the largest (766 s, 36 % of the
+run), most of it the characterisation of the two flip-flops. The sign-off step follows (551 s).
+Its checks share the cores, abutment and the spec rows (with the screen at both corners) ending
+after about 5 minutes, and the two faults, which rebuild the layouts of rhbd_dffdice_x1 and
+rhbd_aoi21_x1 in copies of the project, take 3 minutes more. The study check runs the screen at
+both corners again, for the report's tables.
 
 The characterisation of rhbd_dffdice_x1 at both corners was timed alone with
 ``/usr/bin/time`` on the extracted netlist of the 8-core CI run. Most of the saving comes from
