@@ -37,6 +37,7 @@ WINDOW     = 8.0      # from the strike to the end of the run
 BEFORE_FALL = (0.1, 0.3)   # master strikes this long before CLK falls
 LEVEL      = 0.1      # share of vdd within which a settled node stands
 LOAD_FF    = 1.0
+CLOCK_PHASES = {"clk_n": 0, "clk_b": 1}   # 1 where the node follows CLK, 0 where it is inverted
 
 
 def amplitude(charge_fc, tau_rise=TAU_RISE, tau_fall=TAU_FALL):
@@ -93,6 +94,10 @@ def recipe_nodes(cell, root=ROOT):
     latches, clocks = table.get("latches", []), table.get("clocks", [])
     if len(latches) != 2 or any(len(latch) != 4 for latch in latches) or not clocks:
         raise RhbdError(f"{cell}: recipe {path} must name two DICE latches of four nodes and the clock nodes")
+    unknown = [node for node in clocks if node not in CLOCK_PHASES]
+    if unknown:
+        raise RhbdError(f"{cell}: recipe {path} names clock node {unknown[0]}, whose level the screen does not "
+                        f"know (known: {', '.join(CLOCK_PHASES)})")
     return latches, clocks
 
 
@@ -140,7 +145,7 @@ def screen_runs(cell):
                     runs.append(Run(cell.name, "storage", stored, clock, stored, (Strike(node, sense),)))
             for node in cell.clocks:
                 # A clock strike can only show with D opposite the stored value
-                high = {"clk_n": 1 - clock, "clk_b": clock}.get(node, clock)
+                high = clock if CLOCK_PHASES[node] else 1 - clock
                 runs.append(Run(cell.name, "clock", stored, clock, 1 - stored,
                                 (Strike(node, "down" if high else "up"),)))
         held = levels(cell.latches[0], stored)

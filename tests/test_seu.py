@@ -105,6 +105,22 @@ def test_netlist_without_the_flip_flop_fails(text, message):
         seu.inline(text, FLOP, "here")
 
 
+def test_recipe_with_an_unknown_clock_node_fails(tmp_path):
+    folder = tmp_path / "cells" / "case"
+    folder.mkdir(parents=True)
+    (folder / "cell.toml").write_text('[sensitive]\nlatches = [["a", "b", "c", "d"], ["e", "f", "g", "h"]]\n'
+                                      'clocks = ["clk_n", "ck"]\n')
+    with pytest.raises(RhbdError, match="names clock node ck, whose level the screen does not know"):
+        seu.recipe_nodes("case", tmp_path)
+
+
+def test_clock_nodes_are_struck_against_their_level():
+    for run in (run for run in seu.screen_runs(flop_cell()) if run.kind == "clock"):
+        (strike,) = run.strikes
+        high = run.clock if strike.node == "clk_b" else 1 - run.clock
+        assert strike.sense == ("down" if high else "up")
+
+
 def test_recipe_without_clock_nodes_fails(tmp_path):
     folder = tmp_path / "cells" / "case"
     folder.mkdir(parents=True)
