@@ -14,8 +14,8 @@ TT_LIB   := build/lib/rhbd_tt_1p20V_25C.lib
 PROOFS   := proof_inv_full proof_inv_inner proof_ring
 LOCK_DIR ?= ../shared/lock
 
-.PHONY: all venv cells lib views compare placement proofs block unit signoff hand study study-check test lock \
-        lclayout-trial clean
+.PHONY: all venv cells lib views compare placement proofs block block-check unit signoff hand kit-extract study study-check \
+        test lock lclayout-trial clean
 
 all: signoff
 
@@ -70,16 +70,36 @@ compare: venv
 placement: venv
 	$(PYTHON) -m rhbd.placement $(DICE_CELLS)
 
-# Drain spacing of both DICE flip-flops measured on the GDS and their
+# Drain spacing of both DICE flip-flops measured on the GDS, their
 # single-strike screen at both corners, and the study report's tables written
 # from them (study) or held against the committed ones (study-check). Both
-# read the cells and netlists that are already built.
+# read the cells and netlists that are already built. The critical-charge
+# searches take about two core-hours, so study runs them and copies their
+# tables into doc/study, while study-check holds those tables to the netlists
+# just extracted by their digests and checks one value of each kind again by
+# a sweep of charges around it.
 DICE_CELLS := rhbd_dffdice_x1 rhbd_dffdicecom_x1
 
-study study-check: venv
+# The kit cells of the study: sg13g2_dfrbp_1, the kit matches of the gates and
+# their inverter load, extracted from the kit's own layouts
+kit-extract: venv
+	mkdir -p build/study
+	$(PYTHON) -m rhbd.qcrit --kit-cells $(CELLS) > build/study/kit_cells
+	signoff extract $(CONFIG) $$(cat build/study/kit_cells)
+
+study: venv kit-extract
 	$(PYTHON) -m rhbd.spacing $(DICE_CELLS)
 	$(PYTHON) -m rhbd.seu $(DICE_CELLS) --netlist build/extracted/rhbd_dffdicecom_x1.spice --corner tt --corner ss
-	$(PYTHON) -m rhbd.study $(if $(filter study-check,$@),--check)
+	$(PYTHON) -m rhbd.qcrit $(CELLS) --corner tt --corner ss
+	mkdir -p doc/study
+	cp build/study/qcrit_tt.csv build/study/qcrit_ss.csv doc/study/
+	$(PYTHON) -m rhbd.study
+
+study-check: venv kit-extract
+	$(PYTHON) -m rhbd.spacing $(DICE_CELLS)
+	$(PYTHON) -m rhbd.seu $(DICE_CELLS) --netlist build/extracted/rhbd_dffdicecom_x1.spice --corner tt --corner ss
+	$(PYTHON) -m rhbd.qcrit $(CELLS) --corner tt --check doc/study
+	$(PYTHON) -m rhbd.study --check
 
 # Template proofs: cells at the extremes of the row template, in the kit's
 # DRC decks only.
@@ -113,7 +133,13 @@ block: lib
 	    RHBD_BUILD=$(CURDIR)/build \
 	    NUM_CORES=$$(nproc) \
 	    OR_SEED=1
-	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK)/
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK)/
+
+# Every flip-flop of the routed block is either named in the design's source
+# or a separation-topology cell. It reads the block that is already built.
+block-check: venv
+	$(PYTHON) -m rhbd.blockcheck --netlist $(BLOCK)/6_final.v --top rhbd_demo \
+	    $(wildcard $(dir $(BLOCK_DESIGN))*.v)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -129,7 +155,7 @@ signoff: lib block
 hand: lib
 	$(PYTHON) -m rhbd.handcheck
 
-test: unit proofs signoff hand study-check
+test: unit proofs signoff block-check hand study-check
 
 # The engine trial of the datasheet runs in a venv of its own, which CI never
 # builds. lclayout 0.0.18 stops in its notch filling under klayout 0.30.12,

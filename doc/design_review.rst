@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. design_review.rst  review findings of the rhbd plan and their cover
+.. design_review.rst  review findings of rhbd and what covers them
 .. ----------------------------------------------------------------------------
 
 ====================
@@ -31,9 +31,12 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        a 1.12 um PMOS by less than 0.30 um. The main deck alone is clean.
      - pSD bands at y = -0.18 to 0.39, 2.19 to 2.76 and 3.56 to 5.46 um, held in
        ``rules/rhbd.toml`` (section ``wells``).
-     - ``signoff run`` drc with both the main and the maximal deck on rhbd_inv_x1 and
-       rhbd_nand2_x1, and the template proofs proof_inv_full (fingers at the full zone heights)
-       and proof_inv_inner (X1 fingers at the inner zone edges) in ``signoff/template.toml``.
+     - ``signoff run`` drc with both the main and the maximal deck on every cell of the
+       library, and the template proofs proof_inv_full (fingers at the full zone heights) and
+       proof_inv_inner (X1 fingers at the inner zone edges) of ``signoff/template.toml``, built
+       and run by ``make proofs`` in ``make test``. The generator refuses a finger wider than its
+       device zone, which ``tests/test_layout_inputs.py`` holds
+       (test_finger_at_zone_height_builds and test_finger_just_past_zone_height_fails).
    * - DR-2
      - high
      - A bare ring 11.52 um wide (and a mock 8.16 um wide) fails LU.d and LU.d1, because the
@@ -43,10 +46,13 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        6.72 um apart.
      - The template proof proof_ring, a bare ring 20.16 um wide with two cross segments in each
        ring, clean in both decks in ``signoff/template.toml``. The generator's own tie reach
-       check refuses a layout past 6.0 um (``tests/test_latchup.py``). rhbd_dffdice_x1, 44.64 um
-       wide with free columns for seven cross segments in each ring, passes drc in both decks in
-       ``signoff run`` and the generator's tie reach check. rhbd_dffdicecom_x1 is open under
-       ``library:cell:rhbd_dffdicecom_x1``.
+       check refuses a layout past 6.0 um, and ``tests/test_latchup.py`` holds it
+       (test_strip_just_past_fails, test_bare_ring_just_inside_builds and
+       test_bare_ring_just_past_is_refused) together with the cross segments it places
+       (test_template_ring_gets_cross_segments and test_ring_just_past_cross_spacing_gets_one).
+       Both flip-flops pass drc in both decks in ``signoff run`` and the generator's tie
+       reach check: rhbd_dffdice_x1, 44.64 um wide with free columns for seven cross segments
+       in each ring, and rhbd_dffdicecom_x1, 38.88 um wide.
    * - DR-3
      - high
      - With X1 sizes for every device, the DICE master is never written when D is driven by an
@@ -55,12 +61,14 @@ yet, the row of ``signoff/pending`` that holds it open is named.
      - D drives only gates, D and D_N are buffered inside the cell, and the storage devices
        are weaker than the write path. Locked spec row dice_write (no missed capture).
      - The write bench (``rhbd.write``, the ``write`` bench of ``signoff/rhbd.toml``) drives D
-       from rhbd_inv_x1 and counts first-edge captures. On the schematic of rhbd_dffdice_x1
-       (0.42/0.42 um storage devices) it misses none at tt and ss, and on a copy with X1 storage
-       devices it misses both, which ``tests/test_write_bench.py`` holds. On the netlist that
-       ``signoff extract`` writes from the layout of rhbd_dffdice_x1, the bench run by
-       ``signoff run`` misses none at tt and ss. rhbd_dffdicecom_x1 joins the bench once it is
-       drawn (``library:bench:write``).
+       of both flip-flops from the extracted rhbd_inv_x1 and counts the captures missed on the
+       first rising CLK edge, for both data values. In ``signoff run`` it misses none on
+       rhbd_dffdice_x1 or rhbd_dffdicecom_x1 at tt and ss (the datasheet, Section 6).
+       ``tests/test_write_bench.py`` runs the bench at tt on the schematic of rhbd_dffdice_x1,
+       which misses no capture, and on a copy with X1 storage devices, which misses captures
+       (test_schematic_takes_every_first_edge and test_x1_storage_devices_miss_captures). It
+       also holds D and CLK to gates and the master's write from the buffered D
+       (test_d_and_clk_drive_only_gates and test_master_is_written_from_buffered_d).
    * - DR-4
      - high
      - With only the inverter, NAND2, tap, tie cells and flip-flops, OpenROAD stops at
@@ -70,27 +78,31 @@ yet, the row of ``signoff/pending`` that holds it open is named.
      - rhbd_buf_x2 is drawn, characterised and signed off with the other cells, and the routed
        block rhbd_demo is synthesised, placed, buffered and routed with it as the flow's only
        buffer (``make block``, signoff's routed check). Clock tree synthesis builds the clock
-       tree of the block's 32 flip-flops from rhbd_buf_x2.
+       tree of the block's 32 flip-flops from five rhbd_buf_x2 (the datasheet, Section 8).
    * - DR-5
      - high
      - By the plan's own numbers CI overran 60 minutes on 2 cores (characterisation from 6 to
        24 minutes, the critical-charge study about 55 minutes).
      - Budget in core-minutes with a 2-core column, one 1000 fC screen per storage node at
        every corner, full bisections at tt only, one ngspice process per search.
-     - Partly. Every step of ``.ci/run`` built so far, the characterisation of both flip-flops,
-       the routed block, the single-strike screen at tt and ss and the faults among them, is
-       timed on 8 cores and under ``taskset -c 0,1`` in the datasheet (section 9). The
-       critical-charge bisections are not built yet (``library:study:qcrit_nodes``).
+     - Partly. Every step of ``.ci/run`` built so far is timed on 8 cores and under
+       ``taskset -c 0,1`` in the datasheet, Section 9, including the characterisation of both
+       flip-flops, the routed block, the single-strike screen at tt and ss and the two faults.
+       The run of the present library ends within 60 minutes on two cores. The critical-charge
+       bisections are not built yet (``library:study:qcrit_nodes``,
+       ``library:study:qcrit_pairs``, ``library:study:qcrit_neighbours`` and
+       ``library:study:qcrit_gates``).
    * - DR-6
      - medium
      - 14 bisection steps resolve 0.06 %, but a 10 fF capacitor struck with 6 fC at a 10 ps
        step ends at 0.604 V (0.65 % high), so a test of exactly C VDD / 2 fails by 12 steps.
      - 10 steps (0.9 %), a time step of at most 5 ps for 1 ns after the strike, and a
        capacitor test within 1 %.
-     - Partly. ``tests/test_seu.py`` strikes a lone 10 fF capacitor with C VDD / 2 at the
-       engine's own settings (5 ps for 1 ns after the strike) and holds the end level within
-       1 % of half the supply. The bisection itself is not built yet
-       (``library:study:qcrit_nodes``).
+     - Partly. ``tests/test_seu.py`` strikes a lone 10 fF capacitor at the engine's own
+       settings (5 ps for 1 ns after the strike). With C VDD / 2 it ends within 1 % of half the
+       supply, and with 2 % less or more charge on either side of it
+       (test_lone_capacitor_crosses_half_the_supply_at_c_vdd_over_two). The bisection itself is
+       not built yet (``library:study:qcrit_nodes``).
    * - DR-7
      - medium
      - rhbd_fill_x1 fails Act.b twice (a 0.12 um hole inside each ring) and rhbd_fill_x2 fails
@@ -105,10 +117,15 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        from Q and CLK is high. With D equal to Q even 1000 fC shows nothing.
      - The single-node limit applies to storage nodes only. Clock nodes are struck with D
        opposite to the stored value and reported as numbers.
-     - Partly. The screen of ``rhbd.seu`` strikes clk_n and clk_b with D opposite to Q and
-       does not count them, and ``tests/test_seu.py`` holds both. With 1000 fC every such
-       strike upsets both flip-flops at tt and ss (the study report, section 3). The clock
-       nodes' critical charge is not measured yet (``library:study:qcrit_nodes``).
+     - Partly. The screen of ``rhbd.seu`` strikes clk_n and clk_b with D opposite to Q, in the
+       sense that their level calls for, and does not count them. ``tests/test_seu.py`` holds
+       this (test_screen_strikes_every_storage_node_in_all_four_conditions,
+       test_clock_nodes_are_struck_against_their_level and
+       test_upsets_count_each_storage_node_once_and_leave_clock_nodes_out), and a recipe that
+       names a clock node of unknown level is refused
+       (test_recipe_with_an_unknown_clock_node_fails). With 1000 fC every such strike upsets
+       both flip-flops at tt and ss (the study report, Section 3). The clock nodes' critical
+       charge is not measured yet (``library:study:qcrit_nodes``).
    * - DR-9
      - medium
      - The aoi21_swap patch with a full rebuild makes the characteriser fail (a crash, not a
@@ -116,8 +133,9 @@ yet, the row of ``signoff/pending`` that holds it open is named.
      - The fault entry rebuilds only the layout of rhbd_aoi21_x1.
      - The [[fault]] aoi21_swap of ``signoff/rhbd.toml`` rebuilds that layout alone and is
        caught by the logic check in ``signoff run``. Its patch moves the pins of A1 and B1
-       with their gates, because pins across the gate order leave a net unrouted
-       (``library:miss:crossed_pins``).
+       with their gates, because pins across the gate order leave a net unrouted. That case
+       is a listed miss of ``tests/test_layout_inputs.py``
+       (test_series_stack_with_crossed_pins_routes) under ``library:miss:crossed_pins``.
 
 2. Second review of the plan
 ============================
@@ -145,12 +163,17 @@ CI by ``tests/test_review_cases.py``, which holds each result below. The figures
      - The four neighbouring pairs of each latch join the study. They are struck together,
        the node at 1 downwards and the node at 0 upwards, and their NMOS to PMOS drain spacing
        is reported. The same-type pair spacing rule stays as it is.
-     - ``review_case1_neighbour_pair.sp``. In the placement of rhbd_dffdice_x1 each NMOS drain
-       of node i and PMOS drain of node i-1 stand in different columns, 3.31 um apart or more,
-       which its device record, the placement table of the datasheet (section 5) and the
-       spacing measured on the GDS by ``rhbd.spacing`` (the study report, section 2) give. The
-       critical charge of the neighbouring pairs is open under
-       ``library:study:qcrit_neighbours``.
+     - ``review_case1_neighbour_pair.sp`` (test_neighbour_pair_upsets_where_one_node_does_not).
+       Both flip-flops keep the NMOS drain of node i and the PMOS drain of node i-1 in
+       different columns, as their device records, the placement tables of the datasheet
+       (Section 5) and the spacing that ``rhbd.spacing`` measures on the GDS show. The
+       measured spacing is 3.31 um to 7.37 um in rhbd_dffdice_x1 and 2.96 um to 8.72 um in
+       rhbd_dffdicecom_x1 (the study report, Section 2). ``tests/test_spacing.py`` holds the
+       measurement (test_neighbours_take_the_nmos_drain_of_node_i_and_the_pmos_drain_of_node_before)
+       and ``tests/test_pairs.py`` the device record
+       (test_neighbours_are_measured_nmos_of_a_node_to_pmos_of_the_one_before and
+       test_neighbour_in_the_same_column_is_flagged). The critical charge of the neighbouring
+       pairs is open under ``library:study:qcrit_neighbours``.
    * - RC-2
      - A slave written from one master node through a shared pair of inverters stores a
        master strike when CLK falls during it. With 1000 fC on mn1, Q is wrong 2 ns later for a
@@ -159,12 +182,17 @@ CI by ``tests/test_review_cases.py``, which holds each result below. The figures
      - Each slave node is written through its own non-inverting buffer from the master node
        of the same number, with no shared driver. With that fix Q stays right in all three
        clock cases. The screen gains master strikes just before CLK falls.
-     - ``review_case2_slave_capture.sp`` and ``review_case2_fixed_buffers.sp``. The schematic
-       of rhbd_dffdice_x1 writes each slave node through its own buffer (sw1 to sw4), which
-       ``tests/test_write_bench.py`` holds, and its layout keeps the four buffers as islands of
-       their own, which lvs in ``signoff run`` matches against that schematic. The screen of
-       ``rhbd.seu`` strikes each master node 100 ps and 300 ps before CLK falls, at tt and ss,
-       and no such strike upsets either flip-flop (the study report, section 3).
+     - ``review_case2_slave_capture.sp`` and ``review_case2_fixed_buffers.sp``
+       (test_shared_slave_driver_captures_a_master_strike and
+       test_own_buffer_per_slave_node_holds). The schematic of both flip-flops writes each
+       slave node through its own buffer (sw1 to sw4), which ``tests/test_write_bench.py``
+       (test_each_slave_node_has_its_own_buffer) and ``tests/test_flop_topologies.py``
+       (test_schematics_are_equal_apart_from_the_name) hold, and lvs in ``signoff run``
+       matches each layout against that schematic. The screen of ``rhbd.seu`` strikes each
+       master node 100 ps and 300 ps before CLK falls, at tt and ss
+       (test_screen_strikes_every_storage_node_in_all_four_conditions in
+       ``tests/test_seu.py``), and no such strike upsets either flip-flop (the study report,
+       Section 3).
    * - RC-3
      - The diffusion sharing rule forbade, in both flip-flops, the source sharing that defines
        the common-topology reference, so a generator that enforces it would draw two separated
@@ -174,7 +202,10 @@ CI by ``tests/test_review_cases.py``, which holds each result below. The figures
      - rhbd_dffdicecom_x1 shares supply sources on ten islands of each row, the storage
        devices of every sensitive pair among them, and passes every cell check of
        ``signoff run``. ``tests/test_flop_topologies.py`` holds the sharing of its recipe
-       against the separation of rhbd_dffdice_x1.
+       against the separation of rhbd_dffdice_x1
+       (test_common_cell_shares_diffusion_and_the_separation_cell_does_not), and
+       ``tests/test_placement_table.py`` holds the pair spacing rule to the separation cell
+       alone (test_only_the_separation_cell_is_held_to_the_pair_rule).
 
 3. Flip-flop Metal2 and the block's rail vias
 =============================================
@@ -224,9 +255,103 @@ rule leaves 13 horizontal Metal2 tracks of 0.41 um pitch instead of 14. The rule
 not taken, and the flow step was (``flow/platform/strap_vias.tcl``,
 run by the flow just before detailed routing, after every placement and repair step). It reads
 each via's own geometry, so MR-1 does not apply to it, and the block's straps are 1.44 um wide.
-In rhbd_demo it removes 58 stacks (174 vias), and it stops the flow if a supply net, a
-rail or a rail's last stack is missing. The step was not put to a review of its own. Its tests
-(``tests/test_strap_vias.py``) run OpenROAD on small blocks: a stack one database unit inside the
-Metal2 spacing is removed and one at the spacing kept, in every row orientation, and each stop is
-reached. Like MR-2, the step holds every shape to the least spacing and not to the wide-metal
-spacing, which one test keeps as a listed miss (``library:miss:strap_vias_wide_metal``).
+In rhbd_demo it removes 60 stacks of 180 vias (the datasheet, Section 8), and it stops the flow
+if a supply net, a rail or a rail's last stack is missing. The step was not put to a review of its
+own. Its tests (``tests/test_strap_vias.py``) run OpenROAD on small blocks. A stack one database
+unit inside the Metal2 spacing is removed and one at the spacing kept
+(test_stack_one_unit_inside_spacing_is_removed), in every row orientation
+(test_flipped_cell_metal_is_found), and each stop is reached (test_missing_supply_net_stops,
+test_net_without_rail_stops, test_rail_left_without_stack_stops and test_turned_cell_stops).
+Like MR-2, the step holds every shape to the least spacing and not to the wide-metal spacing,
+which test_stack_beside_wide_cell_metal keeps as a listed miss
+(``library:miss:strap_vias_wide_metal``).
+
+4. Findings on the built library
+================================
+
+Five further findings were raised once both flip-flops were in the library. Each was measured
+on the built library (its extracted cells, its own CI run or a design routed on its platform),
+not by reading, and came with a failing case. They are listed below with their fix and what
+covers it.
+
+.. list-table:: Findings on the built library
+   :header-rows: 1
+   :widths: 6 7 35 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR-1
+     - high
+     - A copy of the project with its build folder, as signoff makes for each fault, imported
+       rhbd from the original clone through an editable install. The copy ran unpatched code
+       and wrote into the original's build folder.
+     - The package is not installed. Every command runs ``python -m`` from the root of the
+       tree it is started in, and ``build/venv`` holds only the dependencies.
+       ``python -m rhbd.environment``, run by ``make venv`` ahead of every build target, stops
+       when the venv would import rhbd from another tree, holds an installed rhbd package, or
+       lacks klayout.db or numpy.
+     - ``tests/test_copy.py`` copies a small tree with the original's ``build/venv``. The copy
+       imports rhbd from itself and builds rhbd_inv_x1 into its own build folder while the
+       original's is left unchanged (test_copy_imports_and_builds_into_itself). A copy whose
+       venv lacks its Python, lacks klayout or holds an installed rhbd stops with a message and
+       builds nothing (test_missing_python_fails_clearly,
+       test_venv_without_klayout_fails_clearly and test_installed_rhbd_in_venv_fails_clearly).
+       The two faults of ``signoff run`` rebuild their layouts in such copies.
+   * - LR-2
+     - high
+     - At ss with D at 0 and CLK high, 1000 fC on mn2 or mn3 of an extracted flip-flop leaves
+       sn2 or Q wrong 1.5 ns after the strike, while every node is right again by 6 ns. A
+       fixed read 2 ns after the strike counts a slow recovery as an upset, and the Q transient
+       can be captured downstream.
+     - The screen reads each run once every storage node has settled within 10 % of a rail, a
+       run that has not settled by its end fails, and the width of the Q transient is reported
+       for every strike.
+     - ``judge`` of ``rhbd.seu``, which ``tests/test_seu.py`` holds
+       (test_run_is_read_once_its_nodes_have_settled and test_run_that_does_not_settle_fails).
+       The ``seu`` bench of ``signoff/rhbd.toml`` prints the widest Q transient at tt and ss,
+       and the study report, Section 3, lists the Q transient of every strike and the longest
+       settling time of each flip-flop and corner.
+   * - LR-3
+     - medium
+     - The characterisation of one DICE flip-flop took 2114 s of CPU, 63 % of a 2-core CI run
+       of 39 minutes, so neither the second flip-flop nor the study fitted.
+     - Characterisation at a third of the CPU with the same tables. The study runs in CI only
+       as far as the budget allows, and a part run outside CI is guarded by the digests of the
+       netlists it used.
+     - Partly. The datasheet, Section 9, gives the CPU of the flip-flop's characterisation at
+       tt and ss, 509 s on 4 cores against 2114 s before, with no delay moved by more than
+       0.02 % and no transition by more than 0.15 %. The run of the present library, with both
+       flip-flops, the screen at tt and ss and the study check, ends within 60 minutes on two
+       cores. ``tests/test_sequential.py`` holds the held state and the guessed searches
+       (test_table_points_start_from_the_held_state and
+       test_search_finds_the_crossing_within_one_resolution). The critical-charge study is not
+       measured yet (``library:study:qcrit_nodes``, ``library:study:qcrit_pairs``,
+       ``library:study:qcrit_neighbours`` and ``library:study:qcrit_gates``) and its tables
+       are not written (``library:study:report``), so no part of it runs inside or outside CI
+       yet.
+   * - LR-4
+     - high
+     - A copy whose strike sources carry half the charge asked for passed the injected-charge
+       test. It compared coulombs with pytest.approx, whose absolute tolerance of 1e-12 accepts
+       anything within 1 pC, so neither 1000 fC nor 6 fC could fail. Only the lone capacitor
+       test failed that copy.
+     - The injected charge is compared in fC with no absolute tolerance. A source of 2 % less
+       charge and one of half the charge must fail the same comparison.
+     - ``tests/test_seu.py``, test_injected_charge_is_the_integral_of_the_source and the cases
+       beside it.
+   * - LR-5
+     - high
+     - A design from outside the project, routed on the rhbd platform with no change, came out
+       with one of its 35 synthesised flip-flops as rhbd_dffdicecom_x1. The flow's floorplan
+       step sizes cells up (repair_timing) before it applies DONT_USE_CELLS, and the two
+       flip-flops have the same function and pins. Every check passed while a flip-flop below
+       the pair spacing rule sat in the design.
+     - The reference is dont_use in its own Liberty, so no tool picks it and instances named
+       in the Verilog stay. The routed block's own check holds every flip-flop that the
+       block's Verilog does not name to a separation-topology cell.
+     - ``rhbd.liberty`` writes dont_use on rhbd_dffdicecom_x1 at every corner from its recipe
+       (``tests/test_liberty.py``). The routed block's check is ``python -m rhbd.blockcheck``,
+       the target ``block-check`` that ``make test`` runs (``tests/test_blockcheck.py``).

@@ -43,10 +43,10 @@ The study has three parts, listed below with their state.
        settled, Section 3
      - measured
    * - Critical charge
-     - per node, per sensitive pair and per neighbouring pair of both flip-flops and of
-       sg13g2_dfrbp_1, and of the output node of every gate, by bisection of a
-       double-exponential current on the extracted netlists
-     - not built yet (signoff/pending)
+     - per node, per sensitive pair and per neighbouring pair of both flip-flops and per
+       node of sg13g2_dfrbp_1, and of the output node of every gate and its kit match, by
+       bisection of a double-exponential current on the extracted netlists, Section 4
+     - measured
 
 The reference study measured a 65 nm process with heavy ions. Its figures are context for this
 library and are never used as pass marks.
@@ -133,7 +133,9 @@ storage nodes of both flip-flops that any counted strike upsets, which the speci
 dice_single_upsets holds at 0, and the widest Q transient of a counted strike.
 
 The engine is checked by the unit tests of tests/test_seu.py. The current of a 1000 fC and of a
-6 fC strike, integrated by ngspice, lies within 1 % of the charge asked for. A lone 10 fF
+6 fC strike, integrated by ngspice, lies within 1 % of the charge asked for, compared in fC with
+no absolute tolerance, and sources built for 2 % less, 2 % more and half the charge fail the same
+comparison. A lone 10 fF
 capacitor struck with C VDD / 2 ends within 1 % of half the supply, and 2 % less or more charge
 ends on either side of it. A strike of the wrong sense on a storage node of rhbd_dffdice_x1 does
 not upset it, a strike of both nodes of the pair mn1 and mn3 does, and 1000 fC drawn out of the
@@ -148,3 +150,71 @@ opposite to Q does, in both cells: clk_n and clk_b are shared by both latches, s
 is a single point of failure, as the specification expects. Its critical charge belongs to the
 critical-charge part of the study. The widest Q transients follow strikes on mn2 with CLK high,
 when the slave is open and passes the master's disturbance to Q before the master recovers.
+
+4. Critical charge
+==================
+
+``rhbd.qcrit`` finds the least charge that upsets each case, on the same netlists, models,
+strike source, stimulus and reading as the screen of Section 3. The charge is found by
+bisection in log space between 0.1 fC and 1000 fC. Both ends are run first, and then 10
+bisection steps, which leave the charge that upset within 0.9 % of the greatest charge that did
+not. The report gives the charge that upset, with the time Q spent on the wrong side of half the
+supply at that charge. A case that holds at 1000 fC is reported as "> 1000", and one that upsets
+at 0.1 fC stops the study, because its condition upsets the cell without a strike. Each search
+runs in one ngspice process, which loads the deck once and takes each step's strike, transient
+and waveform file on its standard input (ngspice's pipe mode), and the searches share the cores
+one process each.
+
+The searches are listed below. Each flip-flop is struck with Q at 0 and at 1 and with CLK held
+high and held low, and every strike draws charge out of a node that holds 1 and drives it into a
+node that holds 0.
+
+.. list-table:: Searches of the critical-charge study, at tt and ss
+   :header-rows: 1
+   :widths: 25 50 25
+
+   * - Result
+     - Strike
+     - Cells
+   * - Per node
+     - each storage node with D equal to Q, each clock node with D opposite to Q
+     - rhbd_dffdice_x1, rhbd_dffdicecom_x1, sg13g2_dfrbp_1
+   * - Per sensitive pair
+     - both nodes of mn1/mn3, mn2/mn4, sn1/sn3 and sn2/sn4, each with the same charge
+     - rhbd_dffdice_x1, rhbd_dffdicecom_x1
+   * - Per neighbouring pair
+     - nodes i and i-1 of each latch, each with the same charge, the node at 1 pulled down and
+       the node at 0 pulled up
+     - rhbd_dffdice_x1, rhbd_dffdicecom_x1
+   * - Output node
+     - the output of the gate, in every input state, driving the input of its own X1 inverter
+       (rhbd_inv_x1 for the rhbd gates, sg13g2_inv_1 for the kit's), upset when it crosses half
+       the supply within 3 ns
+     - every rhbd gate and tie cell and its kit match
+
+The kit cells are extracted by ``signoff extract`` from the kit's own layouts (``make
+kit-extract``). signoff matches each layout against the kit's CDL netlist and names every
+extracted net after the schematic net it matches, so the storage nodes of sg13g2_dfrbp_1 are
+taken by their schematic names. In the kit's CDL the master loop is net6 and its inverter net4,
+the slave loop is net5 and net2 (the NAND of net5 and RESET_B), Q follows net5 through net1, and
+the clock nodes are clkneg and clkpos. tests/test_qcrit.py holds these roles against the kit's
+CDL. RESET_B is held at the supply.
+
+Every value stands on the engine checks of Section 3 and on a lone 10 fF capacitor searched by
+``rhbd.qcrit`` itself at the study's settings, which lands within 1 % of C VDD / 2 (6.0 fC). One
+value of each kind is checked by a second simulation in every CI run (``make study-check``): on
+rhbd_dffdice_x1, the first bisected clock node, sensitive pair and neighbouring pair of the
+table, and on rhbd_inv_x1 the first bisected output, each at tt and ss. A new ngspice process
+strikes the same netlist with six charges at 0.875 to 1.125 of the value in 5 % steps, and the
+upset must fall between the two charges around the value. A value of half or twice the right one
+fails this check, which tests/test_qcrit.py shows on rhbd_inv_x1.
+
+The searches of both corners take about an hour of one core each, more than CI can afford on two
+cores, so ``make study`` runs them and copies their tables to doc/study/qcrit_tt.csv and
+doc/study/qcrit_ss.csv. Each table carries the sha256 digest of every netlist it was made from.
+``make study-check`` fails when a digest differs from the netlist just extracted, and it runs the
+gate searches again, which are cheap, and compares them with the table to the digit.
+
+The tables below were written by ``make study`` at |qcrit_run|.
+
+.. include:: seu_qcrit.rst

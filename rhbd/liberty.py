@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from rhbd import ROOT, RhbdError, rules as rule_table
+from rhbd import ROOT, RhbdError, recipe as recipes, rules as rule_table
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGIES = (("rise_power", "rise_energy_pj"), ("fall_power", "fall_energy_pj"))
@@ -341,7 +341,7 @@ def _square(record, what, table, size):
     return table
 
 
-def flop_lines(record, area, index):
+def flop_lines(record, area, index, flags=()):
     """A rising-edge flip-flop: its ff group, clock and data pins with their constraints, and the output."""
     cell = record["cell"]
     where = f"{cell} at {record['corner']}"
@@ -356,6 +356,7 @@ def flop_lines(record, area, index):
     size = len(constraints)
     template, energy = f"constraint_{size}x{size}", f"energy_{len(index[0])}"
     lines = [f"  cell ({cell}) {{", f"    area : {number(area)};"]
+    lines += [f"    {flag} : true;" for flag in flags]
     _pg_pins(lines)
     lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{clock}";', f'      next_state : "{data}";', "    }"]
 
@@ -442,13 +443,24 @@ def cell_area(build, cell):
         raise RhbdError(f"{cell}: device record {path} is garbled ({error})") from None
 
 
-def write(corner, cells, build, path):
-    """Write one corner's library; cells without logic (tap, fill) get area and supplies only."""
+def cell_flags(cell, source):
+    """The cell-level flags that the recipe asks for."""
+    path = Path(source) / cell / "cell.toml"
+    head = rule_table._read_toml(path, f"{cell}: recipe").get("cell")
+    if not isinstance(head, dict):
+        raise RhbdError(f"{cell}: recipe {path} has no [cell] table")
+    return ("dont_use",) if recipes.dont_use(head, cell, path) else ()
+
+
+def write(corner, cells, build, path, source):
+    """Write one corner's library from the records in build and the recipe flags (dont_use) in
+    source; cells without logic (tap, fill) get area and supplies only."""
     name = corner_name(corner)
     index = constraints = None
     body = []
     for cell in cells:
         area, device = cell_area(build, cell)
+        flags = cell_flags(cell, source)
         if device.get("class") in ("welltap", "fill"):
             body += physical_lines(cell, area)
             continue
@@ -466,9 +478,9 @@ def write(corner, cells, build, path):
             if constraints is not None and mine != constraints:
                 raise RhbdError(f"{cell} at {corner['name']}: constraint index differs from the other flip-flops'")
             constraints = mine
-            body += flop_lines(record, area, index)
+            body += flop_lines(record, area, index, flags)
         else:
-            body += cell_lines(record, area, index)
+            body += cell_lines(record, area, index, flags)
     if index is None:
         raise RhbdError(f"{name}: no characterised cell")
     lines = _header(name, corner, index, constraints) + body + ["}", ""]
@@ -492,6 +504,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rhbd.liberty")
     parser.add_argument("cells", nargs="+", help="cell names, in library order")
     parser.add_argument("--build", default=str(ROOT / "build"), help="build folder")
+    parser.add_argument("--source", default=str(ROOT / "cells"), help="folder of the cell recipes")
     args = parser.parse_args(argv)
     try:
         found = corners()
@@ -499,7 +512,7 @@ def main(argv=None):
         for path in paths:
             path.unlink(missing_ok=True)
         for corner, path in zip(found, paths):
-            write(corner, args.cells, args.build, path)
+            write(corner, args.cells, args.build, path, args.source)
             print(f"rhbd.liberty: {path}")
     except RhbdError as error:
         print(f"rhbd.liberty: {error}", file=sys.stderr)

@@ -28,6 +28,15 @@ class Recipe:
     sensitive_pairs: list = field(default_factory=list)
     sensitive_latches: list = field(default_factory=list)
     layers: list = field(default_factory=list)
+    dont_use: bool = False
+
+
+def dont_use(head, cell, path):
+    """The [cell] dont_use flag, which keeps every tool from picking the cell."""
+    value = head.get("dont_use", False)
+    if not isinstance(value, bool):
+        raise RhbdError(f"{cell}: recipe {path} cell.dont_use must be true or false, not {value!r}")
+    return value
 
 
 def read(path, cell, subckt):
@@ -46,6 +55,7 @@ def read(path, cell, subckt):
     cell_class = head.get("class", "core")
     if cell_class not in CLASSES:
         raise RhbdError(f"{cell}: recipe class '{cell_class}' is not one of {', '.join(CLASSES)}")
+    barred = dont_use(head, cell, path)
 
     nets = subckt.nets()
     names = {device.name: device for device in subckt.devices}
@@ -129,4 +139,5 @@ def read(path, cell, subckt):
                   kit_match=str(head.get("kit_match", "")), cell_class=cell_class, sites=sites,
                   pins=dict(pins), rows=rows, anchor=anchor, gaps=dict(gaps),
                   route_order=list(order), sensitive_pairs=[list(p) for p in pairs],
-                  sensitive_latches=[list(latch) for latch in latches], layers=list(layers))
+                  sensitive_latches=[list(latch) for latch in latches], layers=list(layers),
+                  dont_use=barred)

@@ -16,7 +16,6 @@ from pathlib import Path
 
 from rhbd import ROOT, RhbdError
 from rhbd.characterise import spice
-from rhbd.write import corner_from
 
 # ----------------------------------------------------------------------------
 # Strike and stimulus, in ns and fC
@@ -43,6 +42,19 @@ CLOCK_PHASES = {"clk_n": 0, "clk_b": 1}   # 1 where the node follows CLK, 0 wher
 def amplitude(charge_fc, tau_rise=TAU_RISE, tau_fall=TAU_FALL):
     """Peak factor I0 in A of a double exponential carrying charge_fc: Q = I0 (tau_fall - tau_rise)."""
     return charge_fc * 1e-15 / ((tau_fall - tau_rise) * 1e-9)
+
+
+def charge_agrees(measured_fc, asked_fc, tolerance=0.01):
+    """Whether a charge in fC lies within a share tolerance of the positive charge asked for.
+
+    The bound is relative only. A missing, non-numeric or non-finite value never agrees."""
+    numbers = (measured_fc, asked_fc, tolerance)
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in numbers):
+        return False
+    if asked_fc <= 0 or tolerance < 0:
+        return False
+    return abs(measured_fc - asked_fc) <= tolerance * asked_fc
 
 
 @dataclass(frozen=True)
@@ -392,9 +404,9 @@ def main(argv=None, environment=None):
     args = parser.parse_args(argv)
     try:
         if environment.get("SIGNOFF_HEADER"):
-            chosen = [corner_from(environment, None)]
+            chosen = [spice.corner_from(environment, None)]
         else:
-            chosen = [corner_from(environment, name) for name in dict.fromkeys(args.corner or ["tt"])]
+            chosen = [spice.corner_from(environment, name) for name in dict.fromkeys(args.corner or ["tt"])]
         netlists = [Path(path) for path in args.netlist]
         if environment.get("SIGNOFF_NETLIST"):
             netlists.insert(0, Path(environment["SIGNOFF_NETLIST"]))

@@ -6,9 +6,10 @@ import csv
 import json
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-from rhbd import ROOT, RhbdError
+from rhbd import ROOT, RhbdError, qcrit
 
 CELLS     = ("rhbd_dffdice_x1", "rhbd_dffdicecom_x1")
 CORNERS   = ("tt", "ss")
@@ -16,6 +17,10 @@ SPACING   = "seu_spacing.rst"
 SCREEN    = "seu_screen.rst"
 RUN       = ".. |spacing_run| replace::"
 SCREEN_RUN = ".. |screen_run| replace::"
+QCRIT     = "seu_qcrit.rst"
+QCRIT_RUN = ".. |qcrit_run| replace::"
+KIT_FLOP  = "sg13g2_dfrbp_1"
+FLOPS     = CELLS + (KIT_FLOP,)
 AGREEMENT = 0.02   # um, the generator's route grid
 SCREEN_FIELDS = ("corner", "cell", "kind", "node", "sense", "stored", "clock", "data", "fall_after_ns",
                  "charge_fc", "upset", "settle_ns", "q_wrong_ns")
@@ -24,6 +29,12 @@ SCREEN_HEAD = """.. ------------------------------------------------------------
 .. seu_screen.rst  written by `make study` (rhbd/study.py)
 .. ----------------------------------------------------------------------------
 .. Do not edit: build/study/screen_CORNER.csv, written by rhbd.seu, is the source.
+"""
+
+QCRIT_HEAD = """.. ----------------------------------------------------------------------------
+.. seu_qcrit.rst  written by `make study` (rhbd/study.py)
+.. ----------------------------------------------------------------------------
+.. Do not edit: doc/study/qcrit_CORNER.csv, written by rhbd.qcrit, is the source.
 """
 
 HEAD = """.. ----------------------------------------------------------------------------
@@ -186,6 +197,140 @@ def render(tables, run):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
+# ----------------------------------------------------------------------------
+# Critical charge
+# ----------------------------------------------------------------------------
+
+def charge(row):
+    """A critical charge as the report gives it: '> 1000' above the range, else fC and the Q transient."""
+    if row is None:
+        return "-"
+    if row["qcrit_fc"] is None:
+        return f"> {qcrit.HIGH_FC:.0f}"
+    return f"{row['qcrit_fc']:.3g} ({row['q_wrong_ns']:.2f} ns)"
+
+
+def least_row(rows):
+    """The row of least critical charge; rows above the range count as infinite."""
+    if not rows:
+        raise RhbdError("no row to pick the least from")
+    return min(rows, key=lambda row: (float("inf") if row["qcrit_fc"] is None else row["qcrit_fc"],
+                                      row["cell"], row["nodes"], row["stored"], row["clock"], row["inputs"]))
+
+
+def _strike_name(row):
+    arrows = {"down": "pulled down", "up": "pulled up"}
+    return ", ".join(f"{node} {arrows[sense]}" for node, sense in zip(row["nodes"].split(), row["senses"].split()))
+
+
+def _block(title, header, rows, widths=None):
+    out = [f".. list-table:: {title}", "   :header-rows: 1"]
+    if widths:
+        out.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    out += ["", f"   * - {header[0]}"] + [f"     - {name}" for name in header[1:]]
+    for row in rows:
+        out += [f"   * - {row[0]}"] + [f"     - {value}" for value in row[1:]]
+    return out + [""]
+
+
+def _side_by_side(rows, kind, cells):
+    """Rows of one kind keyed by strike and conditions, with one column for each cell."""
+    found = {}
+    for row in rows:
+        if row["kind"] == kind and row["cell"] in cells:
+            key = (row["nodes"], row["senses"], row["stored"], row["clock"], row["data"])
+            found.setdefault(key, {})[row["cell"]] = row
+    for key, by_cell in found.items():
+        if set(by_cell) != set(cells):
+            raise RhbdError(f"the {kind} strike {key[0]} (Q={key[2]}, CLK={key[3]}) is not listed for "
+                            f"{', '.join(cell for cell in cells if cell not in by_cell)}")
+    return found
+
+
+def gate_pairs(rows, matches):
+    """{rhbd gate: {output level: (least rhbd row, least kit row)}} of the gate rows."""
+    gates = {}
+    for row in rows:
+        if row["kind"] == "gate":
+            level = 1 if row["senses"] == "down" else 0
+            gates.setdefault(row["cell"], {}).setdefault(level, []).append(row)
+    found = {}
+    for cell, kit in matches.items():
+        if cell not in gates or kit not in gates:
+            raise RhbdError(f"the gate table lacks {cell if cell not in gates else kit}")
+        if set(gates[cell]) != set(gates[kit]):
+            raise RhbdError(f"{cell} and {kit} are struck at different output levels")
+        found[cell] = {level: (least_row(gates[cell][level]), least_row(gates[kit][level]))
+                       for level in sorted(gates[cell], reverse=True)}
+    return found
+
+
+def ratio(ours, kit):
+    if ours["qcrit_fc"] is None or kit["qcrit_fc"] is None:
+        return "-"
+    return f"{ours['qcrit_fc'] / kit['qcrit_fc']:.2f}"
+
+
+def render_qcrit(tables, matches, run):
+    """The critical-charge part of the study report: a summary of the three flip-flops, then
+    every table at each corner."""
+    lines = QCRIT_HEAD.splitlines() + ["", f"{QCRIT_RUN} {run}", ""]
+    header = ["Figure", "Corner"] + list(FLOPS)
+    summary = []
+    for title, kind, test in (("Least storage node", "node", lambda row: not row["nodes"].startswith("clk")),
+                              ("Least clock node", "node", lambda row: row["nodes"].startswith("clk")),
+                              ("Least sensitive pair", "pair", lambda row: True),
+                              ("Least neighbouring pair", "neighbour", lambda row: True)):
+        for corner in CORNERS:
+            entry = [title, corner]
+            for cell in FLOPS:
+                chosen = [row for row in tables[corner] if row["cell"] == cell and row["kind"] == kind and test(row)]
+                entry.append(charge(least_row(chosen)) if chosen else "-")
+            summary.append(entry)
+    lines += ["The least critical charge of each kind of strike on the three flip-flops, over both stored",
+              "values and both clock levels, is given below in fC, with the width of the Q transient at that",
+              "charge in parentheses.", ""]
+    lines += _block("Least critical charge of the flip-flops (fC)", header, summary)
+
+    for corner in CORNERS:
+        rows = tables[corner]
+        lines += [f"The tables below give every search at {corner}.", ""]
+        for kind, title in (("node", "Critical charge per node"), ("pair", "Critical charge per sensitive pair"),
+                            ("neighbour", "Critical charge per neighbouring pair, struck in opposite senses")):
+            found = _side_by_side(rows, kind, CELLS)
+            body = [[_strike_name(found_row), key[2], key[3], key[4]] + [charge(by_cell[cell]) for cell in CELLS]
+                    for key, by_cell in found.items() for found_row in (next(iter(by_cell.values())),)]
+            lines += _block(f"{title} at {corner} (fC)", ["Strike", "Q", "CLK", "D"] + list(CELLS), body)
+        kit = [row for row in rows if row["cell"] == KIT_FLOP]
+        if not kit:
+            raise RhbdError(f"the table at {corner} lacks {KIT_FLOP}")
+        body = [[_strike_name(row), row["stored"], row["clock"], row["data"], charge(row)] for row in kit]
+        lines += _block(f"Critical charge per node of {KIT_FLOP} at {corner} (fC)",
+                        ["Strike", "Q", "CLK", "D", KIT_FLOP], body)
+        body = []
+        for cell, levels in gate_pairs(rows, matches).items():
+            for level, (ours, theirs) in levels.items():
+                body.append([cell, f"{level}, {'pulled down' if level else 'pulled up'}", charge(ours),
+                             ours["inputs"] or "none", matches[cell], charge(theirs), theirs["inputs"] or "none",
+                             ratio(ours, theirs)])
+        lines += _block(f"Least output critical charge of the gates at {corner} (fC)",
+                        ["Cell", "Output", "rhbd", "Inputs", "Kit match", "Kit", "Kit inputs", "Ratio"], body)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def read_qcrit(folder, extracted=None):
+    """{corner: rows} of the committed critical-charge tables; with extracted, their digests must
+    be those of the netlists there."""
+    tables = {}
+    for corner in CORNERS:
+        path = Path(folder) / f"qcrit_{corner}.csv"
+        digests, rows = qcrit.read_table(path, corner)
+        if extracted is not None:
+            qcrit.check_digests(digests, extracted, str(path))
+        tables[corner] = rows
+    return tables
+
+
 def commit(root=ROOT):
     done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True)
     if done.returncode != 0 or not done.stdout.strip():
@@ -203,9 +348,17 @@ def tables_of(build):
     return tables
 
 
+def library_cells(root=ROOT):
+    path = Path(root) / "signoff" / "rhbd.toml"
+    try:
+        return tomllib.loads(path.read_text())["library"]["cells"]
+    except (OSError, KeyError, ValueError) as error:
+        raise RhbdError(f"the library's cells cannot be read from {path} ({error})") from None
+
+
 def same_but_run(text, other):
     def strip(lines):
-        return [line for line in lines.splitlines() if not line.startswith((RUN, SCREEN_RUN))]
+        return [line for line in lines.splitlines() if not line.startswith((RUN, SCREEN_RUN, QCRIT_RUN))]
     return strip(text) == strip(other)
 
 
@@ -213,6 +366,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rhbd.study", description="tables of the SEU study report")
     parser.add_argument("--build", default="build", metavar="DIR", help="build folder (default: build)")
     parser.add_argument("--out", default=str(ROOT / "doc"), metavar="DIR", help="folder of the tables")
+    parser.add_argument("--tables", default=str(ROOT / "doc" / "study"), metavar="DIR",
+                        help="committed critical-charge tables (default: doc/study)")
     parser.add_argument("--check", action="store_true",
                         help="compare with the committed tables instead of writing them (the run line aside)")
     args = parser.parse_args(argv)
@@ -220,7 +375,10 @@ def main(argv=None):
         run = commit()
         build = Path(args.build)
         screens = {corner: read_screen(build / "study" / f"screen_{corner}.csv", corner) for corner in CORNERS}
-        written = {SPACING: render(tables_of(build), run), SCREEN: render_screen(screens, run)}
+        matches = {cell: kit for cell, kit, _ in qcrit.library_gates(library_cells())}
+        charges = read_qcrit(args.tables, build / "extracted")
+        written = {SPACING: render(tables_of(build), run), SCREEN: render_screen(screens, run),
+                   QCRIT: render_qcrit(charges, matches, run)}
         for name, text in written.items():
             out = Path(args.out) / name
             if args.check:

@@ -232,32 +232,6 @@ def execute(runs, setup, count=None):
     return [future.result() for future in futures]
 
 
-def corner_from(environment, name):
-    if environment.get("SIGNOFF_HEADER"):
-        if name:
-            raise RhbdError("--corner cannot be given under signoff, which sets the corner")
-        values = {}
-        for key in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
-            try:
-                values[key] = float(environment.get(key, ""))
-            except ValueError:
-                raise RhbdError(f"{key} is '{environment.get(key, '')}', not a number") from None
-        header = Path(environment["SIGNOFF_HEADER"])
-        if not header.is_file():
-            raise RhbdError(f"signoff header {header} not found")
-        corner = spice.Corner(environment.get("SIGNOFF_CORNER") or "signoff",
-                              environment.get("SIGNOFF_PROCESS", ""),
-                              values["SIGNOFF_VDD"], values["SIGNOFF_TEMP"])
-        return corner, ["* signoff models and corner", f'.include "{header.resolve()}"']
-
-    known = {corner.name: corner for corner in spice.corners()}
-    name = name or "tt"
-    if name not in known:
-        raise RhbdError(f"corner {name} is not in the locked limits file (corners: {', '.join(known)})")
-    corner = known[name]
-    return corner, spice.header(corner, f"models at {name}")[1:]
-
-
 def bench(cells, netlists, driver, corner, header, folder):
     driver = Path(driver)
     check_values(driver)
@@ -281,7 +255,7 @@ def main(argv=None, environment=None):
     args = parser.parse_args(argv)
 
     try:
-        corner, header = corner_from(environment, args.corner)
+        corner, header = spice.corner_from(environment, args.corner)
         netlists = [Path(path) for path in args.netlist]
         if environment.get("SIGNOFF_NETLIST"):
             netlists.insert(0, Path(environment["SIGNOFF_NETLIST"]))

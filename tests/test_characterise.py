@@ -257,6 +257,71 @@ def test_command_without_netlist_fails(tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
+# Bench corners
+# ----------------------------------------------------------------------------
+
+def signoff_environment(tmp_path, **changes):
+    models = tmp_path / "models.spice"
+    models.write_text("* models and corner\n")
+    environment = {"SIGNOFF_HEADER": str(models), "SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss",
+                   "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "125"}
+    environment.update(changes)
+    return environment
+
+
+@pytest.mark.parametrize("name", [None, "tt", "ss"])
+def test_bench_corner_comes_from_the_limits_file_outside_signoff(name):
+    corner, lines = spice.corner_from({}, name)
+    expected = next(entry for entry in corners() if entry.name == (name or "tt"))
+    assert corner == expected
+    assert lines == spice.header(expected, f"models at {expected.name}")[1:]
+
+
+def test_bench_corner_under_signoff_comes_from_its_environment(tmp_path):
+    corner, lines = spice.corner_from(signoff_environment(tmp_path), None)
+    assert corner == spice.Corner("ss", "ss", 1.08, 125.0)
+    assert lines == ["* signoff models and corner", f'.include "{(tmp_path / "models.spice").resolve()}"']
+    corner, _ = spice.corner_from(signoff_environment(tmp_path, SIGNOFF_CORNER=""), None)
+    assert corner.name == "signoff"
+
+
+def test_unknown_bench_corner_fails():
+    listed = ", ".join(corner.name for corner in corners())
+    with pytest.raises(RhbdError, match=rf"^corner nocorner is not in the locked limits file \(corners: {listed}\)$"):
+        spice.corner_from({}, "nocorner")
+
+
+def test_corner_option_under_signoff_fails(tmp_path):
+    with pytest.raises(RhbdError, match="^--corner cannot be given under signoff, which sets the corner$"):
+        spice.corner_from(signoff_environment(tmp_path), "tt")
+
+
+def test_missing_signoff_header_fails(tmp_path):
+    environment = signoff_environment(tmp_path, SIGNOFF_HEADER=str(tmp_path / "absent.spice"))
+    with pytest.raises(RhbdError, match=r"^signoff header .*/absent.spice not found$"):
+        spice.corner_from(environment, None)
+
+
+@pytest.mark.parametrize("key, value", [("SIGNOFF_VDD", "1.08V"), ("SIGNOFF_VDD", ""), ("SIGNOFF_TEMP", "hot")])
+def test_non_numeric_signoff_supply_or_temperature_fails(tmp_path, key, value):
+    with pytest.raises(RhbdError, match=f"^{key} is '{value}', not a number$"):
+        spice.corner_from(signoff_environment(tmp_path, **{key: value}), None)
+
+
+def test_absent_signoff_supply_fails(tmp_path):
+    environment = signoff_environment(tmp_path)
+    del environment["SIGNOFF_VDD"]
+    with pytest.raises(RhbdError, match="^SIGNOFF_VDD is '', not a number$"):
+        spice.corner_from(environment, None)
+
+
+@pytest.mark.parametrize("key, value", [("SIGNOFF_VDD", "nan"), ("SIGNOFF_VDD", "inf"), ("SIGNOFF_TEMP", "-inf")])
+def test_non_finite_signoff_corner_fails(tmp_path, key, value):
+    with pytest.raises(RhbdError, match=f"{key} is '{value}', not a number"):
+        spice.corner_from(signoff_environment(tmp_path, **{key: value}), None)
+
+
+# ----------------------------------------------------------------------------
 # Boolean functions
 # ----------------------------------------------------------------------------
 

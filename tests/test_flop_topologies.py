@@ -26,11 +26,16 @@ def test_schematics_are_equal_apart_from_the_name():
     assert text.replace(COMMON, SEPARATION) == (ROOT / "cells" / SEPARATION / f"{SEPARATION}.spice").read_text()
 
 
-def test_recipes_agree_on_everything_but_placement_and_pins():
+def test_recipes_agree_on_everything_but_placement_pins_and_dont_use():
     separation, common = recipe(SEPARATION), recipe(COMMON)
-    for key in ("cell", "sensitive", "sizes"):
+    for key in ("sensitive", "sizes"):
         assert common[key] == separation[key], key
     assert common["route"] == separation["route"]
+
+    # Only the reference is kept from synthesis and sizing
+    assert common["cell"].pop("dont_use") is True
+    assert "dont_use" not in separation["cell"]
+    assert common["cell"] == separation["cell"]
 
 
 def test_common_cell_shares_diffusion_and_the_separation_cell_does_not():

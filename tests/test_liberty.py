@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from rhbd import RhbdError, liberty, verilog
+from rhbd import ROOT, RhbdError, liberty, netlist, recipe as recipe_reader, verilog
 
 TRANSITIONS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
@@ -52,7 +52,8 @@ def build(tmp_path):
 
 
 def write(folder, cells=("case_nand2", "case_tap")):
-    return liberty.write(CORNER, list(cells), folder, folder / "lib" / "out.lib")
+    source = recipes(folder, {cell: "" for cell in cells})
+    return liberty.write(CORNER, list(cells), folder, folder / "lib" / "out.lib", source)
 
 
 def test_library_is_named_after_the_corner():
@@ -157,3 +158,103 @@ def test_garbled_liberty_fails(tmp_path):
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(RhbdError, match="cannot read"):
         verilog.write(tmp_path / "none.lib", tmp_path / "out.v")
+
+
+# ----------------------------------------------------------------------------
+# Recipe flags
+# ----------------------------------------------------------------------------
+
+def recipes(folder, cells):
+    for cell, line in cells.items():
+        (folder / "recipes" / cell).mkdir(parents=True, exist_ok=True)
+        (folder / "recipes" / cell / "cell.toml").write_text(f'[cell]\nfunction = ""\n{line}\n')
+    return folder / "recipes"
+
+
+def cell_text(text, cell):
+    start = text.index(f"  cell ({cell}) {{")
+    return text[start:text.index("\n  }\n", start)]
+
+
+def write_with(folder, source, cells=("case_nand2", "case_tap")):
+    return liberty.write(CORNER, list(cells), folder, folder / "lib" / "out.lib", source)
+
+
+def flop_record(cell):
+    square = [[0.1] * 7 for _ in range(7)]
+    constraint = [[0.05] * 3 for _ in range(3)]
+    return {
+        "generator": "rhbd.characterise", "cell": cell, "corner": "tt", "process": "tt", "vdd": 1.2,
+        "temp": 25.0, "index_transition_ns": TRANSITIONS, "index_load_pf": LOADS,
+        "constraint_transition_ns": [0.0186, 0.3294, 1.263], "ff": {"clocked_on": "CLK", "next_state": "D"},
+        "inputs": {"CLK": {"rise_capacitance_pf": 0.003, "fall_capacitance_pf": 0.003,
+                           "rise_energy_pj": [0.02] * 7, "fall_energy_pj": [0.01] * 7},
+                   "D": {"rise_capacitance_pf": 0.004, "fall_capacitance_pf": 0.004}},
+        "outputs": {"Q": {"function": "IQ"}},
+        "arcs": [{"input": "CLK", "output": "Q", "type": "rising_edge", "sense": "non_unate",
+                  "cell_rise": square, "rise_transition": square, "cell_fall": square,
+                  "fall_transition": square, "rise_energy_pj": square, "fall_energy_pj": square}],
+        "constraints": [{"pin": "D", "related": "CLK", "type": kind,
+                         "rise_constraint": constraint, "fall_constraint": constraint}
+                        for kind in ("setup_rising", "hold_rising")],
+        "leakage": [{"when": "!Q", "power_pw": 1900.0}, {"when": "Q", "power_pw": 1800.0}],
+    }
+
+
+def test_recipe_dont_use_marks_the_cell(build):
+    folder = build([record()])
+    source = recipes(folder, {"case_nand2": "dont_use = true", "case_tap": ""})
+    text = write_with(folder, source).read_text()
+    assert "    dont_use : true;" in cell_text(text, "case_nand2")
+    cell = liberty.parse(folder / "lib" / "out.lib").children("cell")[0]
+    assert cell.args == ["case_nand2"] and cell.attributes["dont_use"] == "true"
+
+
+@pytest.mark.parametrize("line", ["", "dont_use = false"])
+def test_recipe_without_dont_use_leaves_the_cell_usable(build, line):
+    folder = build([record()])
+    source = recipes(folder, {"case_nand2": line, "case_tap": ""})
+    text = write_with(folder, source).read_text()
+    assert "dont_use" not in cell_text(text, "case_nand2")
+
+
+def test_only_the_reference_flop_is_dont_use(build):
+    folder = build([flop_record("rhbd_dffdice_x1"), flop_record("rhbd_dffdicecom_x1")], physical=())
+    for order in (("rhbd_dffdice_x1", "rhbd_dffdicecom_x1"), ("rhbd_dffdicecom_x1", "rhbd_dffdice_x1")):
+        text = write_with(folder, ROOT / "cells", order).read_text()
+        assert "    dont_use : true;" in cell_text(text, "rhbd_dffdicecom_x1")
+        assert "dont_use" not in cell_text(text, "rhbd_dffdice_x1")
+        assert "    ff (IQ, IQN) {" in cell_text(text, "rhbd_dffdicecom_x1")
+
+
+@pytest.mark.parametrize("line", ['dont_use = "true"', "dont_use = 1", "dont_use = [true]"])
+def test_garbled_dont_use_fails(build, line):
+    folder = build([record()])
+    source = recipes(folder, {"case_nand2": line, "case_tap": ""})
+    with pytest.raises(RhbdError, match="case_nand2: recipe .* cell.dont_use must be true or false"):
+        write_with(folder, source)
+    assert not (folder / "lib" / "out.lib").exists()
+
+
+def test_missing_recipe_fails(build):
+    folder = build([record()])
+    source = recipes(folder, {"case_nand2": "dont_use = true"})
+    with pytest.raises(RhbdError, match="case_tap: recipe: file .* not found"):
+        write_with(folder, source)
+
+
+def read_case_recipe(case_root, line):
+    root = case_root(edit=lambda name, text: text.replace("drive    = 1", f"drive    = 1\n{line}"))
+    folder = root / "cells" / "case_inv"
+    subckt = netlist.read(folder / "case_inv.spice", "case_inv")
+    return recipe_reader.read(folder / "cell.toml", "case_inv", subckt)
+
+
+@pytest.mark.parametrize("line, barred", [("dont_use = true", True), ("dont_use = false", False), ("", False)])
+def test_recipe_reader_takes_dont_use(case_root, line, barred):
+    assert read_case_recipe(case_root, line).dont_use is barred
+
+
+def test_recipe_reader_refuses_a_garbled_dont_use(case_root):
+    with pytest.raises(RhbdError, match="cell.dont_use must be true or false, not 'yes'"):
+        read_case_recipe(case_root, 'dont_use = "yes"')

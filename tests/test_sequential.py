@@ -300,7 +300,9 @@ def build(tmp_path):
 
 
 def write(folder):
-    return liberty.write(CORNER, ["case_dff"], folder, folder / "lib" / "out.lib")
+    (folder / "recipes" / "case_dff").mkdir(parents=True, exist_ok=True)
+    (folder / "recipes" / "case_dff" / "cell.toml").write_text('[cell]\nfunction = ""\n')
+    return liberty.write(CORNER, ["case_dff"], folder, folder / "lib" / "out.lib", folder / "recipes")
 
 
 def test_flop_liberty_has_ff_clock_and_constraints(build):
@@ -487,9 +489,9 @@ def test_search_finds_the_crossing_within_one_resolution(tmp_path, guess, trials
 
 def test_search_at_either_end_of_the_bracket(tmp_path):
     low = search(tmp_path, BRACKET[0] + RESOLUTION / 2)
-    assert low["high"] == pytest.approx(BRACKET[0] + RESOLUTION)
+    assert low["high"] * 1e12 == pytest.approx((BRACKET[0] + RESOLUTION) * 1e12)
     high = search(tmp_path, BRACKET[1] - RESOLUTION / 2, "1.5e-9")
-    assert high["high"] == pytest.approx(BRACKET[1])
+    assert high["high"] * 1e12 == pytest.approx(BRACKET[1] * 1e12)
 
 
 @pytest.mark.parametrize("crossing, guess, end", [(BRACKET[1] + 1e-12, None, "okhigh"),

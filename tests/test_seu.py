@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_seu.py  strike engine and single-strike screen
 # ----------------------------------------------------------------------------
+import math
 from pathlib import Path
 
 import pytest
@@ -29,15 +30,37 @@ def simulate(tmp_path, lines, stop_ns, measures):
 # Own checks of the engine
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("charge", [1000.0, 6.0])
-def test_injected_charge_is_the_integral_of_the_source(tmp_path, charge):
-    assert seu.amplitude(charge) * (seu.TAU_FALL - seu.TAU_RISE) * 1e-9 == pytest.approx(charge * 1e-15)
+def integrated_fc(tmp_path, charge):
+    """Charge in fC that ngspice integrates from a screen strike source built for charge."""
     lines = [seu.strike_source("strike", "n", "down", charge), "vmeter n 0 0", *seu.fine_steps()]
     stop = seu.STRIKE + 3.0
     found = simulate(tmp_path, lines, stop, [f"meas tran q_in integ i(vmeter) from=0 to={stop * 1e-9:.9g}",
                                              "print q_in"])
+
     # The source draws current out of n, which the meter feeds from ground
-    assert -found["q_in"] == pytest.approx(charge * 1e-15, rel=0.01)
+    return -found["q_in"] * 1e15 if "q_in" in found else None
+
+
+@pytest.mark.parametrize("charge", [1000.0, 6.0])
+def test_source_amplitude_carries_the_charge(charge):
+    assert seu.amplitude(charge) * (seu.TAU_FALL - seu.TAU_RISE) * 1e-9 * 1e15 == pytest.approx(charge)
+
+
+@pytest.mark.parametrize("charge", [1000.0, 6.0])
+@pytest.mark.parametrize("share, agrees", [(1.0, True), (0.995, True), (1.005, True), (0.98, False),
+                                           (1.02, False), (0.5, False)])
+def test_injected_charge_is_the_integral_of_the_source(tmp_path, charge, share, agrees):
+    assert seu.charge_agrees(integrated_fc(tmp_path, charge * share), charge) is agrees
+
+
+@pytest.mark.parametrize("measured, asked, agrees", [
+    (1009.9, 1000.0, True), (990.1, 1000.0, True), (1010.1, 1000.0, False), (989.9, 1000.0, False),
+    (6.059, 6.0, True), (5.941, 6.0, True), (6.061, 6.0, False), (5.939, 6.0, False),
+    (6e-15, 6.0, False), (0.0, 0.0, False), (None, 1000.0, False), (math.nan, 1000.0, False),
+    (math.inf, 1000.0, False), ("1000", 1000.0, False), (1000.0, math.nan, False), (1000.0, None, False),
+])
+def test_charge_comparison_is_relative_only(measured, asked, agrees):
+    assert seu.charge_agrees(measured, asked) is agrees
 
 
 @pytest.mark.parametrize("share, crosses", [(1.0, None), (0.98, False), (1.02, True)])

@@ -138,3 +138,71 @@ def test_garbled_screen_table_fails(tmp_path, damage, message):
 def test_missing_screen_table_fails(tmp_path):
     with pytest.raises(RhbdError, match="screen table .* not found"):
         study.read_screen(tmp_path / "none.csv", "tt")
+
+
+# ----------------------------------------------------------------------------
+# Critical-charge tables
+# ----------------------------------------------------------------------------
+
+def qcrit_row(cell, kind, nodes, senses, value, stored=0, clock=1, inputs=""):
+    return {"corner": "tt", "cell": cell, "kind": kind, "nodes": nodes, "senses": senses, "stored": stored,
+            "clock": clock, "data": stored, "inputs": inputs, "qcrit_fc": value,
+            "lower_fc": None if value is None else value / 1.009, "runs": 12, "q_wrong_ns": 1.5, "settle_ns": 2.0}
+
+
+def qcrit_rows(pair=(36.5, 9.1), gate=(30.2, 29.7)):
+    rows = []
+    for cell, value in zip(study.CELLS, pair):
+        rows += [qcrit_row(cell, "node", "mn1", "up", None), qcrit_row(cell, "node", "clk_n", "down", 40.0),
+                 qcrit_row(cell, "pair", "mn1 mn3", "up up", value),
+                 qcrit_row(cell, "neighbour", "mn1 mn4", "down up", 20.0)]
+    rows += [qcrit_row(study.KIT_FLOP, "node", "net5", "up", 12.0)]
+    rows += [qcrit_row("rhbd_inv_x1", "gate", "y", "down", gate[0], inputs="a=0"),
+             qcrit_row("sg13g2_inv_1", "gate", "y", "down", gate[1], inputs="a=0")]
+    return rows
+
+
+def test_critical_charge_report_gives_every_table_and_the_ratio():
+    text = study.render_qcrit({corner: qcrit_rows() for corner in study.CORNERS}, {"rhbd_inv_x1": "sg13g2_inv_1"},
+                              "commit 1234567")
+    assert text.count(".. list-table::") == 1 + 2 * 5
+    assert "     - > 1000" in text and "     - 36.5 (1.50 ns)" in text and "     - 9.1 (1.50 ns)" in text
+    assert "     - 1.02" in text   # 30.2 / 29.7
+    assert f"{study.QCRIT_RUN} commit 1234567" in text
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1), (1, 2, 0)])
+def test_least_row_is_picked_in_any_order(order):
+    rows = [qcrit_row("a", "pair", "mn1 mn3", "up up", 20.0), qcrit_row("b", "pair", "mn1 mn3", "up up", None),
+            qcrit_row("c", "pair", "mn1 mn3", "up up", 7.5)]
+    assert study.least_row([rows[index] for index in order])["cell"] == "c"
+
+
+def test_summary_takes_the_least_pair_of_each_cell():
+    text = study.render_qcrit({corner: qcrit_rows(pair=(9.1, 36.5)) for corner in study.CORNERS},
+                              {"rhbd_inv_x1": "sg13g2_inv_1"}, "commit 1234567")
+    summary = text.split("Least sensitive pair")[1].split("   * -")[0]
+    assert "9.1 (1.50 ns)" in summary and "36.5 (1.50 ns)" in summary
+
+
+def test_report_without_the_kit_match_of_a_gate_fails():
+    rows = [row for row in qcrit_rows() if row["cell"] != "sg13g2_inv_1"]
+    with pytest.raises(RhbdError, match="lacks sg13g2_inv_1"):
+        study.render_qcrit({corner: rows for corner in study.CORNERS}, {"rhbd_inv_x1": "sg13g2_inv_1"}, "commit 1")
+
+
+def test_report_with_a_strike_of_one_cell_only_fails():
+    rows = [row for row in qcrit_rows() if not (row["cell"] == study.CELLS[1] and row["kind"] == "pair")]
+    with pytest.raises(RhbdError, match="pair strike mn1 mn3 .* is not listed for rhbd_dffdicecom_x1"):
+        study.render_qcrit({corner: rows for corner in study.CORNERS}, {"rhbd_inv_x1": "sg13g2_inv_1"}, "commit 1")
+
+
+def test_report_without_the_kit_flop_fails():
+    rows = [row for row in qcrit_rows() if row["cell"] != study.KIT_FLOP]
+    with pytest.raises(RhbdError, match="lacks sg13g2_dfrbp_1"):
+        study.render_qcrit({corner: rows for corner in study.CORNERS}, {"rhbd_inv_x1": "sg13g2_inv_1"}, "commit 1")
+
+
+def test_check_ignores_the_critical_charge_run_line():
+    text = f"a\n{study.QCRIT_RUN} commit 1234567\nb\n"
+    assert study.same_but_run(text, text.replace("1234567", "89abcde"))

@@ -108,6 +108,35 @@ def header(corner, title):
     return lines
 
 
+def corner_from(environment, name):
+    """(corner, model lines) of a bench: signoff's own under $SIGNOFF_HEADER, else a corner of
+    the locked limits file (tt when name is not given)."""
+    if environment.get("SIGNOFF_HEADER"):
+        if name:
+            raise RhbdError("--corner cannot be given under signoff, which sets the corner")
+        values = {}
+        for key in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+            try:
+                values[key] = float(environment.get(key, ""))
+            except ValueError:
+                values[key] = math.nan
+            if not math.isfinite(values[key]):
+                raise RhbdError(f"{key} is '{environment.get(key, '')}', not a number") from None
+        included = Path(environment["SIGNOFF_HEADER"])
+        if not included.is_file():
+            raise RhbdError(f"signoff header {included} not found")
+        corner = Corner(environment.get("SIGNOFF_CORNER") or "signoff", environment.get("SIGNOFF_PROCESS", ""),
+                        values["SIGNOFF_VDD"], values["SIGNOFF_TEMP"])
+        return corner, ["* signoff models and corner", f'.include "{included.resolve()}"']
+
+    known = {corner.name: corner for corner in corners()}
+    name = name or "tt"
+    if name not in known:
+        raise RhbdError(f"corner {name} is not in the locked limits file (corners: {', '.join(known)})")
+    corner = known[name]
+    return corner, header(corner, f"models at {name}")[1:]
+
+
 def instance(cell, netlist, ports, corner):
     return [f'.include "{Path(netlist).resolve()}"',
             f"xdut {' '.join(node(port) for port in ports)} {cell}",

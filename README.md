@@ -14,7 +14,7 @@ Two commands do all of the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make` | makes the Python environment in build/venv, builds every cell and view into build/ and runs the sign-off |
-| `make test` | runs the unit tests, rebuilds every cell and view from source (layout, extraction, characterisation, Liberty and Verilog), runs the template proofs, runs `signoff run signoff/rhbd.toml` and the flip-flop's hand check |
+| `make test` | runs the unit tests, rebuilds every cell and view from source (layout, extraction, characterisation, Liberty and Verilog), runs the template proofs, runs `signoff run signoff/rhbd.toml`, the routed block's flip-flop check, the flip-flop's hand check and the study check |
 
 `make test` is the test command of this project, and `.ci/run` calls it. Every target runs from
 the project root. The library built by
@@ -25,9 +25,18 @@ is not drawn yet stays out of the build. Other targets are
 `make hand` (the flip-flop's CLK to Q delay in the Liberty file against a deck of its own),
 `make placement` (the placement and drain spacing tables of the datasheet, from the recipes),
 `make study` (the drain spacing of both DICE flip-flops measured on the GDS by `rhbd.spacing`,
-their single-strike screen by `rhbd.seu` at tt and ss, and the tables of doc/seu_study.rst
-written from both; `make test` runs `make study-check`, which holds the committed tables to the
-ones just measured),
+their single-strike screen by `rhbd.seu` at tt and ss, the critical-charge searches of
+`rhbd.qcrit` at tt and ss, whose tables go to doc/study with the digests of the netlists they
+were made from, and the tables of doc/seu_study.rst written from all three; the searches take
+about an hour of one core at each corner, so `make test` runs `make study-check` instead, which
+measures the spacing and the screen again, holds the committed critical-charge tables to the
+netlists just extracted by their digests, runs the gate searches again and checks one value of
+each kind by a sweep of charges around it),
+`make kit-extract` (the kit cells that the study strikes, extracted by `signoff extract` from the
+kit's own layouts),
+`make block-check` (every flip-flop of the routed block's netlist build/block/6_final.v is either
+instantiated by name in the design's source or a separation-topology cell of `separation_cells`
+in rules/rhbd.toml; it prints each flip-flop cell with its count and how many are named),
 `make views` (copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for commit),
 `make compare` (the kit comparison table of the datasheet, from lib/), `make block` (the routed
 block rhbd_demo, by OpenROAD-flow-scripts on a copy of the kit's platform with the rhbd overlay of
@@ -95,11 +104,11 @@ because lclayout's layout changes from run to run unless address randomisation i
 
 | Path | Contents |
 |---|---|
-| rhbd/ | the Python package (rule loader, netlist and recipe readers, layout generator, LEF writer, characteriser, Liberty and Verilog writers, kit comparison, the flip-flop write bench, the drain spacing measurement, the strike engine and the study tables) |
+| rhbd/ | the Python package (rule loader, netlist and recipe readers, layout generator, LEF writer, characteriser, Liberty and Verilog writers, kit comparison, the flip-flop write bench, the drain spacing measurement, the strike engine, the critical-charge search, the routed block's flip-flop check and the study tables) |
 | rules/rhbd.toml | row template and hardening rules |
 | cells/NAME/ | schematic and recipe (function, drive, kit match, pins, placement) of each cell |
 | flow/ | platform overlay (flow/platform) and the demo block (flow/designs/rhbd_demo) |
 | lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, written by `make views` and compared with build/ by signoff |
 | signoff/ | rhbd.toml, template.toml (the template proofs), the locked rhbd.limits.toml and the pending list |
 | tests/ | unit tests, with inputs written here in tests/cases (test cells, template proof cells, review decks) and the fault patches of signoff/rhbd.toml in tests/faults |
-| doc/ | datasheet.rst, kit_comparison.rst (written by `make compare`), the placement tables (written by `make placement`), seu_study.rst with its tables in seu_spacing.rst and seu_screen.rst (written by `make study`) and design_review.rst |
+| doc/ | datasheet.rst, kit_comparison.rst (written by `make compare`), the placement tables (written by `make placement`), seu_study.rst with its tables in seu_spacing.rst, seu_screen.rst and seu_qcrit.rst and the critical-charge tables of doc/study (written by `make study`) and design_review.rst |
