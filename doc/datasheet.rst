@@ -676,6 +676,16 @@ GDS is clean in the kit's DRC decks and matches its netlist in LVS (3900 devices
 judges neither timing, antennas nor density, and the flow's metal fill step is not run. The
 block is timed only at tt.
 
+rhbd_dffdicecom_x1 carries ``dont_use`` in both rhbd Liberty files, written by ``rhbd.liberty``
+from its recipe, as well as standing in the platform's DONT_USE_CELLS. The flow's floorplan step
+sizes cells up before it applies DONT_USE_CELLS, and the two flip-flops have the same function
+and pins, so without the Liberty attribute a synthesised rhbd_dffdice_x1 can be swapped for the
+smaller reference. Instances named in the Verilog stay. ``make block-check`` reads the routed
+netlist (``6_final.v``) and the block's source, and fails when a flip-flop is neither
+instantiated by name in the source nor a cell of ``separation_cells`` in rules/rhbd.toml. On the
+block built from the tree of commit 9181477 it counts 16 rhbd_dffdice_x1, none named, and 16 named
+rhbd_dffdicecom_x1.
+
 9. CI run time
 ==============
 

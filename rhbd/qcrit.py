@@ -30,7 +30,7 @@ STEPS   = 10
 SWEEP   = (0.875, 0.925, 0.975, 1.025, 1.075, 1.125)   # shares of a bisected value
 GATE_WINDOW = 3.0    # ns from the strike to the end of a gate run
 FIELDS = ("corner", "cell", "kind", "nodes", "senses", "stored", "clock", "data", "inputs", "qcrit_fc",
-          "lower_fc", "runs", "q_wrong_ns", "settle_ns")
+          "lower_fc", "runs", "q_wrong_ns", "settle_ns", "held_q_wrong_ns")
 KINDS = ("node", "pair", "neighbour", "gate")
 DIGEST = "# digest"
 
@@ -109,6 +109,7 @@ class Outcome:
     runs: int
     width_ns: float       # Q or output transient at qcrit_fc
     settle_ns: float
+    held_width_ns: float = 0.0    # Q or output transient at the greatest charge that held
 
     @property
     def above(self):
@@ -120,13 +121,15 @@ class Outcome:
 # ----------------------------------------------------------------------------
 
 def bisect(decide, low=LOW_FC, high=HIGH_FC, steps=STEPS, where="search"):
-    """(qcrit, lower, runs, step at qcrit) of a monotonic upset, in log space between low and high.
+    """(qcrit, lower, runs, step at qcrit, step at lower) of a monotonic upset, in log space
+    between low and high.
 
-    Both ends are run first. A case that holds at high is above the range; one that upsets at low
-    fails, because the condition itself upsets without a strike."""
+    Both ends are run first. A case that holds at high is above the range, and its step at high is
+    the one that held; one that upsets at low fails, because the condition itself upsets without a
+    strike."""
     top = decide(high)
     if not top.upset:
-        return None, None, 1, top
+        return None, None, 1, top, top
     bottom = decide(low)
     if bottom.upset:
         raise RhbdError(f"{where}: upset at {low:g} fC already")
@@ -138,8 +141,8 @@ def bisect(decide, low=LOW_FC, high=HIGH_FC, steps=STEPS, where="search"):
         if step.upset:
             high, top = middle, step
         else:
-            low = middle
-    return high, low, runs, top
+            low, bottom = middle, step
+    return high, low, runs, top, bottom
 
 
 def least(outcomes):
@@ -337,8 +340,8 @@ def searcher(search, header, vdd, folder):
 def run_search(search, header, vdd, folder):
     decide, session = searcher(search, header, vdd, folder)
     with session:
-        qcrit, lower, runs, step = bisect(decide, where=search.label)
-    return Outcome(search, qcrit, lower, runs, step.width_ns, step.settle_ns)
+        qcrit, lower, runs, step, held = bisect(decide, where=search.label)
+    return Outcome(search, qcrit, lower, runs, step.width_ns, step.settle_ns, held.width_ns)
 
 
 def run_sweep(outcome, header, vdd, folder):
@@ -455,7 +458,8 @@ def write_table(outcomes, path, corner, netlists):
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(FIELDS)
         for outcome in outcomes:
-            writer.writerow([corner, *outcome_text(outcome), f"{outcome.width_ns:.3f}", f"{outcome.settle_ns:.3f}"])
+            writer.writerow([corner, *outcome_text(outcome), f"{outcome.width_ns:.3f}", f"{outcome.settle_ns:.3f}",
+                             f"{outcome.held_width_ns:.3f}"])
     return path
 
 
@@ -487,7 +491,8 @@ def read_table(path, corner):
             row["lower_fc"] = None if record["lower_fc"] == "" else float(record["lower_fc"])
             for key in ("stored", "clock", "data", "runs"):
                 row[key] = int(record[key])
-            row["q_wrong_ns"], row["settle_ns"] = float(record["q_wrong_ns"]), float(record["settle_ns"])
+            for key in ("q_wrong_ns", "settle_ns", "held_q_wrong_ns"):
+                row[key] = float(record[key])
         except (TypeError, ValueError):
             raise RhbdError(f"row {number} of {path} is garbled") from None
         bad = record["corner"] != corner or record["kind"] not in KINDS \
@@ -664,7 +669,8 @@ def check(cells, extracted, table, corner, header, folder, again=(), sweep=True,
     jobs = []
     for number, row in enumerate(sweep_picks(rows)):
         search = search_of(row, searches)
-        outcome = Outcome(search, row["qcrit_fc"], row["lower_fc"], row["runs"], row["q_wrong_ns"], row["settle_ns"])
+        outcome = Outcome(search, row["qcrit_fc"], row["lower_fc"], row["runs"], row["q_wrong_ns"], row["settle_ns"],
+                          row["held_q_wrong_ns"])
         jobs.append((row, outcome, folder / f"sweep{number}"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(jobs), workers())) as pool:
         futures = [pool.submit(run_sweep, outcome, header, corner.vdd, path) for _, outcome, path in jobs]

@@ -23,7 +23,9 @@ KIT_FLOP  = "sg13g2_dfrbp_1"
 FLOPS     = CELLS + (KIT_FLOP,)
 AGREEMENT = 0.02   # um, the generator's route grid
 SCREEN_FIELDS = ("corner", "cell", "kind", "node", "sense", "stored", "clock", "data", "fall_after_ns",
-                 "charge_fc", "upset", "settle_ns", "q_wrong_ns")
+                 "rise_after_ns", "charge_fc", "upset", "settle_ns", "q_wrong_ns")
+SHARED    = ("storage", "edge", "clock")   # strikes every flip-flop of the screen has
+RESET     = ("reset", "gating")            # strikes on the internal nets of RESET_B
 
 SCREEN_HEAD = """.. ----------------------------------------------------------------------------
 .. seu_screen.rst  written by `make study` (rhbd/study.py)
@@ -97,8 +99,8 @@ def agreement(cell, measured, record):
     return worst
 
 
-def read_screen(path, corner):
-    """{(kind, node, sense, stored, clock, data, fall): {cell: (upset, settle, width)}} of one corner."""
+def read_screen(path, corner, cells=CELLS):
+    """{(kind, node, sense, stored, clock, data, fall, rise): {cell: (upset, settle, width)}} of one corner."""
     path = Path(path)
     try:
         with open(path, newline="") as handle:
@@ -113,30 +115,64 @@ def read_screen(path, corner):
     for number, record in enumerate(records, 2):
         try:
             key = (record["kind"], record["node"], record["sense"], int(record["stored"]), int(record["clock"]),
-                   int(record["data"]), record["fall_after_ns"])
+                   int(record["data"]), record["fall_after_ns"], record["rise_after_ns"])
             verdict = (int(record["upset"]), float(record["settle_ns"]), float(record["q_wrong_ns"]))
             charge = float(record["charge_fc"])
+            for kind, column in (("edge", 6), ("gating", 7)):
+                if key[0] == kind:
+                    float(key[column])
         except (TypeError, ValueError):
             raise RhbdError(f"line {number} of {path} is garbled") from None
-        if record["corner"] != corner or record["cell"] not in CELLS or verdict[0] not in (0, 1) \
-                or charge != 1000.0 or record["kind"] not in ("storage", "edge", "clock"):
+        edge, gating = key[0] == "edge", key[0] == "gating"
+        if record["corner"] != corner or record["cell"] not in cells or verdict[0] not in (0, 1) \
+                or charge != 1000.0 or key[0] not in SHARED + RESET or edge != (key[6] != "") \
+                or gating != (key[7] != "") or (gating and key[5] != 1 - key[3]):
             raise RhbdError(f"line {number} of {path} is garbled")
         found.setdefault(key, {})[record["cell"]] = verdict
-    for key, cells in found.items():
-        if set(cells) != set(CELLS):
-            raise RhbdError(f"{path}: the strike {key[1]} ({key[0]}) is not listed for both cells")
+
+    # Every flip-flop has the shared strikes, and a flip-flop with reset nets strikes each
+    # of them in every condition
+    covered = {}
+    for key, by_cell in found.items():
+        if key[0] in SHARED and set(by_cell) != set(cells):
+            everyone = "both cells" if len(cells) == 2 else "every cell"
+            raise RhbdError(f"{path}: the strike {key[1]} ({key[0]}) is not listed for {everyone}")
+        if key[0] in RESET:
+            for cell in by_cell:
+                condition = key[4] if key[0] == "reset" else key[7]
+                covered.setdefault((cell, key[0], key[1]), set()).add((key[3], condition))
+    for (cell, kind, node), seen in covered.items():
+        others = {0, 1} if kind == "reset" else {condition for _, condition in seen}
+        if seen != {(stored, other) for stored in (0, 1) for other in others}:
+            raise RhbdError(f"{path}: the {kind} strikes on {node} of {cell} miss a stored value or a condition")
     return found
 
 
-def render_screen(screens, run):
+def _reset_summary(screens, cells):
+    """Rows of the reset-net summary: every corner and cell that has strikes on reset nets."""
+    rows = []
+    for corner in CORNERS:
+        for cell in cells:
+            reset = [(key, found[cell]) for key, found in screens[corner].items()
+                     if key[0] == "reset" and cell in found]
+            gating = [found[cell] for key, found in screens[corner].items() if key[0] == "gating" and cell in found]
+            if not reset and not gating:
+                continue
+            upset = len({key[1] for key, verdict in reset if verdict[0]})
+            widest = f"{max(verdict[2] for _, verdict in reset):.2f}" if reset else "-"
+            rows.append([corner, cell, upset, widest, f"{sum(verdict[0] for verdict in gating)} of {len(gating)}"])
+    return rows
+
+
+def render_screen(screens, run, cells=CELLS):
     """The screen part of the study report: a summary, then each strike at each corner."""
     lines = SCREEN_HEAD.splitlines() + ["", f"{SCREEN_RUN} {run}", ""]
     lines += [".. list-table:: Single strikes of 1000 fC, summary", "   :header-rows: 1", "",
               "   * - Corner", "     - Cell", "     - Storage nodes upset", "     - Widest Q transient (ns)",
               "     - Longest settling (ns)", "     - Clock strikes that upset"]
     for corner in CORNERS:
-        for cell in CELLS:
-            counted = [(key, found[cell]) for key, found in screens[corner].items() if key[0] != "clock"]
+        for cell in cells:
+            counted = [(key, found[cell]) for key, found in screens[corner].items() if key[0] in ("storage", "edge")]
             clock = [found[cell] for key, found in screens[corner].items() if key[0] == "clock"]
             upset = len({key[1] for key, verdict in counted if verdict[0]})
             lines += [f"   * - {corner}", f"     - {cell}", f"     - {upset}",
@@ -144,24 +180,51 @@ def render_screen(screens, run):
                       f"     - {max(verdict[1] for _, verdict in counted):.2f}",
                       f"     - {sum(verdict[0] for verdict in clock)} of {len(clock)}"]
     lines.append("")
+
+    rows = _reset_summary(screens, cells)
+    if rows:
+        lines += ["The internal nets of RESET_B are struck like storage nodes, with RESET_B high, and an upset",
+                  "counts as a storage upset. The net of the data gating buffer is also struck 100 ps and 300 ps",
+                  "before CLK rises with D opposite to Q. Those strikes are not counted, because the open master",
+                  "takes whatever the gating shows, and the tables give them as missed captures or as the time",
+                  "from the edge until Q is right.", ""]
+        lines += _block("Single strikes of 1000 fC on the nets of RESET_B, summary",
+                        ["Corner", "Cell", "Reset nets upset", "Widest Q transient (ns)",
+                         "Captures missed after a gating strike"], rows)
+
     for corner in CORNERS:
         lines += [f".. list-table:: Single strikes of 1000 fC at {corner} (Q wrong in ns, or upset)",
                   "   :header-rows: 1", "", "   * - Strike", "     - Node", "     - Q", "     - CLK", "     - D"]
-        lines += [f"     - {cell}" for cell in CELLS]
+        lines += [f"     - {cell}" for cell in cells]
         for key, found in screens[corner].items():
-            kind, node, sense, stored, clock, data, fall = key
-            label = f"CLK falls {float(fall) * 1000:.0f} ps later" if kind == "edge" else \
-                {"storage": "storage", "clock": "clock node"}[kind]
+            kind, node, sense, stored, clock, data, fall, rise = key
+            if kind == "edge":
+                label = f"CLK falls {float(fall) * 1000:.0f} ps later"
+            elif kind == "gating":
+                label = f"CLK rises {float(rise) * 1000:.0f} ps later"
+            else:
+                label = {"storage": "storage", "clock": "clock node", "reset": "reset net"}[kind]
             arrow = "pulled down" if sense == "down" else "pulled up"
             lines += [f"   * - {label}", f"     - {node} {arrow}", f"     - {stored}", f"     - {clock}", f"     - {data}"]
-            lines += [f"     - {'upset' if found[cell][0] else f'{found[cell][2]:.2f}'}" for cell in CELLS]
+            for cell in cells:
+                if cell not in found:
+                    value = "-"
+                elif found[cell][0]:
+                    value = "missed" if kind == "gating" else "upset"
+                else:
+                    value = f"{found[cell][2]:.2f}"
+                lines.append(f"     - {value}")
         lines.append("")
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
-def render(tables, run):
-    """The spacing part of the study report, both cells side by side."""
-    first = tables[CELLS[0]]["measured"]
+def render(tables, run, cells=CELLS):
+    """The spacing part of the study report, the cells side by side."""
+    first = tables[cells[0]]["measured"]
+    for cell in cells[1:]:
+        for kind in ("pair", "neighbour"):
+            if set(tables[cell]["measured"][kind]) != set(first[kind]):
+                raise RhbdError(f"{cell} lists other {kind}s than {cells[0]}, so the two cannot stand side by side")
     lines = HEAD.splitlines() + ["", f"{RUN} {run}", ""]
 
     def block(title, header, rows):
@@ -171,20 +234,20 @@ def render(tables, run):
             out += [f"   * - {row[0]}"] + [f"     - {value}" for value in row[1:]]
         return out + [""]
 
-    header = ["Pair"] + [f"{cell} {kind.upper()}" for cell in CELLS for kind in ("nmos", "pmos")]
+    header = ["Pair"] + [f"{cell} {kind.upper()}" for cell in cells for kind in ("nmos", "pmos")]
     rows = []
     for first_node, second_node, _, _ in sorted({key[:2] + ("", "") for key in first["pair"]}):
         row = [f"{first_node} / {second_node}"]
-        for cell in CELLS:
+        for cell in cells:
             found = tables[cell]["measured"]["pair"]
             row += [f"{found[(first_node, second_node, kind, kind)]:.2f}" for kind in ("nmos", "pmos")]
         rows.append(row)
     lines += block("Least same-type drain spacing of each sensitive pair, measured on the GDS (um)", header, rows)
 
-    header = ["NMOS drain of node i", "PMOS drain of node i-1"] + list(CELLS)
+    header = ["NMOS drain of node i", "PMOS drain of node i-1"] + list(cells)
     rows = []
     for key in first["neighbour"]:
-        rows.append([key[0], key[1]] + [f"{tables[cell]['measured']['neighbour'][key]:.2f}" for cell in CELLS])
+        rows.append([key[0], key[1]] + [f"{tables[cell]['measured']['neighbour'][key]:.2f}" for cell in cells])
     lines += block("Least NMOS to PMOS drain spacing of each neighbouring node pair, measured on the GDS (um)",
                    header, rows)
 
@@ -192,7 +255,7 @@ def render(tables, run):
               "Largest difference of any spacing (um)"]
     rows = [[cell, f"{min(tables[cell]['measured']['pair'].values()):.3f}",
              f"{min(tables[cell]['record']['pair'].values()):.3f}", f"{tables[cell]['worst']:.3f}"]
-            for cell in CELLS]
+            for cell in cells]
     lines += block("GDS against device record", header, rows)
     return "\n".join(lines).rstrip("\n") + "\n"
 
@@ -201,13 +264,20 @@ def render(tables, run):
 # Critical charge
 # ----------------------------------------------------------------------------
 
-def charge(row):
-    """A critical charge as the report gives it: '> 1000' above the range, else fC and the Q transient."""
+def fc(value):
+    """A charge in fC to three significant figures, trailing zeros kept."""
+    if round(value, 1) >= 100:
+        return f"{value:.0f}"
+    return f"{value:.1f}" if round(value, 2) >= 10 else f"{value:.2f}"
+
+
+def charge(row, transient=True):
+    """A critical charge as the report gives it: '> 1000' above the range, else fC, and the Q
+    transient of the greatest charge that held in parentheses."""
     if row is None:
         return "-"
-    if row["qcrit_fc"] is None:
-        return f"> {qcrit.HIGH_FC:.0f}"
-    return f"{row['qcrit_fc']:.3g} ({row['q_wrong_ns']:.2f} ns)"
+    value = f"> {qcrit.HIGH_FC:.0f}" if row["qcrit_fc"] is None else fc(row["qcrit_fc"])
+    return f"{value} ({row['held_q_wrong_ns']:.2f} ns)" if transient else value
 
 
 def least_row(rows):
@@ -288,8 +358,8 @@ def render_qcrit(tables, matches, run):
                 entry.append(charge(least_row(chosen)) if chosen else "-")
             summary.append(entry)
     lines += ["The least critical charge of each kind of strike on the three flip-flops, over both stored",
-              "values and both clock levels, is given below in fC, with the width of the Q transient at that",
-              "charge in parentheses.", ""]
+              "values and both clock levels, is given below in fC. In parentheses is the time Q spent on the",
+              "wrong side of half the supply at the greatest charge that did not upset the flip-flop.", ""]
     lines += _block("Least critical charge of the flip-flops (fC)", header, summary)
 
     for corner in CORNERS:
@@ -310,9 +380,9 @@ def render_qcrit(tables, matches, run):
         body = []
         for cell, levels in gate_pairs(rows, matches).items():
             for level, (ours, theirs) in levels.items():
-                body.append([cell, f"{level}, {'pulled down' if level else 'pulled up'}", charge(ours),
-                             ours["inputs"] or "none", matches[cell], charge(theirs), theirs["inputs"] or "none",
-                             ratio(ours, theirs)])
+                body.append([cell, f"{level}, {'pulled down' if level else 'pulled up'}", charge(ours, False),
+                             ours["inputs"] or "none", matches[cell], charge(theirs, False),
+                             theirs["inputs"] or "none", ratio(ours, theirs)])
         lines += _block(f"Least output critical charge of the gates at {corner} (fC)",
                         ["Cell", "Output", "rhbd", "Inputs", "Kit match", "Kit", "Kit inputs", "Ratio"], body)
     return "\n".join(lines).rstrip("\n") + "\n"
@@ -338,10 +408,10 @@ def commit(root=ROOT):
     return f"commit {done.stdout.strip()}"
 
 
-def tables_of(build):
+def tables_of(build, cells=CELLS):
     build = Path(build)
     tables = {}
-    for cell in CELLS:
+    for cell in cells:
         measured = read_spacing(build / "study" / f"spacing_{cell}.csv", cell)
         record = read_record(build / "cells" / f"{cell}.json", cell)
         tables[cell] = {"measured": measured, "record": record, "worst": agreement(cell, measured, record)}
@@ -370,14 +440,18 @@ def main(argv=None):
                         help="committed critical-charge tables (default: doc/study)")
     parser.add_argument("--check", action="store_true",
                         help="compare with the committed tables instead of writing them (the run line aside)")
+    parser.add_argument("--variant", action="append", default=[], metavar="CELL",
+                        help="a further flip-flop of the spacing and screen tables; may be given again")
     args = parser.parse_args(argv)
+    cells = tuple(dict.fromkeys(CELLS + tuple(args.variant)))
     try:
         run = commit()
         build = Path(args.build)
-        screens = {corner: read_screen(build / "study" / f"screen_{corner}.csv", corner) for corner in CORNERS}
+        screens = {corner: read_screen(build / "study" / f"screen_{corner}.csv", corner, cells)
+                   for corner in CORNERS}
         matches = {cell: kit for cell, kit, _ in qcrit.library_gates(library_cells())}
         charges = read_qcrit(args.tables, build / "extracted")
-        written = {SPACING: render(tables_of(build), run), SCREEN: render_screen(screens, run),
+        written = {SPACING: render(tables_of(build, cells), run, cells), SCREEN: render_screen(screens, run, cells),
                    QCRIT: render_qcrit(charges, matches, run)}
         for name, text in written.items():
             out = Path(args.out) / name

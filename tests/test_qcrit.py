@@ -31,21 +31,23 @@ def threshold(limit_fc, record=None):
 @pytest.mark.parametrize("limit", [0.2, 8.5, 37.0, 999.0])
 def test_bisection_lands_within_its_resolution_above_the_threshold(limit):
     seen = []
-    value, lower, runs, step = qcrit.bisect(threshold(limit, seen))
+    value, lower, runs, step, held = qcrit.bisect(threshold(limit, seen))
     assert seen[:2] == [1000.0, 0.1] and runs == 12 == len(seen)
     assert lower < limit <= value and step.upset and step.charge_fc == value
+    assert not held.upset and held.charge_fc == lower
     # Ten steps over four decades leave a bracket of 0.9 %
     assert value / lower == pytest.approx(10 ** (4 / 1024), rel=1e-9)
 
 
 def test_case_that_holds_at_the_top_is_above_the_range():
     seen = []
-    assert qcrit.bisect(threshold(1000.001, seen))[:3] == (None, None, 1)
+    value, lower, runs, step, held = qcrit.bisect(threshold(1000.001, seen))
+    assert (value, lower, runs) == (None, None, 1) and step is held and held.charge_fc == 1000.0
     assert seen == [1000.0]
 
 
 def test_case_that_upsets_at_the_top_is_a_number():
-    value, lower, _, _ = qcrit.bisect(threshold(1000.0))
+    value, lower, _, _, _ = qcrit.bisect(threshold(1000.0))
     assert value == 1000.0 and lower < 1000.0
 
 
@@ -171,7 +173,7 @@ def table_text(tmp_path, rows=None, digests=None):
     netlist = tmp_path / "cell.spice"
     netlist.write_text("* netlist\n")
     digests = digests if digests is not None else [f"{qcrit.DIGEST} cell.spice {qcrit.digest(netlist)}"]
-    rows = rows if rows is not None else ["tt,cell,pair,mn1 mn3,up up,0,1,0,,12.3400,12.2300,12,3.100,4.200"]
+    rows = rows if rows is not None else ["tt,cell,pair,mn1 mn3,up up,0,1,0,,12.3400,12.2300,12,3.100,4.200,0.500"]
     path = tmp_path / "qcrit_tt.csv"
     path.write_text("\n".join(["# table", *digests, ",".join(qcrit.FIELDS), *rows]) + "\n")
     return path
@@ -194,12 +196,12 @@ def test_table_of_a_changed_netlist_fails(tmp_path):
 
 
 @pytest.mark.parametrize("rows, digests, message", [
-    (["tt,cell,pair,mn1 mn3,up up,0,1,0,,12.3400,,12,3.100,4.200"], None, "garbled"),
-    (["tt,cell,pair,mn1 mn3,up up,0,1,0,,12.3400,13.0000,12,3.100,4.200"], None, "garbled"),
-    (["tt,cell,pair,mn1 mn3,up,0,1,0,,12.3400,12.2300,12,3.100,4.200"], None, "garbled"),
-    (["ss,cell,pair,mn1 mn3,up up,0,1,0,,12.3400,12.2300,12,3.100,4.200"], None, "garbled"),
-    (["tt,cell,pair,mn1 mn3,up up,0,1,0,,1200.0,1100.0,12,3.100,4.200"], None, "garbled"),
-    (["tt,cell,pair,mn1 mn3,up up,zero,1,0,,12.3400,12.2300,12,3.100,4.200"], None, "garbled"),
+    (["tt,cell,pair,mn1 mn3,up up,0,1,0,,12.3400,,12,3.100,4.200,0.500"], None, "garbled"),
+    (["tt,cell,pair,mn1 mn3,up up,0,1,0,,12.3400,13.0000,12,3.100,4.200,0.500"], None, "garbled"),
+    (["tt,cell,pair,mn1 mn3,up,0,1,0,,12.3400,12.2300,12,3.100,4.200,0.500"], None, "garbled"),
+    (["ss,cell,pair,mn1 mn3,up up,0,1,0,,12.3400,12.2300,12,3.100,4.200,0.500"], None, "garbled"),
+    (["tt,cell,pair,mn1 mn3,up up,0,1,0,,1200.0,1100.0,12,3.100,4.200,0.500"], None, "garbled"),
+    (["tt,cell,pair,mn1 mn3,up up,zero,1,0,,12.3400,12.2300,12,3.100,4.200,0.500"], None, "garbled"),
     (["tt,cell,pair,mn1 mn3,up up,0,1,0,,12.3400,12.2300,12,3.100"], None, "garbled"),
     ([], None, "empty"),
     (None, [], "lacks digests"),
@@ -236,7 +238,7 @@ def test_search_on_a_lone_capacitor_finds_c_vdd_over_two(tmp_path):
                                    f"tran 1p {stop * 1e-9:.9g} 0 {seu.COARSE * 1e-9:.6g}\n"
                                    f"meas tran v_end find v(n) at={stop * 1e-9:.9g}\nprint v_end\ndestroy all")
             return qcrit.Step(charge, spice.values(text)["v_end"] > VDD / 2, 0.0, 0.0)
-        value, lower, runs, _ = qcrit.bisect(decide)
+        value, lower, runs, _, _ = qcrit.bisect(decide)
     assert runs == 12
     assert lower < 10.0 * VDD / 2 * 1.01 and value > 10.0 * VDD / 2 * 0.99
     assert value == pytest.approx(10.0 * VDD / 2, rel=0.01)
