@@ -85,24 +85,28 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        24 minutes, the critical-charge study about 55 minutes).
      - Budget in core-minutes with a 2-core column, one 1000 fC screen per storage node at
        every corner, full bisections at tt only, one ngspice process per search.
-     - Partly. Every step of ``.ci/run`` built so far is timed on 8 cores and under
-       ``taskset -c 0,1`` in the datasheet, Section 9, including the characterisation of both
-       flip-flops, the routed block, the single-strike screen at tt and ss and the two faults.
-       The run of the present library ends within 60 minutes on two cores. The critical-charge
-       bisections are not built yet (``library:study:qcrit_nodes``,
-       ``library:study:qcrit_pairs``, ``library:study:qcrit_neighbours`` and
-       ``library:study:qcrit_gates``).
+     - Every step of ``.ci/run`` is timed on 8 cores and under ``taskset -c 0,1`` in the
+       datasheet, Section 9, including the characterisation of both flip-flops, the routed
+       block, the single-strike screen at tt and ss, the two faults and the study check. The
+       run ends within 60 minutes on two cores. Each critical-charge search runs in one ngspice
+       process (``rhbd.qcrit``). The full bisections take about an hour of CPU for both corners,
+       so they run outside CI (``make study``), and CI runs the gate searches again, one sweep
+       of each kind and the digest guard of the study report, Section 4.
    * - DR-6
      - medium
      - 14 bisection steps resolve 0.06 %, but a 10 fF capacitor struck with 6 fC at a 10 ps
        step ends at 0.604 V (0.65 % high), so a test of exactly C VDD / 2 fails by 12 steps.
      - 10 steps (0.9 %), a time step of at most 5 ps for 1 ns after the strike, and a
        capacitor test within 1 %.
-     - Partly. ``tests/test_seu.py`` strikes a lone 10 fF capacitor at the engine's own
+     - ``tests/test_seu.py`` strikes a lone 10 fF capacitor at the engine's own
        settings (5 ps for 1 ns after the strike). With C VDD / 2 it ends within 1 % of half the
        supply, and with 2 % less or more charge on either side of it
-       (test_lone_capacitor_crosses_half_the_supply_at_c_vdd_over_two). The bisection itself is
-       not built yet (``library:study:qcrit_nodes``).
+       (test_lone_capacitor_crosses_half_the_supply_at_c_vdd_over_two). The bisection of
+       ``rhbd.qcrit`` takes 10 steps between 0.1 fC and 1000 fC, whose last bracket is 0.9 %
+       wide (``tests/test_qcrit.py``,
+       test_bisection_lands_within_its_resolution_above_the_threshold), and it finds the lone
+       capacitor's charge within 1 % of C VDD / 2 at the study's settings
+       (test_search_on_a_lone_capacitor_finds_c_vdd_over_two).
    * - DR-7
      - medium
      - rhbd_fill_x1 fails Act.b twice (a 0.12 um hole inside each ring) and rhbd_fill_x2 fails
@@ -117,15 +121,18 @@ yet, the row of ``signoff/pending`` that holds it open is named.
        from Q and CLK is high. With D equal to Q even 1000 fC shows nothing.
      - The single-node limit applies to storage nodes only. Clock nodes are struck with D
        opposite to the stored value and reported as numbers.
-     - Partly. The screen of ``rhbd.seu`` strikes clk_n and clk_b with D opposite to Q, in the
+     - The screen of ``rhbd.seu`` strikes clk_n and clk_b with D opposite to Q, in the
        sense that their level calls for, and does not count them. ``tests/test_seu.py`` holds
        this (test_screen_strikes_every_storage_node_in_all_four_conditions,
        test_clock_nodes_are_struck_against_their_level and
        test_upsets_count_each_storage_node_once_and_leave_clock_nodes_out), and a recipe that
        names a clock node of unknown level is refused
        (test_recipe_with_an_unknown_clock_node_fails). With 1000 fC every such strike upsets
-       both flip-flops at tt and ss (the study report, Section 3). The clock nodes' critical
-       charge is not measured yet (``library:study:qcrit_nodes``).
+       both flip-flops at tt and ss (the study report, Section 3). ``rhbd.qcrit`` strikes the
+       clock nodes the same way and reports their critical charge as numbers, from 71.7 fC at
+       tt and 53.3 fC at ss on rhbd_dffdice_x1 (the study report, Section 4;
+       ``tests/test_qcrit.py``,
+       test_clock_nodes_are_struck_with_d_opposite_and_against_their_level).
    * - DR-9
      - medium
      - The aoi21_swap patch with a full rebuild makes the characteriser fail (a crash, not a
@@ -172,8 +179,10 @@ CI by ``tests/test_review_cases.py``, which holds each result below. The figures
        measurement (test_neighbours_take_the_nmos_drain_of_node_i_and_the_pmos_drain_of_node_before)
        and ``tests/test_pairs.py`` the device record
        (test_neighbours_are_measured_nmos_of_a_node_to_pmos_of_the_one_before and
-       test_neighbour_in_the_same_column_is_flagged). The critical charge of the neighbouring
-       pairs is open under ``library:study:qcrit_neighbours``.
+       test_neighbour_in_the_same_column_is_flagged). The critical charge of every neighbouring
+       pair, struck in opposite senses, is in the study report, Section 4. On the extracted
+       rhbd_dffdice_x1 it is 12.6 fC at tt and 10.4 fC at ss at the least
+       (test_dice_searches_cover_nodes_pairs_and_neighbours_in_four_conditions).
    * - RC-2
      - A slave written from one master node through a shared pair of inverters stores a
        master strike when CLK falls during it. With 1000 fC on mn1, Q is wrong 2 ns later for a
@@ -321,17 +330,18 @@ covers it.
      - Characterisation at a third of the CPU with the same tables. The study runs in CI only
        as far as the budget allows, and a part run outside CI is guarded by the digests of the
        netlists it used.
-     - Partly. The datasheet, Section 9, gives the CPU of the flip-flop's characterisation at
-       tt and ss, 509 s on 4 cores against 2114 s before, with no delay moved by more than
-       0.02 % and no transition by more than 0.15 %. The run of the present library, with both
-       flip-flops, the screen at tt and ss and the study check, ends within 60 minutes on two
-       cores. ``tests/test_sequential.py`` holds the held state and the guessed searches
-       (test_table_points_start_from_the_held_state and
-       test_search_finds_the_crossing_within_one_resolution). The critical-charge study is not
-       measured yet (``library:study:qcrit_nodes``, ``library:study:qcrit_pairs``,
-       ``library:study:qcrit_neighbours`` and ``library:study:qcrit_gates``) and its tables
-       are not written (``library:study:report``), so no part of it runs inside or outside CI
-       yet.
+     - The datasheet, Section 9, gives the CPU of the flip-flop's characterisation at tt and
+       ss, 509 s on 4 cores against 2114 s before, with no delay moved by more than 0.02 % and
+       no transition by more than 0.15 %. ``tests/test_sequential.py`` holds the held state and
+       the guessed searches (test_table_points_start_from_the_held_state and
+       test_search_finds_the_crossing_within_one_resolution). The critical-charge searches run
+       outside CI (``make study``), and their tables carry the sha256 digest of every netlist
+       they were made from. ``make study-check`` fails when a digest differs from the netlist
+       just extracted (``tests/test_qcrit.py``, test_table_of_a_changed_netlist_fails), runs
+       the gate searches again and compares them to the digit
+       (test_search_run_again_that_differs_fails), and sweeps one value of each kind
+       (test_gate_value_holds_in_a_sweep_and_half_of_it_fails). The whole run ends within 60
+       minutes on two cores (the datasheet, Section 9).
    * - LR-4
      - high
      - A copy whose strike sources carry half the charge asked for passed the injected-charge
@@ -354,4 +364,6 @@ covers it.
        block's Verilog does not name to a separation-topology cell.
      - ``rhbd.liberty`` writes dont_use on rhbd_dffdicecom_x1 at every corner from its recipe
        (``tests/test_liberty.py``). The routed block's check is ``python -m rhbd.blockcheck``,
-       the target ``block-check`` that ``make test`` runs (``tests/test_blockcheck.py``).
+       the target ``block-check`` that ``make test`` runs (``tests/test_blockcheck.py``). The
+       block built from the tree of commit 9181477 holds 16 rhbd_dffdice_x1, none named, and
+       16 rhbd_dffdicecom_x1, all named (the datasheet, Section 8).

@@ -34,9 +34,14 @@ DATA_FLIP  = 1.5      # D turns opposite the stored value, for clock-node strike
 STRIKE     = 2.5
 WINDOW     = 8.0      # from the strike to the end of the run
 BEFORE_FALL = (0.1, 0.3)   # master strikes this long before CLK falls
+BEFORE_RISE = (0.1, 0.3)   # data gating strikes this long before CLK rises
 LEVEL      = 0.1      # share of vdd within which a settled node stands
 LOAD_FF    = 1.0
 CLOCK_PHASES = {"clk_n": 0, "clk_b": 1}   # 1 where the node follows CLK, 0 where it is inverted
+PORTS      = ("d", "clk", "q", "vdd", "vss")
+RESET_PIN  = "reset_b"                     # held at the supply in every run
+MOS        = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+SUPPLY     = {"nmos": "vss", "pmos": "vdd"}
 
 
 def amplitude(charge_fc, tau_rise=TAU_RISE, tau_fall=TAU_FALL):
@@ -67,18 +72,31 @@ class Strike:
 @dataclass(frozen=True)
 class Run:
     cell: str
-    kind: str        # storage, edge (master strike before CLK falls), clock
+    kind: str        # storage, edge, clock, reset, gating
     stored: int
     clock: int       # CLK level at the strike
     data: int        # D level at the strike
     strikes: tuple
     fall_after: float = None   # ns from the strike to the CLK fall of an edge run
+    rise_after: float = None   # ns from the strike to the CLK rise of a gating run
 
     @property
     def label(self):
         nodes = "+".join(f"{strike.node}{'v' if strike.sense == 'down' else '^'}" for strike in self.strikes)
         timing = "" if self.fall_after is None else f", CLK falls {self.fall_after * 1000:.0f} ps later"
+        if self.rise_after is not None:
+            timing += f", CLK rises {self.rise_after * 1000:.0f} ps later"
         return f"{self.cell} {nodes}, Q={self.stored}, CLK={self.clock}, D={self.data}{timing}"
+
+    @property
+    def expected(self):
+        """Q at the end of a run that nothing upset. A gating run ends with a rising edge, which takes D."""
+        return self.data if self.kind == "gating" else self.stored
+
+    @property
+    def watch_from(self):
+        """ns from which Q is held to the expected value."""
+        return STRIKE + self.rise_after if self.kind == "gating" else STRIKE
 
 
 @dataclass
@@ -87,22 +105,37 @@ class Cell:
     netlist: Path
     latches: list
     clocks: list
+    resets: dict = field(default_factory=dict)   # internal net of RESET_B: level while RESET_B is high
+    gating: tuple = ()                           # reset nets that gate the data path
     storage: list = field(init=False)
 
     def __post_init__(self):
         self.storage = [node for latch in self.latches for node in latch]
+
+    @property
+    def ports(self):
+        return PORTS[:2] + (RESET_PIN,) + PORTS[2:] if self.resets else PORTS
+
+    @property
+    def settling(self):
+        """Nodes that must stand at a rail by the end of a run."""
+        return self.storage + list(self.resets)
 
 
 # ----------------------------------------------------------------------------
 # Cells and netlists
 # ----------------------------------------------------------------------------
 
-def recipe_nodes(cell, root=ROOT):
+def sensitive_table(cell, root=ROOT):
     path = Path(root) / "cells" / cell / "cell.toml"
     try:
-        table = tomllib.loads(path.read_text()).get("sensitive", {})
+        return path, tomllib.loads(path.read_text()).get("sensitive", {})
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise RhbdError(f"{cell}: recipe {path} cannot be read ({error})") from None
+
+
+def recipe_nodes(cell, root=ROOT):
+    path, table = sensitive_table(cell, root)
     latches, clocks = table.get("latches", []), table.get("clocks", [])
     if len(latches) != 2 or any(len(latch) != 4 for latch in latches) or not clocks:
         raise RhbdError(f"{cell}: recipe {path} must name two DICE latches of four nodes and the clock nodes")
@@ -111,6 +144,22 @@ def recipe_nodes(cell, root=ROOT):
         raise RhbdError(f"{cell}: recipe {path} names clock node {unknown[0]}, whose level the screen does not "
                         f"know (known: {', '.join(CLOCK_PHASES)})")
     return latches, clocks
+
+
+def recipe_resets(cell, root=ROOT):
+    """The internal nets of RESET_B that the recipe names, in lower case; none for a flop without reset."""
+    path, table = sensitive_table(cell, root)
+    resets = table.get("resets", [])
+    if not isinstance(resets, list) or not all(isinstance(net, str) and net for net in resets) \
+            or len({net.lower() for net in resets}) != len(resets):
+        raise RhbdError(f"{cell}: recipe {path} must give resets as a list of distinct net names")
+    resets = [net.lower() for net in resets]
+    taken = {node.lower() for latch in table.get("latches", []) for node in latch} | \
+        {node.lower() for node in table.get("clocks", [])}
+    clash = [net for net in resets if net in taken]
+    if clash:
+        raise RhbdError(f"{cell}: recipe {path} names {clash[0]} both as a reset net and as a storage or clock node")
+    return resets
 
 
 def levels(latch, stored):
@@ -122,7 +171,7 @@ def levels(latch, stored):
     return {latch[0]: stored, latch[1]: second, latch[2]: stored, latch[3]: second}
 
 
-def inline(text, cell, where, ports=("d", "clk", "q", "vdd", "vss")):
+def inline(text, cell, where, ports=PORTS):
     """The netlist with the subcircuit of cell opened at the top level, so every node is reachable."""
     out, inside, found = [], False, False
     for line in spice.joined(text):
@@ -140,6 +189,89 @@ def inline(text, cell, where, ports=("d", "clk", "q", "vdd", "vss")):
     if not found or inside:
         raise RhbdError(f"{where}: the netlist holds no complete .subckt {cell}")
     return "\n".join(out)
+
+
+# ----------------------------------------------------------------------------
+# Reset nets
+# ----------------------------------------------------------------------------
+
+def instances(text, cell, where):
+    """(ports, [(name, model, nets)]) of the X and M lines of .subckt cell, in lower case. The nets
+    of a transistor are drain, gate, source and bulk."""
+    ports, found, inside = None, [], False
+    for line in spice.joined(text):
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell.lower():
+            ports, inside = [word for word in words[2:] if "=" not in word], True
+        elif inside and words[0] == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xm":
+            plain = [word for word in words if "=" not in word]
+            found.append((plain[0], plain[-1], tuple(plain[1:-1])))
+    if ports is None:
+        raise RhbdError(f"{where}: the netlist holds no .subckt {cell}")
+    return ports, found
+
+
+def reset_levels(text, cell, nets, storage, where):
+    """({net: level while RESET_B is high}, nets that gate the data path) of the listed reset nets.
+
+    A reset net must be fed from RESET_B through a chain of plain inverters, each an NMOS to VSS
+    and a PMOS to VDD on one gate and nothing else on the output; any other net is refused,
+    because its level cannot be known from the structure. A reset net gates the data path
+    when it drives the gate of a device whose channel reaches a net that is neither storage,
+    reset nor supply (the data gating buffer's net, rb_d)."""
+    ports, found = instances(text, cell, where)
+    if RESET_PIN not in ports:
+        raise RhbdError(f"{where}: {cell} has no {RESET_PIN.upper()} pin, but its recipe names reset nets")
+    transistors = [(name, MOS[model], nets) for name, model, nets in found if model in MOS and len(nets) == 4]
+    others = [nets for name, model, nets in found if model not in MOS or len(nets) != 4]
+
+    def inverter_input(net):
+        touching = [(kind, nets) for _, kind, nets in transistors if net in (nets[0], nets[2])]
+        gates = {nets[1] for _, nets in touching}
+        pulls = all({nets[0], nets[2]} == {net, SUPPLY[kind]} for kind, nets in touching)
+        if {kind for kind, _ in touching} != {"nmos", "pmos"} or len(gates) != 1 or not pulls \
+                or any(net in nets for nets in others):
+            return None
+        return gates.pop()
+
+    found_levels = {}
+    for net in nets:
+        if net in ports:
+            raise RhbdError(f"{where}: reset net {net} is a pin of {cell}, not an internal net")
+        stages, current = 0, net
+        while current != RESET_PIN:
+            current = inverter_input(current)
+            stages += 1
+            if current is None or stages > len(transistors):
+                raise RhbdError(f"{where}: reset net {net} is not fed from {RESET_PIN.upper()} through inverters, "
+                                f"so the screen does not know its level")
+        found_levels[net] = 1 - stages % 2
+
+    inside = set(storage) | set(nets) | {"vdd", "vss"}
+    gating = tuple(net for net in nets
+                   if any(gate_nets[1] == net and {gate_nets[0], gate_nets[2]} - inside
+                          for _, _, gate_nets in transistors))
+    return found_levels, gating
+
+
+def flop(name, netlist, root=ROOT):
+    """The screen's view of a DICE flip-flop, with the levels of its reset nets read from netlist."""
+    latches, clocks = recipe_nodes(name, root)
+    resets = recipe_resets(name, root)
+    if not resets:
+        return Cell(name, Path(netlist), latches, clocks)
+    where = f"{name} screen"
+    try:
+        text = Path(netlist).read_text()
+    except OSError:
+        raise RhbdError(f"{where}: netlist {netlist} not found") from None
+    storage = [node for latch in latches for node in latch]
+    found, gating = reset_levels(text, name, resets, storage, where)
+    return Cell(name, Path(netlist), latches, clocks, found, gating)
 
 
 # ----------------------------------------------------------------------------
@@ -165,6 +297,17 @@ def screen_runs(cell):
             for after in BEFORE_FALL:
                 runs.append(Run(cell.name, "edge", stored, 1, stored,
                                 (Strike(node, "down" if held[node] else "up"),), after))
+
+    # Reset strikes go last, so the runs that a flop without reset shares keep their order
+    for stored in (0, 1):
+        for clock in (0, 1):
+            for net, level in cell.resets.items():
+                runs.append(Run(cell.name, "reset", stored, clock, stored, (Strike(net, "down" if level else "up"),)))
+    for stored in (0, 1):
+        for net in cell.gating:
+            for before in BEFORE_RISE:
+                strike = Strike(net, "down" if cell.resets[net] else "up")
+                runs.append(Run(cell.name, "gating", stored, 0, 1 - stored, (strike,), rise_after=before))
     return runs
 
 
@@ -178,6 +321,9 @@ def stimulus(run, vdd):
         clock += [(ns(fall), vdd), (ns(fall + EDGE), 0)]
     elif run.clock == 0:
         clock += [(ns(CLOCK_FALL), vdd), (ns(CLOCK_FALL + EDGE), 0)]
+    if run.kind == "gating":
+        rise = STRIKE + run.rise_after
+        clock += [(ns(rise), 0), (ns(rise + EDGE), vdd)]
     data = [(0, vdd * run.stored), (ns(DATA_FLIP), vdd * run.stored), (ns(DATA_FLIP + EDGE), vdd * run.data)]
     return clock, data
 
@@ -212,10 +358,12 @@ def deck(cell, runs, header, body, vdd, folder):
     nodes = sorted({strike.node for run in runs for strike in run.strikes})
     lines = [f"* strikes on {cell.name}, written by rhbd.seu", *header, body,
              f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vclk clk 0 0", "vd d 0 0", f"cload q 0 {LOAD_FF}f"]
+    if RESET_PIN in cell.ports:
+        lines.append(f"v{RESET_PIN} {RESET_PIN} 0 {vdd:g}")
     for node in nodes:
         lines += [f"idown_{node} {node} 0 0", f"iup_{node} 0 {node} 0"]
     lines += fine_steps() + [".option klu method=gear reltol=1e-3", ".control"]
-    saved = " ".join(f"v({node})" for node in ["q", "clk", *cell.storage])
+    saved = " ".join(f"v({node})" for node in ["q", "clk", *cell.settling])
     stop = (STRIKE + WINDOW) * 1e-9
     for index, run in enumerate(runs):
         clock, data = stimulus(run, vdd)
@@ -258,7 +406,8 @@ def read_waveforms(path, names, where):
 
 
 def judge(run, waves, vdd, storage, where):
-    """(upset, settle time in ns after the strike, Q transient width in ns)."""
+    """(upset, settle time in ns after the strike, Q transient width in ns). Upset means that Q
+    ends away from the value the run expects, which for a gating run is a missed capture."""
     band = LEVEL * vdd
     start = STRIKE * 1e-9
     settle = start
@@ -271,30 +420,32 @@ def judge(run, waves, vdd, storage, where):
             settle = max(settle, times[outside[-1] + 1])
     times, values = waves["q"]
     end = values[-1]
-    if abs(end - vdd * run.stored) <= band:
+    if abs(end - vdd * run.expected) <= band:
         upset = False
-    elif abs(end - vdd * (1 - run.stored)) <= band:
+    elif abs(end - vdd * (1 - run.expected)) <= band:
         upset = True
     else:
         raise RhbdError(f"{where}: Q stands at {end:.3f} V at the end of the run")
 
     # Time Q spends on the wrong side of half the supply after the strike, with the
-    # crossings interpolated between time points
+    # crossings interpolated between time points. A gating run is watched from its
+    # rising edge, so its figure holds the clock-to-Q delay.
     half = vdd / 2
     def bad(volts):
-        return (volts - half) * (1 if run.stored else -1)
+        return (volts - half) * (1 if run.expected else -1)
+    watched = run.watch_from * 1e-9
     wrong = 0.0
     for index in range(1, len(times)):
         t0, t1 = times[index - 1], times[index]
-        if t1 <= start:
+        if t1 <= watched:
             continue
         b0, b1 = bad(values[index - 1]), bad(values[index])
         if b0 < 0 and b1 < 0:
-            wrong += t1 - max(t0, start)
+            wrong += t1 - max(t0, watched)
         elif b0 < 0 or b1 < 0:
             crossing = t0 + (t1 - t0) * b0 / (b0 - b1)
             low, high = (t0, crossing) if b0 < 0 else (crossing, t1)
-            wrong += max(0.0, high - max(low, start))
+            wrong += max(0.0, high - max(low, watched))
     return upset, (settle - start) * 1e9, wrong * 1e9
 
 
@@ -349,27 +500,36 @@ def run_cell(cell, runs, header, vdd, folder):
         text = cell.netlist.read_text()
     except OSError:
         raise RhbdError(f"{where}: netlist {cell.netlist} not found") from None
-    body = inline(text, cell.name, where)
+    body = inline(text, cell.name, where, cell.ports)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("run*.txt"):
         old.unlink()
     spice.run(deck(cell, runs, header, body, vdd, folder.resolve()), folder, "screen", where)
-    names = ["q", "clk", *cell.storage]
+    names = ["q", "clk", *cell.settling]
     results = []
     for index, run in enumerate(runs):
         waves = read_waveforms(folder / f"run{index}.txt", names, run.label)
-        results.append(Result(run, *judge(run, waves, vdd, cell.storage, run.label)))
+        results.append(Result(run, *judge(run, waves, vdd, cell.settling, run.label)))
     return results
 
 
+COUNTED = ("storage", "edge", "reset")
+
+
 def count_upsets(results):
-    """Storage nodes upset by any storage or edge strike, each (cell, node) once."""
+    """Storage nodes and reset nets upset by a storage, edge or reset strike, each (cell, node) once."""
     return len({(result.run.cell, strike.node) for result in results if result.upset
-                and result.run.kind in ("storage", "edge") for strike in result.run.strikes})
+                and result.run.kind in COUNTED for strike in result.run.strikes})
+
+
+def missed_captures(results):
+    """(missed, struck) of the gating strikes before the rising edge, which are not counted."""
+    gating = [result for result in results if result.run.kind == "gating"]
+    return sum(result.upset for result in gating), len(gating)
 
 
 def worst_width(results):
-    counted = [result for result in results if result.run.kind in ("storage", "edge")]
+    counted = [result for result in results if result.run.kind in COUNTED]
     if not counted:
         raise RhbdError("no storage strike was run")
     return max(counted, key=lambda result: (result.width_ns, result.run.label))
@@ -381,12 +541,13 @@ def write_csv(results, path, corner):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["corner", "cell", "kind", "node", "sense", "stored", "clock", "data", "fall_after_ns",
-                         "charge_fc", "upset", "settle_ns", "q_wrong_ns"])
+                         "rise_after_ns", "charge_fc", "upset", "settle_ns", "q_wrong_ns"])
         for result in results:
             run = result.run
             for strike in run.strikes:
                 writer.writerow([corner, run.cell, run.kind, strike.node, strike.sense, run.stored, run.clock,
-                                 run.data, "" if run.fall_after is None else run.fall_after, strike.charge_fc,
+                                 run.data, "" if run.fall_after is None else run.fall_after,
+                                 "" if run.rise_after is None else run.rise_after, strike.charge_fc,
                                  int(result.upset), f"{result.settle_ns:.3f}", f"{result.width_ns:.3f}"])
     return path
 
@@ -396,11 +557,13 @@ def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(prog="python -m rhbd.seu", description="1000 fC screen of the DICE flip-flops")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--netlist", action="append", default=[], metavar="PATH",
-                        help="extracted netlist of each further cell, in order (under signoff, "
-                             "$SIGNOFF_NETLIST holds the first cell)")
+                        help="netlist of each cell, in order; the first cell's may be left out, and is then "
+                             "$SIGNOFF_NETLIST under signoff, else build/extracted/CELL.spice")
     parser.add_argument("--corner", action="append", metavar="NAME",
                         help="a corner of the locked limits file, outside signoff; may be given again (default: tt)")
     parser.add_argument("--folder", metavar="DIR", help="run folders (default: $SIGNOFF_DIR, else build/seu/CORNER)")
+    parser.add_argument("--tables", metavar="DIR", default=str(ROOT / "build" / "study"),
+                        help="folder of the screen tables (default: build/study)")
     args = parser.parse_args(argv)
     try:
         if environment.get("SIGNOFF_HEADER"):
@@ -410,11 +573,11 @@ def main(argv=None, environment=None):
         netlists = [Path(path) for path in args.netlist]
         if environment.get("SIGNOFF_NETLIST"):
             netlists.insert(0, Path(environment["SIGNOFF_NETLIST"]))
-        else:
+        elif len(netlists) < len(args.cells):
             netlists.insert(0, ROOT / "build" / "extracted" / f"{args.cells[0]}.spice")
         if len(netlists) != len(args.cells):
             raise RhbdError(f"{len(args.cells)} cells but {len(netlists)} netlists")
-        cells = [Cell(name, path, *recipe_nodes(name)) for name, path in zip(args.cells, netlists)]
+        cells = [flop(name, path) for name, path in zip(args.cells, netlists)]
         tasks = [(cell, corner, header) for corner, header in chosen for cell in cells]
         workers = max(1, min(len(tasks), len(os.sched_getaffinity(0))))
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -426,7 +589,7 @@ def main(argv=None, environment=None):
         by_corner = {}
         for (cell, corner, _), results in zip(tasks, found):
             by_corner.setdefault(corner.name, []).extend(results)
-        tables = [write_csv(results, ROOT / "build" / "study" / f"screen_{name}.csv", name)
+        tables = [write_csv(results, Path(args.tables) / f"screen_{name}.csv", name)
                   for name, results in by_corner.items()]
     except RhbdError as error:
         print(f"rhbd.seu: {error}", file=sys.stderr)
@@ -435,9 +598,16 @@ def main(argv=None, environment=None):
     # Lines other than the figures carry no equals sign, because signoff reads every such line
     for name, results in by_corner.items():
         for result in results:
-            verdict = "UPSET" if result.upset else "held"
+            if result.run.kind == "gating":
+                verdict = "missed the capture" if result.upset else "captured"
+            else:
+                verdict = "UPSET" if result.upset else "held"
             print(f"# {name} {result.run.label}: {verdict}, settled {result.settle_ns:.2f} ns, "
                   f"Q wrong {result.width_ns:.3f} ns")
+        missed, gating = missed_captures(results)
+        if gating:
+            print(f"# {name}: {missed} of {gating} strikes on the data gating before the rising edge missed "
+                  f"the capture, not counted")
     print(f"# tables: {', '.join(str(table) for table in tables)}")
     if len(by_corner) == 1:
         (results,) = by_corner.values()

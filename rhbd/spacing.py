@@ -225,6 +225,18 @@ def least_pair(records):
     return min(values)
 
 
+def least_held(tables, held):
+    """The pair record of least spacing over the cells of tables ({cell: records}) that the pair
+    rule holds; equal spacings go to the first in cell, node and type order."""
+    chosen = [record for cell, records in tables.items() if cell in held
+              for record in records if record["kind"] == "pair"]
+    if not chosen:
+        raise RhbdError(f"none of {', '.join(tables) or 'the cells'} is a separation-topology cell with a "
+                        f"measured pair, so no least pair spacing can be given")
+    return min(chosen, key=lambda record: (record["um"], record["cell"], record["first"], record["second"],
+                                           record["first_type"]))
+
+
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
@@ -276,40 +288,45 @@ def write_csv(records, path):
     return path
 
 
-def main(argv=None):
+def main(argv=None, root=ROOT, rules=None):
     parser = argparse.ArgumentParser(prog="python -m rhbd.spacing",
-                                     description="drain spacing of sensitive node pairs, measured on the GDS")
+                                     description="drain spacing of sensitive node pairs, measured on the GDS; "
+                                                 "prints the least pair spacing over the separation-topology "
+                                                 "cells among them")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--build", metavar="DIR", default="build", help="build folder (default: build)")
-    parser.add_argument("--figure", metavar="CELL", help="cell whose least pair spacing is printed "
-                                                         "(default: the first)")
-    parser.add_argument("--netlist", metavar="PATH", help="an extracted netlist of that cell, whose nets must "
+    parser.add_argument("--netlist", metavar="PATH", help="an extracted netlist of the first cell, whose nets must "
                                                           "name every measured node (default: $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
     extracted = args.netlist or os.environ.get("SIGNOFF_NETLIST")
     build = Path(args.build)
-    figure = args.figure or args.cells[0]
     try:
-        if figure not in args.cells:
-            raise RhbdError(f"--figure {figure} is not one of the cells measured")
-        rules = rule_table.load()
-        least_um = None
+        rules = rules or rule_table.load()
+        held = rules["topology"]["separation_cells"]
+        if not isinstance(held, list) or not all(isinstance(cell, str) for cell in held):
+            raise RhbdError(f"rule table {rules.source}: topology.separation_cells must be a list of names")
+        tables = {}
         for cell in dict.fromkeys(args.cells):
-            folder = ROOT / "cells" / cell
-            rule = rules.pair_spacing if cell in rules["topology"]["separation_cells"] else None
+            folder = Path(root) / "cells" / cell
+            rule = rules.pair_spacing if cell in held else None
             records = measure(cell, build / "gds" / f"{cell}.gds", folder / f"{cell}.spice",
                               folder / "cell.toml", rule)
             path = write_csv(records, build / "study" / f"spacing_{cell}.csv")
             print(f"# {cell}: {len(records)} spacings in {path}")
-            if cell == figure:
-                least_um = least_pair(records)
-                if extracted:
-                    count = cross_check(extracted, cell, records)
-                    print(f"# {cell}: {count} nodes found in {extracted}")
+            if cell == args.cells[0] and extracted:
+                count = cross_check(extracted, cell, records)
+                print(f"# {cell}: {count} nodes found in {extracted}")
+            tables[cell] = records
+        least = least_held(tables, held)
     except RhbdError as error:
         print(f"rhbd.spacing: {error}", file=sys.stderr)
         return 1
-    print(f"min_pair_um = {least_um:.3f}")
+    left = [cell for cell in held if cell not in tables]
+    if left:
+        print(f"# separation-topology cells not given, so not in the figure: {', '.join(left)}")
+    print(f"# least pair spacing of the separation-topology cells: {least['cell']} {least['first']}/"
+          f"{least['second']}, {least['first_type'].upper()} drains")
+    print(f"min_pair_um = {least['um']:.3f}")
     return 0
 
 

@@ -2,6 +2,7 @@
 # test_seu.py  strike engine and single-strike screen
 # ----------------------------------------------------------------------------
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -232,3 +233,217 @@ def test_upsets_count_each_storage_node_once_and_leave_clock_nodes_out():
                result("clk_n", True, 8.0, kind="clock"), result("mn1", True, 8.0, cell="rhbd_dffdicecom_x1")]
     assert seu.count_upsets(results) == 2
     assert seu.count_upsets(results[2:4]) == 0
+
+
+# ----------------------------------------------------------------------------
+# Flip-flop with asynchronous reset
+# ----------------------------------------------------------------------------
+
+RESET_FLOP = "rhbd_dffdicer_x1"
+RESET_CASE = Path(__file__).resolve().parent / "cases" / "reset_screen"
+RESET_SCHEMATIC = ROOT / "cells" / RESET_FLOP / f"{RESET_FLOP}.spice"
+
+
+def reset_cell(netlist=RESET_SCHEMATIC):
+    return seu.flop(RESET_FLOP, netlist, RESET_CASE)
+
+
+def test_reset_nets_take_their_level_from_the_schematic():
+    cell = reset_cell()
+    assert cell.resets == {"rst_a": 0, "rst_b": 0, "rb_n": 0, "rb_d": 1}
+    assert cell.gating == ("rb_d",)
+    assert cell.ports == ("d", "clk", "reset_b", "q", "vdd", "vss")
+
+
+def test_flop_with_reset_keeps_the_runs_of_the_plain_flop_first():
+    plain = [(run.kind, run.strikes, run.stored, run.clock, run.data, run.fall_after)
+             for run in seu.screen_runs(flop_cell())]
+    runs = seu.screen_runs(reset_cell())
+    assert [(run.kind, run.strikes, run.stored, run.clock, run.data, run.fall_after)
+            for run in runs[:len(plain)]] == plain
+    assert {run.kind for run in runs[len(plain):]} == {"reset", "gating"}
+
+
+def test_reset_nets_are_struck_in_all_four_conditions_against_their_level():
+    cell = reset_cell()
+    reset = [run for run in seu.screen_runs(cell) if run.kind == "reset"]
+    assert len(reset) == 4 * 4
+    for net, level in cell.resets.items():
+        struck = [run for run in reset if run.strikes[0].node == net]
+        assert {(run.stored, run.clock) for run in struck} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+        assert all(run.data == run.stored and run.strikes[0].sense == ("down" if level else "up")
+                   and run.strikes[0].charge_fc == 1000.0 for run in struck)
+
+
+def test_data_gating_is_struck_before_the_rising_edge_with_d_opposite():
+    gating = [run for run in seu.screen_runs(reset_cell()) if run.kind == "gating"]
+    assert sorted((run.stored, run.rise_after) for run in gating) == [(0, 0.1), (0, 0.3), (1, 0.1), (1, 0.3)]
+    assert all(run.strikes == (seu.Strike("rb_d", "down"),) and run.clock == 0 and run.data == 1 - run.stored
+               and run.expected == run.data for run in gating)
+    clock, _ = seu.stimulus(gating[0], VDD)
+    rise = seu.STRIKE + 0.1
+    assert [(round(time * 1e9, 6), volts) for time, volts in clock[-2:]] == \
+        [(round(rise, 6), 0), (round(rise + seu.EDGE, 6), VDD)]
+
+
+def test_reset_pin_is_held_at_the_supply_only_in_a_flop_that_has_it(tmp_path):
+    def deck(cell):
+        text = cell.netlist.read_text()
+        return seu.deck(cell, seu.screen_runs(cell)[:1], [], seu.inline(text, cell.name, "here", cell.ports),
+                        VDD, tmp_path)
+    assert f"vreset_b reset_b 0 {VDD:g}" in deck(reset_cell()).splitlines()
+    assert "reset_b" not in deck(flop_cell())
+
+
+CHAIN = """.subckt chain D CLK RESET_B Q VDD VSS
+XN_r1 r1 RESET_B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XP_r1 r1 RESET_B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XN_r2 VSS r1 r2 VSS sg13_lv_nmos w=0.74u l=0.13u
+XP_r2 VDD r1 r2 VDD sg13_lv_pmos w=1.12u l=0.13u
+XN_r3 r3 r2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XP_r3 r3 r2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XN_g g D g_s VSS sg13_lv_nmos w=0.74u l=0.13u
+XN_g_r g_s r2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XP_g g D VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XP_g_r g r2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XN_pull s1 r1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XN_x x r2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XP_x x r2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XN_x_load x s1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XN_l1 l1 l2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XP_l1 l1 l2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XN_l2 l2 l1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XP_l2 l2 l1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XN_k k RESET_B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XP_k k RESET_B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+Xbuf k y VDD VSS other_cell
+.ends chain
+"""
+
+
+def test_levels_follow_the_inverter_chain_in_either_terminal_order():
+    levels, gating = seu.reset_levels(CHAIN, "chain", ["r1", "r2", "r3"], ["s1"], "here")
+    assert levels == {"r1": 0, "r2": 1, "r3": 0}
+    assert gating == ("r2",)
+
+
+@pytest.mark.parametrize("net", ["g", "x", "l1", "k", "none"])
+def test_reset_net_of_unknown_level_fails(net):
+    with pytest.raises(RhbdError, match=f"reset net {net} is not fed from RESET_B through inverters"):
+        seu.reset_levels(CHAIN, "chain", [net], ["s1"], "here")
+
+
+def test_reset_pin_itself_is_not_a_reset_net():
+    with pytest.raises(RhbdError, match="reset net reset_b is a pin of chain"):
+        seu.reset_levels(CHAIN, "chain", ["reset_b"], [], "here")
+
+
+def test_reset_nets_of_a_flop_without_reset_pin_fail():
+    text = (ROOT / "cells" / FLOP / f"{FLOP}.spice").read_text()
+    with pytest.raises(RhbdError, match="has no RESET_B pin"):
+        seu.reset_levels(text, FLOP, ["d_n"], [], "here")
+
+
+def test_flop_with_reset_pin_and_no_reset_nets_in_its_recipe_fails():
+    plain = seu.Cell(RESET_FLOP, RESET_SCHEMATIC, *seu.recipe_nodes(RESET_FLOP, RESET_CASE))
+    with pytest.raises(RhbdError, match="not D CLK Q VDD VSS"):
+        seu.inline(RESET_SCHEMATIC.read_text(), RESET_FLOP, "here", plain.ports)
+
+
+@pytest.mark.parametrize("resets, message", [
+    ('"rst_a"', "list of distinct net names"),
+    ('["rst_a", "RST_A"]', "list of distinct net names"),
+    ('["rst_a", 3]', "list of distinct net names"),
+    ('["rst_a", "mn2"]', "names mn2 both as a reset net and as a storage or clock node"),
+])
+def test_garbled_reset_list_fails(tmp_path, resets, message):
+    folder = tmp_path / "cells" / "case"
+    folder.mkdir(parents=True)
+    (folder / "cell.toml").write_text('[sensitive]\nlatches = [["mn1", "mn2", "mn3", "mn4"], '
+                                      '["sn1", "sn2", "sn3", "sn4"]]\nclocks = ["clk_n"]\n'
+                                      f"resets = {resets}\n")
+    with pytest.raises(RhbdError, match=message):
+        seu.recipe_resets("case", tmp_path)
+
+
+def chosen(cell, kind, node, stored, clocks=(0, 1), rise=None):
+    return [run for run in seu.screen_runs(cell) if run.kind == kind and run.strikes[0].node == node
+            and run.stored == stored and run.clock in clocks and run.rise_after == rise]
+
+
+def test_one_strike_on_each_reset_net_holds_a_stored_one(tmp_path):
+    cell = reset_cell()
+    runs = [run for net in cell.resets for run in chosen(cell, "reset", net, 1)]
+    results = seu.run_cell(cell, runs, HEADER, VDD, tmp_path)
+    assert len(results) == 8 and seu.count_upsets(results) == 0
+
+
+def test_reset_net_reaching_both_nodes_of_a_pair_is_counted(tmp_path):
+    netlist = tmp_path / f"{RESET_FLOP}.spice"
+    netlist.write_text(RESET_SCHEMATIC.read_text())
+    done = subprocess.run(["patch", "-s", str(netlist), str(RESET_CASE / "shared_reset.patch")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    cell = reset_cell(netlist)
+    runs = chosen(cell, "reset", "rst_a", 1) + chosen(cell, "reset", "rst_b", 1, (1,))
+    results = seu.run_cell(cell, runs, HEADER, VDD, tmp_path / "runs")
+    assert [result.upset for result in results] == [True, True, False]
+    assert seu.count_upsets(results) == 1
+
+
+def test_data_gating_strike_before_the_edge_is_reported_and_not_counted(tmp_path):
+    cell = reset_cell()
+    runs = chosen(cell, "gating", "rb_d", 0, (0,), 0.1) + chosen(cell, "gating", "rb_d", 1, (0,), 0.1)
+    results = seu.run_cell(cell, runs, HEADER, VDD, tmp_path)
+
+    # With Q = 0 the strike writes the reset value over D = 1; with Q = 1 it writes D's own value
+    assert [result.upset for result in results] == [True, False]
+    assert 0.0 < results[1].width_ns < 0.5 and results[0].width_ns > 5.0
+    assert seu.count_upsets(results) == 0 and seu.missed_captures(results) == (1, 2)
+
+
+def gating_waves(q_end, edge_ns=2.6):
+    """Waveforms of a gating run from Q = 0 with D = 1, Q rising 0.15 ns after the edge unless q_end is 0."""
+    times = [index * 0.05 for index in range(211)]
+    def q(t):
+        return VDD * q_end if t >= edge_ns + 0.15 else 0.0
+    columns = {"q": q, "clk": lambda t: VDD, "mn1": lambda t: VDD, "mn2": lambda t: 0.0}
+    return {name: ([t * 1e-9 for t in times], [columns[name](t) for t in times]) for name in NAMES}
+
+
+def test_gating_run_expects_d_and_counts_q_from_the_edge():
+    run = seu.Run(RESET_FLOP, "gating", 0, 0, 1, (seu.Strike("rb_d", "down"),), rise_after=0.1)
+    upset, _, width = seu.judge(run, gating_waves(1), VDD, ["mn1", "mn2"], "here")
+    assert not upset and width == pytest.approx(0.125)
+    upset, _, width = seu.judge(run, gating_waves(0), VDD, ["mn1", "mn2"], "here")
+    assert upset and width == pytest.approx(10.5 - 2.6)
+
+
+def test_reset_strikes_count_and_gating_strikes_do_not():
+    results = [result("rst_a", True, 8.0, kind="reset", cell=RESET_FLOP),
+               result("rst_a", True, 8.0, kind="reset", cell=RESET_FLOP),
+               result("rb_d", True, 8.0, kind="gating", cell=RESET_FLOP),
+               result("mn1", False, 0.3, cell=RESET_FLOP)]
+    assert seu.count_upsets(results) == 1
+    assert seu.count_upsets(results[2:]) == 0
+    assert seu.missed_captures(results) == (1, 1)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_widest_transient_takes_reset_strikes_and_leaves_gating_out(order):
+    found = [result("mn1", False, 0.2, cell=RESET_FLOP), result("rst_a", False, 0.6, kind="reset", cell=RESET_FLOP),
+             result("rb_d", True, 7.9, kind="gating", cell=RESET_FLOP)]
+    assert seu.worst_width([found[index] for index in order]).width_ns == 0.6
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def test_netlist_of_the_first_cell_can_be_given(tmp_path, capsys):
+    argv = [FLOP, "--netlist", str(tmp_path / "none.spice"), "--folder", str(tmp_path), "--tables", str(tmp_path)]
+    assert seu.main(argv, environment={}) == 1
+    assert f"netlist {tmp_path / 'none.spice'} not found" in capsys.readouterr().err
+    assert seu.main(argv + ["--netlist", str(tmp_path / "other.spice")], environment={}) == 1
+    assert "1 cells but 2 netlists" in capsys.readouterr().err
+    assert not list(tmp_path.glob("screen_*.csv"))

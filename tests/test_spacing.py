@@ -2,6 +2,7 @@
 # test_spacing.py  drain spacing measured on the GDS
 # ----------------------------------------------------------------------------
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -12,7 +13,8 @@ from rhbd.layout import generate
 
 RULE  = 2.5
 CELL  = "case_dice_metal2"
-FLIPFLOPS = 'flipflop_cells  = ["rhbd_dffdice_x1", "rhbd_dffdicecom_x1"]'
+PULL  = "case_dice_pull"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def box(x0, x1):
@@ -85,6 +87,34 @@ def test_no_pair_measured_fails():
         spacing.least_pair([])
 
 
+@pytest.mark.parametrize("gap, meets", [(2.49, False), (2.51, True)])
+def test_pull_device_drain_on_a_node_counts_as_its_drain(gap, meets):
+    storage, pull = box(0, 0.5), box(10.0, 10.5)
+    drains = {"mn1": {"nmos": [storage, pull]}, "mn3": {"nmos": [box(10.5 + gap, 11.0 + gap)]}}
+    (record,) = spacing.rows("case", drains, [("mn1", "mn3")], [], RULE)
+    assert record["um"] == pytest.approx(gap) and record["meets"] is meets
+    assert spacing.least_held({"case": [record]}, ["case"])["um"] == pytest.approx(gap)
+
+
+def pair_records(cell, nmos, pmos):
+    drains = {"a": {"nmos": [box(0, 0.5)], "pmos": [box(0, 0.5)]},
+              "b": {"nmos": [box(0.5 + nmos, 1.0 + nmos)], "pmos": [box(0.5 + pmos, 1.0 + pmos)]}}
+    return spacing.rows(cell, drains, [("a", "b")], [], RULE)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_least_over_the_separation_cells_is_picked_in_either_order(order):
+    found = [("first", 3.9, 3.94), ("second", 4.1, 2.8), ("reference", 1.07, 1.07)]
+    tables = {found[index][0]: pair_records(*found[index]) for index in order}
+    least = spacing.least_held(tables, ["first", "second"])
+    assert (least["cell"], least["first_type"]) == ("second", "pmos") and least["um"] == pytest.approx(2.8)
+
+
+def test_least_without_a_separation_cell_fails():
+    with pytest.raises(RhbdError, match="none of reference is a separation-topology cell"):
+        spacing.least_held({"reference": pair_records("reference", 1.07, 1.07)}, ["first"])
+
+
 # ----------------------------------------------------------------------------
 # A generated cell, its layout and its schematic
 # ----------------------------------------------------------------------------
@@ -98,12 +128,18 @@ def cell(tmp_path_factory):
     recipe = folder / "cell.toml"
     recipe.write_text(recipe.read_text() + '\n[sensitive]\npairs   = [["n1", "n3"], ["n2", "n4"]]\n'
                       'latches = [["n1", "n2", "n3", "n4"]]\n')
+    shutil.copytree(CASES / "reset_screen" / PULL, root / "cells" / PULL)
     table = root / "rhbd.toml"
-    text = (ROOT / "rules" / "rhbd.toml").read_text()
-    assert FLIPFLOPS in text, "test set-up: the rule table's flip-flop list has changed"
-    table.write_text(text.replace(FLIPFLOPS, f'flipflop_cells  = ["rhbd_dffdice_x1", "rhbd_dffdicecom_x1", "{CELL}"]'))
+    table.write_text(listed((ROOT / "rules" / "rhbd.toml").read_text(), "flipflop_cells", [CELL, PULL]))
     paths = generate(CELL, root=root, build=root / "build", rules=rules.load(table))
     return root, paths
+
+
+def listed(text, key, cells):
+    """The rule table's text with cells put in front of the list named key."""
+    pattern = re.compile(rf"^({key}\s*=\s*\[)", re.MULTILINE)
+    assert len(pattern.findall(text)) == 1, f"test set-up: the rule table has no single list {key}"
+    return pattern.sub(lambda match: match[1] + "".join(f'"{cell}", ' for cell in cells), text)
 
 
 def measured(root, gds=None, schematic=None):
@@ -167,3 +203,75 @@ def test_layout_without_the_cell_fails(cell, tmp_path):
     with pytest.raises(RhbdError, match="has no cell nocell"):
         spacing.measure("nocell", paths["gds"], root / "cells" / CELL / f"{CELL}.spice",
                         root / "cells" / CELL / "cell.toml", RULE)
+
+
+# ----------------------------------------------------------------------------
+# The bench over several cells
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def pull_cell(cell):
+    """A second generated cell whose reset pull drain on n1 stands beside the NMOS drain of n3."""
+    root, _ = cell
+    generate(PULL, root=root, build=root / "build", rules=rules.load(root / "rhbd.toml"))
+    return root
+
+
+def bench(root, cells, separation, capsys, build=None):
+    table = root / f"rules_{'_'.join(separation)}.toml"
+    table.write_text(listed((root / "rhbd.toml").read_text(), "separation_cells", separation))
+    code = spacing.main([*cells, "--build", str(build or root / "build")], root=root, rules=rules.load(table))
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def test_drawn_pull_drain_sets_the_pair_spacing(pull_cell):
+    folder = pull_cell / "cells" / PULL
+    records = spacing.measure(PULL, pull_cell / "build" / "gds" / f"{PULL}.gds", folder / f"{PULL}.spice",
+                              folder / "cell.toml", RULE)
+    plain = measured(pull_cell)
+    (near,) = [record for record in records if record["kind"] == "pair" and record["first"] == "n1"
+               and record["first_type"] == "nmos"]
+    (far,) = [record for record in plain if record["kind"] == "pair" and record["first"] == "n1"
+              and record["first_type"] == "nmos"]
+    assert near["um"] < 1.0 < 2.0 < far["um"] and near["meets"] is False
+    assert spacing.least_pair(records) == near["um"]
+    listed_pairs = json.loads((pull_cell / "build" / "cells" / f"{PULL}.json").read_text())["spacing"]["pairs"]
+    (entry,) = [entry for entry in listed_pairs if entry["pair"] == ["n1", "n3"]]
+    assert abs(entry["nmos_um"] - near["um"]) <= 0.02
+
+
+@pytest.mark.parametrize("cells", [[CELL, PULL], [PULL, CELL]])
+def test_bench_prints_the_least_over_the_separation_cells(pull_cell, capsys, cells):
+    code, out, _ = bench(pull_cell, cells, [CELL, PULL], capsys)
+    near = spacing.least_pair(spacing.measure(PULL, pull_cell / "build" / "gds" / f"{PULL}.gds",
+                                              pull_cell / "cells" / PULL / f"{PULL}.spice",
+                                              pull_cell / "cells" / PULL / "cell.toml", RULE))
+    assert code == 0
+    assert f"# least pair spacing of the separation-topology cells: {PULL} n1/n3, NMOS drains" in out
+    assert out.splitlines()[-1] == f"min_pair_um = {near:.3f}"
+
+
+def test_bench_leaves_out_a_cell_the_rule_does_not_hold(pull_cell, capsys):
+    code, out, _ = bench(pull_cell, [PULL, CELL], [CELL], capsys)
+    assert code == 0
+    assert out.splitlines()[-1] == f"min_pair_um = {spacing.least_pair(measured(pull_cell)):.3f}"
+    assert f"least pair spacing of the separation-topology cells: {CELL} " in out
+
+
+def test_bench_names_the_separation_cells_it_was_not_given(pull_cell, capsys):
+    code, out, _ = bench(pull_cell, [CELL], [CELL, PULL], capsys)
+    assert code == 0 and f"not in the figure: {PULL}" in out
+
+
+def test_bench_with_a_cell_missing_from_the_gds_folder_fails(pull_cell, tmp_path, capsys):
+    (tmp_path / "gds").mkdir()
+    shutil.copy(pull_cell / "build" / "gds" / f"{CELL}.gds", tmp_path / "gds")
+    code, out, err = bench(pull_cell, [CELL, PULL], [CELL, PULL], capsys, build=tmp_path)
+    assert code == 1 and "min_pair_um" not in out
+    assert f"{PULL}: layout {tmp_path / 'gds' / f'{PULL}.gds'} not found" in err
+
+
+def test_bench_without_a_separation_cell_fails(pull_cell, capsys):
+    code, out, err = bench(pull_cell, [CELL], [PULL], capsys)
+    assert code == 1 and "min_pair_um" not in out and "is a separation-topology cell" in err
