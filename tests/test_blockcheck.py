@@ -247,14 +247,14 @@ def test_instance_named_twice_fails(netlist, capsys):
 
 
 def test_garbled_separation_cells_fail(rule_copy, capsys):
-    rules = rule_copy('separation_cells     = ["rhbd_dffdice_x1"]', 'separation_cells     = "rhbd_dffdice_x1"')
+    rules = rule_copy('separation_cells     = ["rhbd_dffdice_x1", "rhbd_dffdicer_x1"]', 'separation_cells     = "rhbd_dffdice_x1"')
     code, out, err = run(ROUTED, capsys, rules=rules)
     assert code == 1
     assert "topology.separation_cells must be a list of names" in err
 
 
 def test_rule_table_decides_the_separation_cells(rule_copy, capsys):
-    rules = rule_copy('separation_cells     = ["rhbd_dffdice_x1"]', "separation_cells     = []")
+    rules = rule_copy('separation_cells     = ["rhbd_dffdice_x1", "rhbd_dffdicer_x1"]', "separation_cells     = []")
     code, out, err = run(ROUTED, capsys, rules=rules)
     assert code == 1
     assert "3 flip-flops are neither named" in err

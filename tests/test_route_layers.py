@@ -13,7 +13,7 @@ from rhbd.layout import generate, route
 from rhbd.layout.draw import Drawing
 from rhbd.layout.place import GRID
 
-FLIPFLOPS = 'flipflop_cells  = ["rhbd_dffdice_x1", "rhbd_dffdicecom_x1"]'
+FLIPFLOPS = 'flipflop_cells  = ["rhbd_dffdice_x1", "rhbd_dffdicecom_x1", "rhbd_dffdicer_x1"]'
 TWO_LAYERS = '\n[route]\nlayers = ["Metal1", "Metal2"]\n'
 
 
