@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import bisect
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -15,6 +16,9 @@ POINT = (0.0966, 0.0234)
 # data and clock transition of every setup and hold figure
 CONSTRAINT_POINT = (0.0966, 0.0966)
 CONSTRAINTS = (("setup_rising", "setup"), ("hold_rising", "hold"))
+# recovery and removal hold only the release edge's table
+RELEASES = (("recovery_rising", "recovery"), ("removal_rising", "removal"))
+ASYNCHRONOUS = {"clear": "fall", "preset": "rise"}
 KIT_LIBERTY = Path("libs.ref/sg13g2_stdcell/lib")
 PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
@@ -41,18 +45,32 @@ def lookup(group, where, point=POINT):
     if len(values) != len(rows) or any(len(row) != len(columns) for row in values):
         raise RhbdError(f"{where}: table {group.kind} does not match its indices")
 
-    def bracket(index, value):
-        if not index[0] <= value <= index[-1]:
-            raise RhbdError(f"{where}: {value} lies outside the {group.kind} index")
-        high = min(max(bisect.bisect_left(index, value), 1), len(index) - 1)
-        low = high - 1
-        return low, high, (value - index[low]) / (index[high] - index[low])
-
-    r0, r1, fr = bracket(rows, point[0])
-    c0, c1, fc = bracket(columns, point[1])
+    r0, r1, fr = _bracket(rows, point[0], where, group.kind)
+    c0, c1, fc = _bracket(columns, point[1], where, group.kind)
     top = values[r0][c0] * (1 - fc) + values[r0][c1] * fc
     bottom = values[r1][c0] * (1 - fc) + values[r1][c1] * fc
     return top * (1 - fr) + bottom * fr
+
+
+def _bracket(index, value, where, kind):
+    if not index[0] <= value <= index[-1]:
+        raise RhbdError(f"{where}: {value} lies outside the {kind} index")
+    high = min(max(bisect.bisect_left(index, value), 1), len(index) - 1)
+    low = high - 1
+    return low, high, (value - index[low]) / (index[high] - index[low])
+
+
+def lookup_line(group, where, value):
+    """Linear value of a 1-D table at a point; a point outside the index is an error."""
+    try:
+        index = _numbers(group.complex["index_1"][0][0])
+        values = _numbers(group.complex["values"][0][0])
+    except (KeyError, IndexError, ValueError):
+        raise RhbdError(f"{where}: table {group.kind} is garbled") from None
+    if len(values) != len(index) or len(group.complex["values"][0]) != 1 or len(index) < 2:
+        raise RhbdError(f"{where}: table {group.kind} does not match its index")
+    low, high, share = _bracket(index, value, where, group.kind)
+    return values[low] * (1 - share) + values[high] * share
 
 
 def agree(name, ours, kit, tolerance):
@@ -65,6 +83,18 @@ def agree(name, ours, kit, tolerance):
         raise RhbdError(f"{name}: {ours:.4g} against the kit's {kit:.4g}, {error:+.1%} "
                         f"(tolerance {tolerance:.0%})")
     return error
+
+
+def agree_signed(name, ours, kit, tolerance, floor):
+    """Refuse a constraint, which may be negative, more than tolerance of the kit's size or floor (same unit) away."""
+    for value in (ours, kit):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise RhbdError(f"{name}: {value!r} is not a figure")
+    allowed = max(tolerance * abs(kit), floor)
+    if abs(ours - kit) > allowed:
+        raise RhbdError(f"{name}: {ours:.4g} against the kit's {kit:.4g}, {ours - kit:+.4g} "
+                        f"(allowed {allowed:.4g})")
+    return ours - kit
 
 
 def _single(parent, kind, where):
@@ -97,6 +127,22 @@ def figures(cell_group):
             for group, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
                 value = lookup(_single(groups[0], group, where), where, CONSTRAINT_POINT)
                 result[f"{name} {label} to {related}, {name} {edge} (ps)"] = value * 1000
+        for timing_type, label in RELEASES:
+            groups = [timing for timing in pins[name].children("timing")
+                      if timing.attributes.get("timing_type") == timing_type]
+            if not groups:
+                continue
+            where = f"{cell} {label} of {name}"
+            if len(groups) != 1:
+                raise RhbdError(f"{where}: expected one {timing_type} group, found {len(groups)}")
+            related = groups[0].attributes.get("related_pin")
+            tables = [(group, edge) for group, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall"))
+                      if groups[0].children(group)]
+            if not tables:
+                raise RhbdError(f"{where}: no rise_constraint or fall_constraint")
+            for group, edge in tables:
+                value = lookup(_single(groups[0], group, where), where, CONSTRAINT_POINT)
+                result[f"{name} {label} to {related}, {name} {edge} (ps)"] = value * 1000
     outputs = sorted(name for name, pin in pins.items() if pin.attributes.get("direction") == "output")
     for output in outputs:
         timings = {timing.attributes.get("related_pin"): timing for timing in pins[output].children("timing")}
@@ -115,6 +161,14 @@ def figures(cell_group):
         energy = sum(lookup(_single(powers[first], group, where), where)
                      for group in ("rise_power", "fall_power"))
         result[f"{first} to {output} rise plus fall energy (fJ)"] = energy * 1000
+        for timing in pins[output].children("timing"):
+            edge = ASYNCHRONOUS.get(timing.attributes.get("timing_type"))
+            if edge is None:
+                continue
+            related = timing.attributes.get("related_pin")
+            where = f"{cell} arc {related} to {output}"
+            for group, label in ((f"cell_{edge}", f"{edge} delay"), (f"{edge}_transition", f"{edge} transition")):
+                result[f"{related} to {output} {label} (ps)"] = lookup(_single(timing, group, where), where) * 1000
     return result
 
 
@@ -123,8 +177,20 @@ def library_cells(path):
 
 
 def kit_matches(root=ROOT):
+    """{cell: kit cell} of the library's cells whose recipes name a kit match.
+
+    A cell folder that the sign-off configuration does not list yet is built nowhere, so it stays out."""
+    path = Path(root) / "signoff" / "rhbd.toml"
+    try:
+        listed = tomllib.loads(path.read_text())["library"]["cells"]
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise RhbdError(f"the library's cells cannot be read from {path} ({error})") from None
+    if not isinstance(listed, list) or not all(isinstance(cell, str) for cell in listed):
+        raise RhbdError(f"the library's cells in {path} are not a list of names")
     matches = {}
     for recipe in sorted((Path(root) / "cells").glob("*/cell.toml")):
+        if recipe.parent.name not in listed:
+            continue
         with open(recipe, "rb") as handle:
             head = tomllib.load(handle).get("cell", {})
         if head.get("kit_match"):

@@ -16,6 +16,8 @@ SENSES = ("positive_unate", "negative_unate", "non_unate")
 TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|(\\\n)|([{}();:,])|([^\s{}();:,"]+))', re.S)
 RECORD_KEYS = ("cell", "corner", "vdd", "temp", "index_transition_ns", "index_load_pf",
                "inputs", "outputs", "arcs", "leakage")
+CLEAR = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
+RELEASES = ("recovery_rising", "removal_rising")
 
 
 def corner_name(corner):
@@ -164,7 +166,7 @@ def _grid(record, what, table, size):
 # Writing
 # ----------------------------------------------------------------------------
 
-def _header(name, corner, index, constraints=None):
+def _header(name, corner, index, constraints=None, pulse=False):
     transitions, loads = index
     return [
         f"/* {name}: written by rhbd.liberty from the rhbd.characterise records. Do not edit. */",
@@ -216,7 +218,8 @@ def _header(name, corner, index, constraints=None):
         f'    index_1 ("{_row(transitions)}");',
         f'    index_2 ("{_row(loads)}");',
         "  }",
-    ] + (_sequential_templates(transitions, constraints) if constraints else [])
+    ] + (_sequential_templates(transitions, constraints) if constraints else []) + \
+        (_pulse_template(constraints) if pulse else [])
 
 
 def _sequential_templates(transitions, constraints):
@@ -230,6 +233,15 @@ def _sequential_templates(transitions, constraints):
         "    variable_2 : constrained_pin_transition;",
         f'    index_1 ("{_row(constraints)}");',
         f'    index_2 ("{_row(constraints)}");',
+        "  }",
+    ]
+
+
+def _pulse_template(constraints):
+    return [
+        f"  lu_table_template (pulse_{len(constraints)}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        f'    index_1 ("{_row(constraints)}");',
         "  }",
     ]
 
@@ -342,29 +354,43 @@ def _square(record, what, table, size):
 
 
 def flop_lines(record, area, index, flags=()):
-    """A rising-edge flip-flop: its ff group, clock and data pins with their constraints, and the output."""
+    """A rising-edge flip-flop: its ff group, clock, data and clear pins with their constraints, and the output."""
     cell = record["cell"]
     where = f"{cell} at {record['corner']}"
     try:
         clock, data = record["ff"]["clocked_on"], record["ff"]["next_state"]
+        clear = record["ff"].get("clear")
         constraints = record["constraint_transition_ns"]
         (output, spec), = record["outputs"].items()
-        (arc,) = record["arcs"]
+        if clear is None:
+            (arc,) = record["arcs"]
+        else:
+            arc, clear_arc = record["arcs"]
         pins = record["inputs"][clock], record["inputs"][data]
-    except (KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise RhbdError(f"{where}: flip-flop record is garbled ({error!r})") from None
     size = len(constraints)
     template, energy = f"constraint_{size}x{size}", f"energy_{len(index[0])}"
+    expected = (output, f"!{output}")
+    if clear is not None:
+        named = CLEAR.match(clear) if isinstance(clear, str) else None
+        if not named or named[2] in (clock, data, output) or named[2] not in record["inputs"]:
+            raise RhbdError(f"{where}: clear {clear!r} is not an input pin or a negated one")
+        idle = named[2] if named[1] else f"!{named[2]}"
+        expected = (f"{idle}&{output}", f"{idle}&!{output}", clear)
     lines = [f"  cell ({cell}) {{", f"    area : {number(area)};"]
     lines += [f"    {flag} : true;" for flag in flags]
     _pg_pins(lines)
-    lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{clock}";', f'      next_state : "{data}";', "    }"]
+    lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{clock}";', f'      next_state : "{data}";']
+    lines += [f'      clear : "{clear}";'] * (clear is not None)
+    lines += ["    }"]
 
     leakage = record["leakage"]
     try:
         states = {state["when"]: state["power_pw"] for state in leakage}
-        if sorted(states) != sorted((output, f"!{output}")):
-            raise RhbdError(f"{where}: leakage states are {sorted(states)}, not {output} and !{output}")
+        if sorted(states) != sorted(expected):
+            listed = ", ".join(expected[:-1]) + " and " + expected[-1]
+            raise RhbdError(f"{where}: leakage states are {sorted(states)}, not {listed}")
         lines.append(f"    cell_leakage_power : {number(sum(states.values()) / len(states))};")
         for state in leakage:
             lines += ["    leakage_power () {", f'      when : "{state["when"]}";',
@@ -403,6 +429,9 @@ def flop_lines(record, area, index, flags=()):
                     _table(lines, group, template, table, (constraints, constraints), "        ")
                 lines.append("      }")
         lines.append("    }")
+    if clear is not None:
+        lines += _clear_pin_lines(record, named[2], bool(named[1]), clock, (template, energy, constraints), index,
+                                  where)
 
     if not isinstance(spec, dict) or spec.get("function") != "IQ":
         raise RhbdError(f"{where}: output {output} of a flip-flop must have function IQ")
@@ -416,11 +445,77 @@ def flop_lines(record, area, index, flags=()):
     for group in TABLES:
         _table(lines, group, "delay_7x7", _grid(record, f"arc {clock} to {output} {group}", arc.get(group), index),
                index, "        ")
-    lines += ["      }", "      internal_power () {", f'        related_pin : "{clock}";']
+    lines.append("      }")
+    if clear is not None:
+        pin = named[2]
+        sense = "positive_unate" if named[1] else "negative_unate"
+        if (not isinstance(clear_arc, dict) or clear_arc.get("input") != pin or clear_arc.get("output") != output
+                or clear_arc.get("type") != "clear" or clear_arc.get("sense") != sense):
+            raise RhbdError(f"{where}: the flip-flop's second arc must be the {sense} clear from {pin} to {output}")
+        lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : clear;",
+                  f"        timing_sense : {sense};"]
+        for group in ("cell_fall", "fall_transition"):
+            table = _grid(record, f"arc {pin} to {output} {group}", clear_arc.get(group), index)
+            _table(lines, group, "delay_7x7", table, index, "        ")
+        lines.append("      }")
+    lines += ["      internal_power () {", f'        related_pin : "{clock}";']
     for group, key in ENERGIES:
         _table(lines, group, "energy_7x7", _grid(record, f"arc {clock} to {output} {key}", arc.get(key), index),
                index, "        ")
-    lines += ["      }", "    }", "  }"]
+    lines.append("      }")
+    if clear is not None:
+        lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+        _table(lines, "fall_power", "energy_7x7",
+               _grid(record, f"arc {pin} to {output} fall_energy_pj", clear_arc.get("fall_energy_pj"), index),
+               index, "        ")
+        lines.append("      }")
+    lines += ["    }", "  }"]
+    return lines
+
+
+def _clear_pin_lines(record, pin, low, clock, templates, index, where):
+    """The clear pin: capacitance, own energy, recovery and removal against the clock, and its least pulse.
+
+    The release of an active-low clear is its rise, and its pulse is a low one."""
+    template, energy, constraints = templates
+    release, pulse = ("rise_constraint", "fall_constraint") if low else ("fall_constraint", "rise_constraint")
+    size = len(constraints)
+    caps = record["inputs"][pin]
+    try:
+        rise, fall = caps["rise_capacitance_pf"], caps["fall_capacitance_pf"]
+        lines = [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
+                 "      related_ground_pin : VSS;", f"      capacitance : {number((rise + fall) / 2)};",
+                 f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise RhbdError(f"{where}: input {pin} capacitance is garbled ({error})") from None
+    lines.append("      internal_power () {")
+    for group, key in ENERGIES:
+        values = _vector(record, f"pin {pin} {key}", caps.get(key), len(index[0]))
+        lines += [f"        {group} ({energy}) {{", f'          index_1 ("{_row(index[0])}");',
+                  f'          values ("{_row(values)}");', "        }"]
+    lines.append("      }")
+
+    for kind in RELEASES + ("min_pulse_width",):
+        found = [entry for entry in record.get("constraints", []) if isinstance(entry, dict)
+                 and entry.get("type") == kind and entry.get("pin") == pin]
+        if len(found) != 1:
+            raise RhbdError(f"{where}: expected one {kind} constraint of {pin}, found {len(found)}")
+        related = pin if kind == "min_pulse_width" else clock
+        if found[0].get("related") != related:
+            raise RhbdError(f"{where}: {kind} of {pin} is related to {found[0].get('related')!r}, not {related}")
+        group = pulse if kind == "min_pulse_width" else release
+        if [name for name in ("rise_constraint", "fall_constraint") if name in found[0]] != [group]:
+            raise RhbdError(f"{where}: {kind} of {pin} must hold {group} alone")
+        lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
+        if kind == "min_pulse_width":
+            values = _vector(record, f"{kind} {group}", found[0][group], size)
+            lines += [f"        {group} (pulse_{size}) {{", f'          index_1 ("{_row(constraints)}");',
+                      f'          values ("{_row(values)}");', "        }"]
+        else:
+            table = _square(record, f"{kind} {group}", found[0][group], size)
+            _table(lines, group, template, table, (constraints, constraints), "        ")
+        lines.append("      }")
+    lines.append("    }")
     return lines
 
 
@@ -457,6 +552,7 @@ def write(corner, cells, build, path, source):
     source; cells without logic (tap, fill) get area and supplies only."""
     name = corner_name(corner)
     index = constraints = None
+    pulse = False
     body = []
     for cell in cells:
         area, device = cell_area(build, cell)
@@ -478,12 +574,13 @@ def write(corner, cells, build, path, source):
             if constraints is not None and mine != constraints:
                 raise RhbdError(f"{cell} at {corner['name']}: constraint index differs from the other flip-flops'")
             constraints = mine
+            pulse = pulse or isinstance(record["ff"], dict) and "clear" in record["ff"]
             body += flop_lines(record, area, index, flags)
         else:
             body += cell_lines(record, area, index, flags)
     if index is None:
         raise RhbdError(f"{name}: no characterised cell")
-    lines = _header(name, corner, index, constraints) + body + ["}", ""]
+    lines = _header(name, corner, index, constraints, pulse) + body + ["}", ""]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".lib.part")

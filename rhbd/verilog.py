@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from rhbd import ROOT, RhbdError
-from rhbd.compare import POINT as FIGURE_POINT, lookup
+from rhbd.compare import POINT as FIGURE_POINT, lookup, lookup_line
 from rhbd.liberty import parse
 
 # Each specify delay is the table entry at this (transition, load) index,
@@ -15,6 +15,7 @@ from rhbd.liberty import parse
 POINT = (1, 1)
 
 FUNCTION = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&|^()]))")
+CLEAR = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
 
 
 # ----------------------------------------------------------------------------
@@ -55,10 +56,10 @@ def _entry(timing, group, cell, pin):
         raise RhbdError(f"{cell}: {group} of the arc to {pin} is smaller than the specify point") from None
 
 
-def _constraint(timing, cell, pin):
+def _constraint(timing, cell, pin, groups=("rise_constraint", "fall_constraint")):
     """The larger of a constraint's rise and fall tables at the figure point's transition, on both axes."""
     values = []
-    for group in ("rise_constraint", "fall_constraint"):
+    for group in groups:
         tables = timing.children(group)
         if len(tables) != 1:
             raise RhbdError(f"{cell}: {timing.attributes.get('timing_type')} of {pin} has no single {group} table")
@@ -66,15 +67,46 @@ def _constraint(timing, cell, pin):
     return max(values)
 
 
+def _single_timing(pin_group, kind, related, cell):
+    found = [timing for timing in pin_group.children("timing") if timing.attributes.get("timing_type") == kind
+             and timing.attributes.get("related_pin") == related]
+    if len(found) != 1:
+        raise RhbdError(f"{cell}: expected one {kind} group on {pin_group.args[0]} related to {related}, "
+                        f"found {len(found)}")
+    return found[0]
+
+
+def _clear_specify(cell, pins, clock, output, clear):
+    """Specify lines of the clear path, recovery, removal and pulse width, each from its Liberty table."""
+    named = CLEAR.match(clear)
+    low, pin = bool(named[1]), named[2]
+    assert_edge, release_edge = ("negedge", "posedge") if low else ("posedge", "negedge")
+    release, pulse = ("rise_constraint", "fall_constraint") if low else ("fall_constraint", "rise_constraint")
+    fall = _entry(_single_timing(pins[output], "clear", pin, cell), "cell_fall", cell, output)
+    limits = {kind: _constraint(_single_timing(pins[pin], kind, clock, cell), cell, pin, (release,))
+              for kind in ("recovery_rising", "removal_rising")}
+    tables = _single_timing(pins[pin], "min_pulse_width", pin, cell).children(pulse)
+    if len(tables) != 1:
+        raise RhbdError(f"{cell}: min_pulse_width of {pin} has no single {pulse} table")
+    width = lookup_line(tables[0], f"{cell} {pin}", FIGURE_POINT[0])
+    return [f"    ({assert_edge} {pin} => ({output} +: 1'b0)) = ({fall:.3f}, {fall:.3f});",
+            f"    $recovery({release_edge} {pin}, posedge {clock}, {limits['recovery_rising']:.3f});",
+            f"    $removal({release_edge} {pin}, posedge {clock}, {limits['removal_rising']:.3f});",
+            f"    $width({assert_edge} {pin}, {width:.3f});"]
+
+
 def flop_module(cell_group, ff):
     cell = cell_group.args[0]
     state = ff.args[0] if ff.args else None
-    clock, data = (ff.attributes.get(key) for key in ("clocked_on", "next_state"))
+    clock, data, clear = (ff.attributes.get(key) for key in ("clocked_on", "next_state", "clear"))
     pins = {pin.args[0]: pin for pin in cell_group.children("pin")}
     outputs = [name for name, pin in pins.items() if pin.attributes.get("direction") == "output"]
     inputs = [name for name, pin in pins.items() if pin.attributes.get("direction") == "input"]
     if clock not in inputs or data not in inputs or len(outputs) != 1:
         raise RhbdError(f"{cell}: ff group needs clocked_on and next_state input pins and one output")
+    named = CLEAR.match(clear) if clear is not None else None
+    if clear is not None and (not named or named[2] not in inputs or named[2] in (clock, data)):
+        raise RhbdError(f"{cell}: clear {clear!r} of the ff group is not an input pin or a negated one")
     output = outputs[0]
     if pins[output].attributes.get("function") != state:
         raise RhbdError(f"{cell}: output {output} has function {pins[output].attributes.get('function')!r}, not {state}")
@@ -89,15 +121,20 @@ def flop_module(cell_group, ff):
         if len(found) != 1:
             raise RhbdError(f"{cell}: expected one {kind} group on {data}, found {len(found)}")
         limits[kind] = _constraint(found[0], cell, data)
-    ports = [clock, data, output]
+    specify = [f"    (posedge {clock} => ({output} +: {data})) = ({rise:.3f}, {fall:.3f});",
+               f"    $setup({data}, posedge {clock}, {limits['setup_rising']:.3f});",
+               f"    $hold(posedge {clock}, {data}, {limits['hold_rising']:.3f});"]
+    if clear is None:
+        ports, behaviour = [clock, data, output], [f"  always @(posedge {clock})", f"    {output} <= {data};"]
+    else:
+        pin, edge = named[2], "negedge" if named[1] else "posedge"
+        ports = [clock, data, pin, output]
+        behaviour = [f"  always @(posedge {clock} or {edge} {pin})", f"    if ({'!' if named[1] else ''}{pin})",
+                     f"      {output} <= 1'b0;", "    else", f"      {output} <= {data};"]
+        specify += _clear_specify(cell, pins, clock, output, clear)
     return ["`celldefine", f"module {cell} ({', '.join(ports)});",
-            f"  input  {clock};", f"  input  {data};", f"  output {output};", f"  reg    {output};", "",
-            f"  always @(posedge {clock})", f"    {output} <= {data};", "",
-            "  specify",
-            f"    (posedge {clock} => ({output} +: {data})) = ({rise:.3f}, {fall:.3f});",
-            f"    $setup({data}, posedge {clock}, {limits['setup_rising']:.3f});",
-            f"    $hold(posedge {clock}, {data}, {limits['hold_rising']:.3f});",
-            "  endspecify", "endmodule", "`endcelldefine", ""]
+            *[f"  input  {pin};" for pin in ports[:-1]], f"  output {output};", f"  reg    {output};", "",
+            *behaviour, "", "  specify", *specify, "  endspecify", "endmodule", "`endcelldefine", ""]
 
 
 def module(cell_group):

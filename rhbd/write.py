@@ -4,7 +4,9 @@
 """First rising CLK edges at which a flip-flop does not take a new D.
 
 D is driven by an instance of rhbd_inv_x1, because an ideal ramp on D hides a write path
-that the real driver cannot overcome."""
+that the real driver cannot overcome. A flip-flop with a RESET_B pin holds it at the supply in
+the ordinary runs and gets one more run, in which it must take D = 1 on the first rising edge
+after RESET_B is released."""
 
 import argparse
 import concurrent.futures
@@ -21,6 +23,7 @@ from rhbd.characterise import spice
 DRIVER         = "rhbd_inv_x1"
 DRIVER_NETLIST = ROOT / "build" / "extracted" / f"{DRIVER}.spice"
 FLOP_PINS      = ("D", "CLK", "Q")
+RESET_PIN      = "RESET_B"
 DRIVER_PINS    = ("A", "Y")
 
 # ----------------------------------------------------------------------------
@@ -32,6 +35,7 @@ FIRST_EDGE   = 1.0      # start of the first CLK rise
 RAMP         = 0.1      # rail to rail, CLK and the driver's input
 EDGES        = 3        # two edges set the old value, the third must take the new one
 SETUP        = 1.5      # driver input ramp starts this long before the capture edge
+RELEASE      = 1.5      # RESET_B ramp starts this long before the capture edge, with CLK low
 SAMPLE_AFTER = 1.0      # Q is judged this long after the capture edge's midpoint
 LOAD_FF      = 20.0
 LEVEL        = 0.1      # share of vdd that Q may stand from its rail
@@ -47,10 +51,16 @@ class Run:
     netlist: Path
     ports: tuple
     folder: Path
+    release: bool = False
 
     @property
     def where(self):
-        return f"{self.cell}, D to {self.value}"
+        after = f" after {RESET_PIN} release" if self.release else ""
+        return f"{self.cell}, D to {self.value}{after}"
+
+    @property
+    def reset(self):
+        return RESET_PIN in (port.upper() for port in self.ports)
 
 
 @dataclass(frozen=True)
@@ -86,6 +96,10 @@ def held_at():
     return data_change() - RAMP
 
 
+def release_at():
+    return capture_edge() - RELEASE
+
+
 def sample_at():
     return capture_edge() + RAMP / 2 + SAMPLE_AFTER
 
@@ -98,10 +112,10 @@ def stop_at():
 # Netlists
 # ----------------------------------------------------------------------------
 
-def _ports(path, cell, pins):
+def _ports(path, cell, pins, optional=()):
     ports = spice.subckt_ports(path, cell)
     upper = [port.upper() for port in ports]
-    wanted = set(pins) | set(spice.SUPPLIES)
+    wanted = set(pins) | set(optional) | set(spice.SUPPLIES)
     missing = [pin for pin in (*pins, *spice.SUPPLIES) if pin not in upper]
     if missing:
         raise RhbdError(f"{cell}: netlist {path} has no port {missing[0]}")
@@ -159,9 +173,19 @@ def deck(run, setup):
     lines += spice.instance(run.cell, run.netlist, run.ports, setup.corner)
 
     # The driver's input is the ideal source, so D carries rhbd_inv_x1's own edge
-    input_old, input_new = vdd * run.value, vdd * old
+    input_new = vdd * old
+    input_old = input_new if run.release else vdd * run.value
     start, end = data_change(), data_change() + RAMP
     lines.append(f"va a 0 pwl(0 {input_old:g} {start:g}n {input_old:g} {end:g}n {input_new:g})")
+
+    # In the release run D stands at 1 throughout, so the edges taken while RESET_B is low
+    # must leave Q at 0 and the first edge after the release must write the 1
+    if run.release:
+        start, end = release_at(), release_at() + RAMP
+        lines.append(f"vreset reset_b 0 pwl(0 0 {start:g}n 0 {end:g}n {vdd:g})")
+    elif run.reset:
+        lines.append(f"vreset reset_b 0 {vdd:g}")
+
     driver = {"A": "a", "Y": "d", "VDD": "vdd", "VSS": "vss"}
     lines.append(f"xdriver {' '.join(driver[port.upper()] for port in setup.driver_ports)} {DRIVER}")
     width = PERIOD / 2 - RAMP
@@ -214,9 +238,11 @@ def plan(cells, netlists, setup):
     for cell in cells:
         path = find_netlist(cell, netlists)
         check_values(path)
-        ports = _ports(path, cell, FLOP_PINS)
+        ports = _ports(path, cell, FLOP_PINS, (RESET_PIN,))
         for value in (1, 0):
             runs.append(Run(cell, value, path, ports, Path(setup.folder) / f"{cell}.d{value}"))
+        if runs[-1].reset:
+            runs.append(Run(cell, 1, path, ports, Path(setup.folder) / f"{cell}.release", release=True))
     return runs
 
 
@@ -243,7 +269,8 @@ def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
     parser = argparse.ArgumentParser(prog="python -m rhbd.write",
                                      description="first-edge write bench of DICE flip-flops")
-    parser.add_argument("cells", nargs="+", metavar="CELL", help="flip-flops with pins D, CLK, Q, VDD and VSS")
+    parser.add_argument("cells", nargs="+", metavar="CELL",
+                        help=f"flip-flops with pins D, CLK, Q, VDD and VSS, and {RESET_PIN} where they have a reset")
     parser.add_argument("--netlist", action="append", default=[], metavar="PATH",
                         help="netlist holding flip-flops (under signoff, $SIGNOFF_NETLIST comes first)")
     parser.add_argument("--driver", metavar="PATH", default=str(DRIVER_NETLIST),

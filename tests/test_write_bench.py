@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_write_bench.py  write bench and the rhbd_dffdice_x1 schematic
+# test_write_bench.py  write bench and the DICE flip-flop schematics
 # ----------------------------------------------------------------------------
 import tomllib
 from pathlib import Path
@@ -16,6 +16,11 @@ RECIPE    = ROOT / "cells" / CELL / "cell.toml"
 DRIVER    = ROOT / "cells" / "rhbd_inv_x1" / "rhbd_inv_x1.spice"
 STORAGE   = "dffdice_x1_storage"
 TT        = next(corner for corner in spice.corners() if corner.name == "tt")
+SS        = next(corner for corner in spice.corners() if corner.name == "ss")
+
+RESET_CASES     = Path(__file__).resolve().parent / "cases" / "reset"
+RESET_CELL      = "rhbd_dffdicer_x1"
+RESET_SCHEMATIC = ROOT / "cells" / RESET_CELL / f"{RESET_CELL}.spice"
 
 # Stand-ins and the captures that the bench must find missed
 STANDINS = {
@@ -29,6 +34,12 @@ STANDINS = {
     "write_late":        2,
     "write_prompt":      0,
 }
+RESET_STANDINS = {
+    "write_reset_ignored":     1,
+    "write_reset_active_high": 3,
+    "write_release_late":      1,
+    "write_release_prompt":    0,
+}
 
 
 def header(corner=TT):
@@ -37,11 +48,13 @@ def header(corner=TT):
 
 @pytest.fixture(scope="module")
 def captures(tmp_path_factory):
-    """One bench run at tt over the schematic, its copy with X1 storage and the stand-ins."""
+    """One bench run at tt over the schematics, the copy with X1 storage and the stand-ins."""
     folder = tmp_path_factory.mktemp("write")
-    netlists = [SCHEMATIC, CASES / f"{STORAGE}.spice", CASES / "standins.spice"]
+    netlists = [SCHEMATIC, RESET_SCHEMATIC, CASES / f"{STORAGE}.spice", CASES / "standins.spice",
+                RESET_CASES / "write_standins.spice"]
+    cells = [CELL, RESET_CELL, STORAGE, *STANDINS, *RESET_STANDINS]
     found = {}
-    for capture in write.bench([CELL, STORAGE, *STANDINS], netlists, DRIVER, TT, header(), folder):
+    for capture in write.bench(cells, netlists, DRIVER, TT, header(), folder):
         found.setdefault(capture.run.cell, []).append(capture)
     return found
 
@@ -215,9 +228,77 @@ def test_x1_storage_devices_miss_captures(captures):
     assert missed(captures, STORAGE) > 0
 
 
-@pytest.mark.parametrize("cell, expected", STANDINS.items())
+@pytest.mark.parametrize("cell, expected", [*STANDINS.items(), *RESET_STANDINS.items()])
 def test_standin(captures, cell, expected):
     assert missed(captures, cell) == expected
+
+
+def test_reset_schematic_takes_every_first_edge(captures):
+    assert [(capture.run.value, capture.run.release) for capture in captures[RESET_CELL]] == \
+           [(1, False), (0, False), (1, True)]
+    assert missed(captures, RESET_CELL) == 0
+
+
+def test_reset_schematic_takes_every_first_edge_at_ss(tmp_path):
+    found = write.bench([RESET_CELL], [RESET_SCHEMATIC], DRIVER, SS, header(SS), tmp_path)
+    assert len(found) == 3 and sum(capture.missed for capture in found) == 0
+
+
+def test_release_is_missed_only_in_its_own_run(captures):
+    assert [capture.missed for capture in captures["write_release_late"]] == [False, False, True]
+    assert [capture.missed for capture in captures["write_reset_ignored"]] == [False, False, True]
+
+
+# ----------------------------------------------------------------------------
+# RESET_B
+# ----------------------------------------------------------------------------
+
+def reset_setup(tmp_path):
+    return write.Setup(TT, [], DRIVER, ("A", "Y", "VDD", "VSS"), tmp_path)
+
+
+def test_runs_with_and_without_reset(tmp_path):
+    runs = write.plan([CELL, "write_release_prompt"], [SCHEMATIC, RESET_CASES / "write_standins.spice"],
+                      reset_setup(tmp_path))
+    assert [(run.cell, run.value, run.release, run.folder.name) for run in runs] == [
+        (CELL, 1, False, f"{CELL}.d1"),
+        (CELL, 0, False, f"{CELL}.d0"),
+        ("write_release_prompt", 1, False, "write_release_prompt.d1"),
+        ("write_release_prompt", 0, False, "write_release_prompt.d0"),
+        ("write_release_prompt", 1, True, "write_release_prompt.release"),
+    ]
+    assert runs[-1].where == "write_release_prompt, D to 1 after RESET_B release"
+
+
+def sources(text):
+    """{source name: its line} of a deck."""
+    return {line.split()[0]: line for line in text.splitlines() if line[:1] in ("v", "V")}
+
+
+def test_flop_without_reset_gets_no_reset_source(tmp_path):
+    (first, _) = write.plan([CELL], [SCHEMATIC], reset_setup(tmp_path))
+    assert not first.reset
+    assert "reset_b" not in write.deck(first, reset_setup(tmp_path)).lower()
+
+
+def test_ordinary_runs_hold_reset_b_at_the_supply(tmp_path):
+    for run in write.plan([RESET_CELL], [RESET_SCHEMATIC], reset_setup(tmp_path))[:2]:
+        assert sources(write.deck(run, reset_setup(tmp_path)))["vreset"] == "vreset reset_b 0 1.2"
+
+
+def test_release_run_stimulus(tmp_path):
+    run = write.plan([RESET_CELL], [RESET_SCHEMATIC], reset_setup(tmp_path))[-1]
+    found = sources(write.deck(run, reset_setup(tmp_path)))
+
+    # RESET_B low from the start, released 1.5 ns before the capture edge; D stands at 1
+    assert found["vreset"] == "vreset reset_b 0 pwl(0 0 7.5n 0 7.6n 1.2)"
+    assert found["va"] == "va a 0 pwl(0 0 7.5n 0 7.6n 0)"
+    assert write.capture_edge() == pytest.approx(9.0) and write.release_at() == pytest.approx(7.5)
+
+    # The release falls in the low phase before the capture edge, after Q is read as held
+    fall = write.capture_edge() - write.PERIOD / 2
+    assert fall + write.RAMP < write.release_at() and write.release_at() + write.RAMP < write.capture_edge()
+    assert write.held_at() < write.release_at()
 
 
 def test_command_prints_one_figure(tmp_path, capsys):
@@ -257,6 +338,7 @@ def test_signoff_netlist_folder_and_corner(tmp_path, capsys):
     ("garbled_value.spice",     CELL,             "cannot read 'w=0.4#2u'"),
     ("no_clk.spice",            CELL,             "has no port CLK"),
     ("standins.spice",          "write_missing",  "no .subckt write_missing"),
+    (RESET_CASES / "write_standins.spice", "write_set", "has port SET_B, which the write bench cannot drive"),
 ])
 def test_bad_netlist_fails(tmp_path, capsys, netlist_name, cell, message):
     code, out, err = run_main(capsys, [cell, "--netlist", CASES / netlist_name, "--driver", DRIVER,

@@ -27,6 +27,8 @@ class Cell:
     function: str
     clocked_on: str = None
     next_state: str = None
+    clear: str = None    # e.g. "!RESET_B"
+    output: str = None   # the output characterised where the netlist has several; the rest are loaded only
 
     @property
     def sequential(self):
@@ -76,7 +78,15 @@ def project_cell(name, build, source=None):
             raise RhbdError(f"{name}: recipe {path} needs both clocked_on and next_state as pin names")
         if text.strip():
             raise RhbdError(f"{name}: recipe {path} gives a function beside clocked_on and next_state")
-        return Cell(name, netlist, text, *pins)
+        clear = table.get("clear")
+        if clear is not None:
+            pin, _ = sequential.clear_pin(clear, f"{name}: recipe {path}")
+            schematic = path.parent / f"{name}.spice"
+            if pin not in spice.subckt_ports(schematic, name, f"{name}: schematic"):
+                raise RhbdError(f"{name}: recipe {path} gives clear '{clear}', and {pin} is no port of {schematic}")
+        return Cell(name, netlist, text, *pins, clear)
+    if "clear" in table:
+        raise RhbdError(f"{name}: recipe {path} gives clear without clocked_on and next_state")
     return Cell(name, netlist, text)
 
 

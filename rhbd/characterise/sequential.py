@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------------
 # sequential.py  ngspice characteriser of edge-triggered flip-flops
 # ----------------------------------------------------------------------------
+import dataclasses
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,6 +16,10 @@ CONSTRAINT_TRANSITION_NS = (0.0186, 0.3294, 1.263)
 KINDS                    = ("setup", "hold")
 EDGES                    = ("rise", "fall")
 QUANTITIES               = ("vend", "window", "t50", "t20", "t80", "qdd", "qclk", "idd0", "idd1", "iclk0", "iclk1")
+RELEASES                 = ("recovery", "removal")
+RACES                    = {"setup": "setup", "hold": "hold", "recovery": "setup", "removal": "hold"}
+SIDES                    = ((0, 0), (0, 1), (1, 0), (1, 1))
+CLEAR                    = re.compile(r"^\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*$")
 
 
 @dataclass(frozen=True)
@@ -28,15 +34,17 @@ class Timing:
     preset_ns: tuple      = (0.1, 1.1, 1.2)    # clock rise, clock fall, data change
     lead_ns: float        = 0.1      # from the release of a held state to the first edge
     segment_ns: float     = 6.0      # each leakage state, averaged over its last nanosecond
+    leakage_us: float     = 10.0     # each leakage state of a flip-flop with a clear, read at its end
     level: float          = 0.1      # share of vdd within which a settled output stands
     options: str          = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5 abstol=1e-12 vntol=1e-7"
     table_options: str    = "klu method=gear reltol=1e-4 chgtol=1e-17 trtol=0.5 abstol=1e-12 vntol=1e-7"
     table_step_ns: float  = 0.1      # largest time step of the clock-to-output tables
+    quiet_ns: float       = 1.5      # each clear pin window after its ramp, and each settle between its states
 
 
 @dataclass(frozen=True)
 class Flop:
-    """A flip-flop with one clock, one data input and one output, each named by its netlist."""
+    """A flip-flop with one clock, one data input, one output and an optional clear, each named by its netlist."""
     cell: str
     corner: object
     netlist: str
@@ -46,9 +54,28 @@ class Flop:
     output: str
     grid: Grid = Grid()
     timing: Timing = field(default_factory=Timing)
+    clear: str = None
+    active: int = 0        # level of the clear pin that clears
+    others: tuple = ()     # outputs that are loaded and left out
+
+    @property
+    def idle(self):
+        return 1 - self.active
+
+    @property
+    def clear_function(self):
+        return self.clear if self.active else f"!{self.clear}"
 
     def where(self, what=None):
         return f"{self.cell} at {self.corner.name}" + (f", {what}" if what else "")
+
+
+def clear_pin(text, where):
+    """(pin, level that clears) of a clear expression, a pin name or a negated one."""
+    match = CLEAR.match(text) if isinstance(text, str) else None
+    if not match:
+        raise RhbdError(f"{where}: clear {text!r} is not a pin name or a negated pin name")
+    return match[2], 0 if match[1] else 1
 
 
 @dataclass
@@ -64,15 +91,18 @@ class Plan:
 @dataclass(frozen=True)
 class Job:
     flop: Flop
-    kind: str       # table, clock, data, constraint, leakage
+    kind: str       # table, clock, data, constraint, leakage; with a clear: clear, clearpin, release, pulse
     edge: str = ""  # output edge of a table, data edge of a constraint
     constraint: str = ""
     level: int = None  # stored level of a clock job
+    side: tuple = None  # clock and data levels of a clear arc or pulse run
 
     @property
     def stem(self):
         level = "" if self.level is None else str(self.level)
-        return "-".join(part for part in (self.kind, self.constraint, self.edge, level) if part)
+        side = "" if self.side is None else \
+            f"{node(self.flop.clock)}{self.side[0]}-{node(self.flop.data)}{self.side[1]}"
+        return "-".join(part for part in (self.kind, self.constraint, self.edge, level, side) if part)
 
     @property
     def held(self):
@@ -83,21 +113,47 @@ class Job:
             return self.level, self.level
         if self.kind == "constraint":
             return constraint_levels(self.constraint, self.edge)[:2]
+        if self.kind in ("clear", "pulse"):
+            return None if self.side is None else (1, self.side[1])
+        if self.kind == "clearpin":
+            return 0, 0
+        if self.kind == "release":
+            return 0, 1
         return None
 
+    @property
+    def standing(self):
+        """(clock level, clear level) at the end of the held state's preset; the clear level is None without a clear."""
+        flop = self.flop
+        if flop.clear is None:
+            return 0, None
+        if self.kind in ("clear", "pulse"):
+            return self.side[0], flop.idle
+        return 0, flop.active if self.kind == "release" else flop.idle
+
     def where(self, point=None):
-        text = {"table": f"arc {self.flop.clock} to {self.flop.output} ({self.edge})",
-                "clock": f"pin {self.flop.clock} with no data change, {self.flop.output} at {self.level}",
-                "data": f"pin {self.flop.data}",
-                "constraint": f"{self.constraint} of {self.flop.data} ({self.edge})",
-                "leakage": "leakage"}[self.kind]
+        flop = self.flop
+        text = {"table": f"arc {flop.clock} to {flop.output} ({self.edge})",
+                "clock": f"pin {flop.clock} with no data change, {flop.output} at {self.level}",
+                "data": f"pin {flop.data}",
+                "constraint": f"{self.constraint} of {flop.data} ({self.edge})",
+                "leakage": "leakage",
+                "clear": f"arc {flop.clear} to {flop.output} (fall)",
+                "clearpin": f"pin {flop.clear} with {flop.output} at 0",
+                "release": f"{self.constraint} of {flop.clear} against {flop.clock}",
+                "pulse": f"pulse width of {flop.clear}"}[self.kind]
+        if self.side is not None:
+            text += f", {flop.clock}={self.side[0]} {flop.data}={self.side[1]}"
         if point is not None:
             row, column = point
-            if self.kind == "constraint":
-                timing = self.flop.timing
-                text += (f", point {self.flop.clock} transition {timing.constraints[row]} ns, "
-                         f"{self.flop.data} transition {timing.constraints[column]} ns")
-            elif self.kind == "table":
+            if self.kind in ("constraint", "release"):
+                timing = flop.timing
+                pin = flop.data if self.kind == "constraint" else flop.clear
+                text += (f", point {flop.clock} transition {timing.constraints[row]} ns, "
+                         f"{pin} transition {timing.constraints[column]} ns")
+            elif self.kind == "pulse":
+                text += f", transition {flop.timing.constraints[row]} ns"
+            elif self.kind in ("table", "clear"):
                 grid = self.flop.grid
                 text += f", point transition {grid.transitions[row]} ns, load {grid.loads[column]} pF"
             elif self.kind == "clock":
@@ -118,25 +174,39 @@ def plan(cell, corner, build, grid=Grid(), timing=Timing()):
     if missing:
         raise RhbdError(f"{where}: netlist {cell.netlist} has no port {missing[0]}")
     signals = [port for port in ports if port.upper() not in spice.SUPPLIES]
-    for role, pin in (("clocked_on", cell.clocked_on), ("next_state", cell.next_state)):
+    clear, active = (None, 0) if cell.clear is None else clear_pin(cell.clear, where)
+    roles = (("clocked_on", cell.clocked_on), ("next_state", cell.next_state)) + ((("clear", clear),) if clear else ())
+    for role, pin in roles:
         if not isinstance(pin, str) or pin not in signals:
             raise RhbdError(f"{where}: {role} '{pin}' is no port of {cell.netlist}")
     if cell.clocked_on == cell.next_state:
         raise RhbdError(f"{where}: clocked_on and next_state are both {cell.clocked_on}")
-    outputs = [port for port in signals if port not in (cell.clocked_on, cell.next_state)]
-    if len(outputs) != 1:
-        raise RhbdError(f"{where}: expected one output besides {cell.clocked_on} and {cell.next_state}, "
+    if clear in (cell.clocked_on, cell.next_state):
+        raise RhbdError(f"{where}: clear {clear} is also clocked_on or next_state")
+    inputs = [pin for _, pin in roles]
+    outputs = [port for port in signals if port not in inputs]
+    chosen = cell.output
+    if chosen is not None and chosen not in outputs:
+        raise RhbdError(f"{where}: output '{chosen}' is no output port of {cell.netlist}")
+    if chosen is None and len(outputs) != 1:
+        raise RhbdError(f"{where}: expected one output besides {' and '.join(inputs)}, "
                         f"found {', '.join(outputs) or 'none'}")
+    output = chosen or outputs[0]
     for index in timing.constraints:
         if index not in grid.transitions:
             raise RhbdError(f"{where}: constraint transition {index} ns is not on the library's transition index")
 
     flop = Flop(cell.name, corner, str(Path(cell.netlist).resolve()), tuple(ports), cell.clocked_on,
-                cell.next_state, outputs[0], grid, timing)
+                cell.next_state, output, grid, timing, clear, active,
+                tuple(port for port in outputs if port != output))
     jobs = [Job(flop, "table", edge) for edge in EDGES]
     jobs += [Job(flop, "clock", level=level) for level in (0, 1)]
     jobs += [Job(flop, "data"), Job(flop, "leakage")]
     jobs += [Job(flop, "constraint", edge, kind) for kind in KINDS for edge in EDGES]
+    if clear:
+        jobs += [Job(flop, "clear", "fall"), Job(flop, "clearpin")]
+        jobs += [Job(flop, "release", constraint=kind) for kind in RELEASES]
+        jobs += [Job(flop, "pulse", side=side) for side in SIDES]
     folder = Path(build) / "char" / corner.name / "runs" / cell.name
     return Plan(cell, corner, flop, jobs, folder, grid)
 
@@ -150,41 +220,58 @@ def _pwl(points):
 
 
 def _opening(flop, job, inputs, options, state=None):
+    """Title, models, cell, sources and loads of a deck; a clear pin not given stands idle."""
     corner = flop.corner
+    if flop.clear and flop.clear not in inputs:
+        inputs = {**inputs, flop.clear: corner.vdd * flop.idle}
     lines = spice.header(corner, f"{job.stem} of {flop.cell} at {corner.name}, written by rhbd.characterise")
     lines += spice.instance(flop.cell, flop.netlist, flop.ports, corner)
     lines += [f"v{node(pin)} {node(pin)} 0 {level:g}" for pin, level in inputs.items()]
-    lines += [f"cload_{node(flop.output)} {node(flop.output)} 0 {min(flop.grid.loads)}p"]
+    lines += [f"cload_{node(pin)} {node(pin)} 0 {min(flop.grid.loads)}p" for pin in (flop.output, *flop.others)]
     lines += held_lines(state) if state else []
     lines += [f".option {options}", ".control"]
     return lines
 
 
-def _preset(flop, stored, data_after):
+def _preset(flop, stored, data_after, clock_after=0):
     """Edges that store a level and then set the data input: (clock points, data points), in seconds.
 
     The DC operating point leaves the slave latch undecided, so every run first stores its level."""
     vdd, timing = flop.corner.vdd, flop.timing
     rise, fall, change = (value * 1e-9 for value in timing.preset_ns)
     edge = timing.edge_ns * 1e-9
-    clock = [(0, 0), (rise, 0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0)]
+    clock = [(0, 0), (rise, 0), (rise + edge, vdd)] + ([] if clock_after else [(fall, vdd), (fall + edge, 0)])
     data = [(0, vdd * stored), (change, vdd * stored), (change + edge, vdd * data_after)]
     return clock, data
 
 
+def _driven(job):
+    """(pin, level before its edge, tag of its measures) of the input that a table deck drives."""
+    if job.kind == "clear":
+        return job.flop.clear, job.flop.idle, "clr"
+    return job.flop.clock, 0, "clk"
+
+
+def _quantities(tag):
+    return tuple(name.replace("clk", tag) for name in QUANTITIES)
+
+
 def table_deck(job, state=None):
-    """Clock-to-output delay, transition and energy over the grid, each point from the held state."""
+    """Clock-to-output or clear-to-output delay, transition and energy over the grid, each point from the held state."""
     flop, vdd, grid = job.flop, job.flop.corner.vdd, job.flop.grid
     rises = job.edge == "rise"
-    output, clock = node(flop.output), node(flop.clock)
+    pin, begin, tag = _driven(job)
+    output, clock = node(flop.output), node(pin)
     final = vdd if rises else 0.0
     start = flop.timing.lead_ns
-    lines = _opening(flop, job, {flop.clock: 0, flop.data: vdd * job.held[1]}, flop.timing.table_options, state)
+    inputs = {flop.clock: vdd * job.side[0], flop.data: vdd * job.side[1]} if job.kind == "clear" else \
+        {flop.clock: 0, flop.data: vdd * job.held[1]}
+    lines = _opening(flop, job, inputs, flop.timing.table_options, state)
     for row, transition in enumerate(grid.transitions):
         ramp = transition / RAMP_SHARE
         for column, load in enumerate(grid.loads):
             prefix = f"p{row}_{column}_"
-            edge = [(0, 0), (start * 1e-9, 0), ((start + ramp) * 1e-9, vdd)]
+            edge = [(0, vdd * begin), (start * 1e-9, vdd * begin), ((start + ramp) * 1e-9, vdd * (1 - begin))]
             lines += [f"echo point {row} {column}", f"alter cload_{output} = {load * 1e-12:.9g}",
                       f"alter @v{clock}[pwl] = {_pwl(edge)}"]
             windows = Settings().windows(ramp, load)
@@ -200,15 +287,15 @@ def table_deck(job, state=None):
                     f"meas tran m_t20 when v({output})={0.2 * vdd:.9g} {job.edge}=last",
                     f"meas tran m_t80 when v({output})={0.8 * vdd:.9g} {job.edge}=last",
                     f"meas tran m_qdd integ i(vvdd) from={start * 1e-9:.9g} to={stop:.9g}",
-                    f"meas tran m_qclk integ i(v{clock}) from={start * 1e-9:.9g} to={stop:.9g}",
+                    f"meas tran m_q{tag} integ i(v{clock}) from={start * 1e-9:.9g} to={stop:.9g}",
                     f"meas tran m_idd0 find i(vvdd) at={start * 1e-9:.9g}",
-                    f"meas tran m_iclk0 find i(v{clock}) at={start * 1e-9:.9g}",
+                    f"meas tran m_i{tag}0 find i(v{clock}) at={start * 1e-9:.9g}",
                     f"let m_vend = v({output})[length(time)-1]",
                     "let m_idd1 = i(vvdd)[length(time)-1]",
-                    f"let m_iclk1 = i(v{clock})[length(time)-1]",
+                    f"let m_i{tag}1 = i(v{clock})[length(time)-1]",
                     f"let m_window = time[length(time)-1] - {start * 1e-9:.9g}")]
             lines += ["  " * depth + "end" for depth in reversed(range(len(windows) - 1))]
-            for quantity in QUANTITIES:
+            for quantity in _quantities(tag):
                 lines += [f"let {prefix}{quantity} = m_{quantity}", f"print {prefix}{quantity}"]
             lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
@@ -286,28 +373,58 @@ def leakage_states(flop):
     return [(0, 0, 0), (1, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1), (1, 0, 1), (0, 0, 1), (0, 1, 1)]
 
 
+def cleared_states(flop):
+    """(clock, data) of each leakage segment with the clear asserted, after those of leakage_states."""
+    return [(0, 1), (1, 1), (1, 0), (0, 0)] if flop.clear else []
+
+
+def _segments(flop):
+    """(clock, data, stored, clear level or None) of every leakage segment, in order."""
+    idle = flop.idle if flop.clear else None
+    return ([(clock, data, stored, idle) for clock, data, stored in leakage_states(flop)]
+            + [(clock, data, 0, flop.active) for clock, data in cleared_states(flop)])
+
+
 def leakage_deck(job, state=None):
+    """Every leakage segment in one run, from a preset that stores 0.
+
+    A node passed high through an NMOS creeps up for microseconds, and its current still
+    stands at ten times the leakage after 6 ns. A flip-flop with a clear therefore holds each
+    state for 10 us and reads its currents at the end. The others keep the 6 ns segments that
+    their records were made with."""
     flop, vdd, timing = job.flop, job.flop.corner.vdd, job.flop.timing
-    edge, length = timing.edge_ns * 1e-9, timing.segment_ns * 1e-9
+    edge = timing.edge_ns * 1e-9
+    length = timing.leakage_us * 1e-6 if flop.clear else timing.segment_ns * 1e-9
+    segments = _segments(flop)
     clock_points, data_points = _preset(flop, 0, 0)
+    clear_points = [(0, vdd * flop.idle)]
     begin = _ready(flop) * 1e-9
-    for index, (clock, data, _) in enumerate(leakage_states(flop)):
+    for index, (clock, data, _, clear) in enumerate(segments):
         at = begin + index * length
         clock_points += [(at, clock_points[-1][1]), (at + edge, vdd * clock)]
         data_points += [(at, data_points[-1][1]), (at + edge, vdd * data)]
-    stop = begin + len(leakage_states(flop)) * length + 1e-11
+        if flop.clear:
+            clear_points += [(at, clear_points[-1][1]), (at + edge, vdd * clear)]
+    stop = begin + len(segments) * length + 1e-11
     lines = _opening(flop, job, {flop.clock: 0, flop.data: 0}, "klu method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15")
     lines += [f"alter @v{node(flop.clock)}[pwl] = {_pwl(clock_points)}",
-              f"alter @v{node(flop.data)}[pwl] = {_pwl(data_points)}",
-              f"tran 10p {stop:.9g} 0 {length / 20:.6g}"]
-    for index in range(len(leakage_states(flop))):
+              f"alter @v{node(flop.data)}[pwl] = {_pwl(data_points)}"]
+    lines += [f"alter @v{node(flop.clear)}[pwl] = {_pwl(clear_points)}"] if flop.clear else []
+    lines += [f"tran 10p {stop:.9g} 0 {length / 20:.6g}"]
+    names = ("idd", "iclk", "idata", "vout") + (("iclr",) if flop.clear else ())
+    for index in range(len(segments)):
         end = begin + (index + 1) * length
         prefix = f"s{index}_"
-        lines += [f"meas tran {prefix}idd avg i(vvdd) from={end - 1e-9:.9g} to={end:.9g}",
-                  f"meas tran {prefix}iclk avg i(v{node(flop.clock)}) from={end - 1e-9:.9g} to={end:.9g}",
-                  f"meas tran {prefix}idata avg i(v{node(flop.data)}) from={end - 1e-9:.9g} to={end:.9g}",
+
+        def current(name, source):
+            if flop.clear:
+                return f"meas tran {prefix}{name} find i({source}) at={end:.9g}"
+            return f"meas tran {prefix}{name} avg i({source}) from={end - 1e-9:.9g} to={end:.9g}"
+        lines += [current("idd", "vvdd"), current("iclk", f"v{node(flop.clock)}"),
+                  current("idata", f"v{node(flop.data)}"),
                   f"meas tran {prefix}vout find v({node(flop.output)}) at={end:.9g}"]
-        lines += [f"print {prefix}{name}" for name in ("idd", "iclk", "idata", "vout")]
+        lines += [current("iclr", f"v{node(flop.clear)}")] if flop.clear else []
+        lines += [f"print {prefix}{name}" for name in names]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -389,22 +506,31 @@ def search_lines(prefix, bracket, steps, trial, guess=None, reach=8):
 
 
 def constraint_deck(job, state=None):
-    """Setup or hold of one data edge at each point.
+    """Setup or hold of one data edge at each point, or recovery or removal of the clear's release.
 
     A run passes where the output ends within the level share of its due rail and its
     delay from the clock's 50 % point is at most (1 + pushout) times that at the passing
-    bracket end, which serves as the reference. Setup and hold change little more than
+    bracket end, which serves as the reference. Recovery is judged the same way, with D at 1
+    and the release in place of the data edge. A removal run passes where the output stays
+    within the level share of 0 throughout. All four change little more than
     additively over the grid, so each point past the first row and column is searched from
     the guess that its three earlier neighbours give."""
     flop, vdd, timing = job.flop, job.flop.corner.vdd, job.flop.timing
-    kind, edge = job.constraint, job.edge
-    stored, before, result = constraint_levels(kind, edge)
-    after = 1 if edge == "rise" else 0
-    output, data = node(flop.output), node(flop.data)
+    kind = RACES[job.constraint]
+    if job.kind == "release":
+        before, after, result = flop.active, flop.idle, 1
+        inputs = {flop.clock: 0, flop.data: vdd, flop.clear: vdd * before}
+        data = node(flop.clear)
+    else:
+        stored, before, result = constraint_levels(kind, job.edge)
+        after = 1 if job.edge == "rise" else 0
+        inputs = {flop.clock: 0, flop.data: vdd * before}
+        data = node(flop.data)
+    output = node(flop.output)
     crossing = "rise" if result else "fall"
     size = len(timing.constraints)
     points = [(row, column) for row in range(size) for column in range(size)]
-    lines = _opening(flop, job, {flop.clock: 0, flop.data: vdd * before}, timing.options, state)
+    lines = _opening(flop, job, inputs, timing.options, state)
     lines += search_declarations(f"p{row}_{column}_" for row, column in points)
 
     for row, column in points:
@@ -420,12 +546,17 @@ def constraint_deck(job, state=None):
             text = [f"let d_start = {middle:.9g} + {sign} * {gap} - {data_ramp * 0.5e-9:.9g}",
                     f"let d_end = d_start + {data_ramp * 1e-9:.9g}",
                     f"alter @v{data}[pwl] = [ 0 {vdd * before:g} $&d_start {vdd * before:g} $&d_end {vdd * after:g} ]",
-                    f"tran 10p {stop:.9g} 0 100p",
-                    "let m_t = -1",
-                    f"meas tran m_t when v({output})={0.5 * vdd:.9g} {crossing}=last",
-                    f"let m_v = v({output})[length(time)-1]",
-                    f"let m_delay = m_t - {middle:.9g}",
-                    f"let m_pass = (abs(m_v - {vdd * result:g}) lt {timing.level * vdd:.9g}) & (m_t gt {middle:.9g})"]
+                    f"tran 10p {stop:.9g} 0 100p"]
+            if job.constraint == "removal":
+                # The clear must win the clock edge, so the output never leaves its level share of 0
+                return text + [f"meas tran m_peak max v({output}) from=0 to={stop:.9g}",
+                               "let m_delay = 0",
+                               f"let m_pass = m_peak lt {timing.level * vdd:.9g}"]
+            text += ["let m_t = -1",
+                     f"meas tran m_t when v({output})={0.5 * vdd:.9g} {crossing}=last",
+                     f"let m_v = v({output})[length(time)-1]",
+                     f"let m_delay = m_t - {middle:.9g}",
+                     f"let m_pass = (abs(m_v - {vdd * result:g}) lt {timing.level * vdd:.9g}) & (m_t gt {middle:.9g})"]
             if pushout:
                 text.append(f"let m_pass = m_pass & (m_delay le {1 + timing.pushout:.9g} * {prefix}ref)")
             return text
@@ -439,12 +570,112 @@ def constraint_deck(job, state=None):
     return "\n".join(lines) + "\n"
 
 
+def clear_sequence(flop):
+    """(pin, level) of the edge that leads into each clear pin state, and the state's (clock, data).
+
+    From the held state with 0 stored, CLK and D low, every state keeps the output at 0."""
+    return [(None, (0, 0)), ((flop.clock, 1), (1, 0)), ((flop.data, 1), (1, 1)), ((flop.clock, 0), (0, 1))]
+
+
+def clearpin_deck(job, state=None):
+    """The clear pin asserted and released with the output already at 0, in each clock and data state."""
+    flop, vdd, timing = job.flop, job.flop.corner.vdd, job.flop.timing
+    clear = node(flop.clear)
+    lines = _opening(flop, job, {flop.clock: 0, flop.data: 0}, timing.table_options, state)
+    edge, quiet = timing.edge_ns, timing.quiet_ns
+    for row, transition in enumerate(flop.grid.transitions):
+        ramp = transition / RAMP_SHARE
+        hold = ramp + quiet
+        points = {flop.clock: [(0, 0)], flop.data: [(0, 0)], flop.clear: [(0, vdd * flop.idle)]}
+        windows, at = [], timing.lead_ns
+        for change, _ in clear_sequence(flop):
+            if change:
+                pin, level = change
+                points[pin] += [(at * 1e-9, points[pin][-1][1]), ((at + edge) * 1e-9, vdd * level)]
+                at += edge + quiet
+            for level, name in ((flop.active, "assert"), (flop.idle, "release")):
+                points[flop.clear] += [(at * 1e-9, points[flop.clear][-1][1]), ((at + ramp) * 1e-9, vdd * level)]
+                windows.append((name, at * 1e-9, (at + hold) * 1e-9))
+                at += hold
+        step = min(hold / 200, timing.table_step_ns) * 1e-9
+        lines += [f"echo point {row} 0"]
+        lines += [f"alter @v{node(pin)}[pwl] = {_pwl(values)}" for pin, values in points.items()]
+        lines += [f"tran {step:.6g} {at * 1e-9 + 1e-11:.9g} 0 {step:.6g}"]
+        for index, (name, begin, end) in enumerate(windows):
+            prefix = f"c{row}_{index // 2}_{name}_"
+            lines += [f"meas tran {prefix}qdd integ i(vvdd) from={begin:.9g} to={end:.9g}",
+                      f"meas tran {prefix}qclr integ i(v{clear}) from={begin:.9g} to={end:.9g}",
+                      f"meas tran {prefix}idd0 find i(vvdd) at={begin:.9g}",
+                      f"meas tran {prefix}idd1 find i(vvdd) at={end:.9g}",
+                      f"meas tran {prefix}iclr0 find i(v{clear}) at={begin:.9g}",
+                      f"meas tran {prefix}iclr1 find i(v{clear}) at={end:.9g}",
+                      f"meas tran {prefix}vout find v({node(flop.output)}) at={end:.9g}",
+                      f"let {prefix}window = {end - begin:.9g}"]
+            lines += [f"print {prefix}{quantity}" for quantity in CLEAR_PIN_QUANTITIES]
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+CLEAR_PIN_QUANTITIES = ("qdd", "qclr", "idd0", "idd1", "iclr0", "iclr1", "vout", "window")
+
+
+def pulse_plan(flop, index):
+    """Times in ns of the pulse searches at one clear transition: ramp, start, bracket and stop."""
+    timing = flop.timing
+    ramp = timing.constraints[index] / RAMP_SHARE
+    low, high = 0.0, ramp + timing.far_ns
+    start = timing.lead_ns
+    return {"ramp": ramp, "start": start, "low": low, "high": high, "stop": start + high + ramp + timing.settle_ns}
+
+
+def pulse_lines(flop, times, width):
+    """ngspice lines of one clear pulse of width (a vector name, in s, 50 % to 50 %) that set m_pass.
+
+    A pulse shorter than its ramp is a triangle that turns where both ramps meet."""
+    vdd, level = flop.corner.vdd, flop.timing.level
+    idle, active = vdd * flop.idle, vdd * flop.active
+    ramp, start, stop = (times[key] * 1e-9 for key in ("ramp", "start", "stop"))
+    return [f"let t_turn = {start + ramp:.9g}",
+            f"let t_back = {start:.9g} + {width}",
+            f"let v_low = {active:g}",
+            f"if {width} lt {ramp:.9g}",
+            f"  let t_turn = {start + ramp / 2:.9g} + {width} / 2",
+            "  let t_back = t_turn",
+            f"  let v_low = {idle:g} + ({active - idle:g}) * ({ramp:.9g} + {width}) / {2 * ramp:.9g}",
+            "end",
+            f"let t_end = {start + ramp:.9g} + {width}",
+            f"alter @v{node(flop.clear)}[pwl] = [ 0 {idle:g} {start:.9g} {idle:g} $&t_turn $&v_low $&t_back $&v_low "
+            f"$&t_end {idle:g} ]",
+            f"tran 10p {stop:.9g} 0 100p",
+            f"let m_v = v({node(flop.output)})[length(time)-1]",
+            "let m_delay = 0",
+            f"let m_pass = abs(m_v) lt {level * vdd:.9g}"]
+
+
+def pulse_deck(job, state=None):
+    """The least clear pulse that leaves a stored 1 cleared, at each constraint transition."""
+    flop, vdd, timing = job.flop, job.flop.corner.vdd, job.flop.timing
+    size = len(timing.constraints)
+    lines = _opening(flop, job, {flop.clock: vdd * job.side[0], flop.data: vdd * job.side[1]}, timing.options, state)
+    lines += search_declarations(f"p{index}_" for index in range(size))
+    lines += ["let t_turn = 0", "let t_back = 0", "let v_low = 0", "let t_end = 0"]
+    for index in range(size):
+        times = pulse_plan(flop, index)
+        lines += [f"echo point {index} 0"]
+        lines += search_lines(f"p{index}_", (times["low"] * 1e-9, times["high"] * 1e-9), timing.steps,
+                              lambda width, pushout, times=times: pulse_lines(flop, times, width))
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # ----------------------------------------------------------------------------
 # Results
 # ----------------------------------------------------------------------------
 
 DECKS = {"table": table_deck, "clock": clock_deck, "data": data_deck, "constraint": constraint_deck,
-         "leakage": leakage_deck}
+         "leakage": leakage_deck, "clear": table_deck, "clearpin": clearpin_deck, "release": constraint_deck,
+         "pulse": pulse_deck}
 
 
 def _reader(job, text, log):
@@ -465,6 +696,7 @@ def table_results(job, text, log=None):
     flop, vdd, grid = job.flop, job.flop.corner.vdd, job.flop.grid
     read = _reader(job, text, log)
     rises = job.edge == "rise"
+    _, begin, tag = _driven(job)
     final = vdd if rises else 0.0
     delay, transition, energy, capacitance = ([[None] * len(grid.loads) for _ in grid.transitions] for _ in range(4))
     for row, index_transition in enumerate(grid.transitions):
@@ -474,7 +706,7 @@ def table_results(job, text, log=None):
             if abs(found["vend"] - final) > 0.01 * vdd:
                 raise RhbdError(f"{job.where(point)}: output {flop.output} is at {found['vend']:.4g} V at the end of "
                                 f"the longest window ({found['window'] * 1e9:.4g} ns), not settled at {final:g} V")
-            found.update({quantity: read(prefix + quantity, point) for quantity in QUANTITIES})
+            found.update({quantity: read(prefix + quantity, point) for quantity in _quantities(tag)})
             ramp, window = index_transition / RAMP_SHARE * 1e-9, found["window"]
             delay[row][column] = (found["t50"] - flop.timing.lead_ns * 1e-9 - ramp / 2) * 1e9
             transition[row][column] = abs(found["t80"] - found["t20"]) * 1e9
@@ -483,8 +715,9 @@ def table_results(job, text, log=None):
             leakage = -vdd * (found["idd0"] + found["idd1"]) / 2
             load_charge = load * 1e-12 * vdd if rises else 0.0
             energy[row][column] = (vdd * (-found["qdd"] - load_charge) - leakage * window) * 1e12
-            static = (found["iclk0"] + found["iclk1"]) / 2 * window
-            capacitance[row][column] = -(found["qclk"] - static) / vdd * 1e12
+            static = (found[f"i{tag}0"] + found[f"i{tag}1"]) / 2 * window
+            charge = -(found[f"q{tag}"] - static)
+            capacitance[row][column] = (-charge if begin else charge) / vdd * 1e12
     edge = job.edge
     return {f"cell_{edge}": delay, f"{edge}_transition": transition, f"{edge}_energy_pj": energy,
             "capacitance_pf": capacitance}
@@ -533,52 +766,114 @@ def data_results(job, text, log=None):
 
 
 def leakage_results(job, text, log=None):
-    """Power in pW of each stored level, the mean over the clock and data levels, from all sources."""
+    """Power in pW of each stored level, the mean over the clock and data levels, from all sources.
+
+    With a clear, the stored levels are those with the clear idle, and the cleared state follows."""
     flop, vdd = job.flop, job.flop.corner.vdd
     read = _reader(job, text, log)
-    powers = {0: [], 1: []}
-    for index, (clock, data, stored) in enumerate(leakage_states(flop)):
+    powers = {}
+    for index, (clock, data, stored, clear) in enumerate(_segments(flop)):
         state = f"{flop.clock}={clock} {flop.data}={data} {flop.output}={stored}"
+        state += "" if clear is None else f" {flop.clear}={clear}"
         volts = read(f"s{index}_vout")
         if abs(volts - vdd * stored) > flop.timing.level * vdd:
             raise RhbdError(f"{job.where()} in state {state}: output {flop.output} stands at {volts:.4g} V")
         power = -vdd * (read(f"s{index}_idd") + clock * read(f"s{index}_iclk") + data * read(f"s{index}_idata"))
-        powers[stored].append(power * 1e12)
+        if clear is not None:
+            power -= vdd * clear * read(f"s{index}_iclr")
+        powers.setdefault((stored, clear), []).append(power * 1e12)
     listed = []
-    for stored in (0, 1):
-        listed.append({"state": {flop.output: stored}, "when": flop.output if stored else f"!{flop.output}",
-                       "power_pw": sum(powers[stored]) / len(powers[stored]) + 0.0,
-                       "spread_pw": [min(powers[stored]), max(powers[stored])]})
+    for (stored, clear), values in powers.items():
+        if clear is None:
+            state, when = {flop.output: stored}, flop.output if stored else f"!{flop.output}"
+        elif clear == flop.active:
+            state, when = {flop.clear: clear, flop.output: stored}, flop.clear_function
+        else:
+            level = flop.clear if clear else f"!{flop.clear}"
+            stands = flop.output if stored else f"!{flop.output}"
+            state, when = {flop.clear: clear, flop.output: stored}, f"{level}&{stands}"
+        listed.append({"state": state, "when": when, "power_pw": sum(values) / len(values) + 0.0,
+                       "spread_pw": [min(values), max(values)]})
     return listed
 
 
+def _passing_end(job, read, prefix, point, times, log):
+    """The passing end in ns of one bisection, once both bracket ends and its width are judged."""
+    if read(prefix + "okhigh", point) != 1:
+        raise RhbdError(f"{job.where(point)}: the bracket's passing end ({read(prefix + 'high', point) * 1e9:.4g} ns) "
+                        f"fails" + (f" (see {log})" if log else ""))
+    if read(prefix + "oklow", point) != 0:
+        raise RhbdError(f"{job.where(point)}: the bracket's failing end ({read(prefix + 'low', point) * 1e9:.4g} ns) "
+                        f"passes" + (f" (see {log})" if log else ""))
+    low, high = read(prefix + "low", point), read(prefix + "high", point)
+    step = (times["high"] - times["low"]) * 1e-9 / 2 ** job.flop.timing.steps
+    if not 0 < high - low <= step * (1 + 1e-6):
+        raise RhbdError(f"{job.where(point)}: the search ended at {low * 1e9:.6g} to {high * 1e9:.6g} ns, "
+                        f"not within its resolution of {step * 1e12:.4g} ps")
+    return high * 1e9 + 0.0
+
+
 def constraint_results(job, text, log=None):
-    """rows[clock transition][data transition] in ns, the passing end of each bisection."""
+    """rows[clock transition][data or clear transition] in ns, the passing end of each bisection."""
     timing = job.flop.timing
     read = _reader(job, text, log)
     size = len(timing.constraints)
     rows = [[None] * size for _ in range(size)]
     for row in range(size):
         for column in range(size):
-            prefix, point = f"p{row}_{column}_", (row, column)
-            if read(prefix + "okhigh", point) != 1:
-                raise RhbdError(f"{job.where(point)}: the bracket's passing end ({read(prefix + 'high', point) * 1e9:.4g} ns) "
-                                f"fails" + (f" (see {log})" if log else ""))
-            if read(prefix + "oklow", point) != 0:
-                raise RhbdError(f"{job.where(point)}: the bracket's failing end ({read(prefix + 'low', point) * 1e9:.4g} ns) "
-                                f"passes" + (f" (see {log})" if log else ""))
-            low, high = read(prefix + "low", point), read(prefix + "high", point)
-            times = constraint_plan(job.flop, job.constraint, row, column)
-            step = (times["high"] - times["low"]) * 1e-9 / 2 ** timing.steps
-            if not 0 < high - low <= step * (1 + 1e-6):
-                raise RhbdError(f"{job.where(point)}: the search ended at {low * 1e9:.6g} to {high * 1e9:.6g} ns, "
-                                f"not within its resolution of {step * 1e12:.4g} ps")
-            rows[row][column] = high * 1e9 + 0.0
+            times = constraint_plan(job.flop, RACES[job.constraint], row, column)
+            rows[row][column] = _passing_end(job, read, f"p{row}_{column}_", (row, column), times, log)
     return rows
 
 
+def pulse_results(job, text, log=None):
+    """[the least clear pulse in ns at each constraint transition], the passing end of each bisection."""
+    read = _reader(job, text, log)
+    return [_passing_end(job, read, f"p{index}_", (index, 0), pulse_plan(job.flop, index), log)
+            for index in range(len(job.flop.timing.constraints))]
+
+
+def clearpin_results(job, text, log=None):
+    """The clear pin's energies in pJ at each transition and its capacitances in pF, each the mean
+    of the four clock and data states, with the states' own energies beside them."""
+    flop, vdd = job.flop, job.flop.corner.vdd
+    read = _reader(job, text, log)
+    states = [side for _, side in clear_sequence(flop)]
+    edges = {"assert": ("rise" if flop.active else "fall", "asserted"),
+             "release": ("fall" if flop.active else "rise", "released")}
+    energy = {edge: [[None] * len(states) for _ in flop.grid.transitions] for edge in EDGES}
+    capacitance = {edge: [None] * len(states) for edge in EDGES}
+    row_cap = flop.grid.capacitance_point[0]
+    for row in range(len(flop.grid.transitions)):
+        for index, (clock, data) in enumerate(states):
+            for name, (edge, done) in edges.items():
+                prefix, point = f"c{row}_{index}_{name}_", (row, 0)
+                found = {quantity: read(prefix + quantity, point) for quantity in CLEAR_PIN_QUANTITIES}
+                if abs(found["vout"]) > flop.timing.level * vdd:
+                    raise RhbdError(f"{job.where(point)}: output {flop.output} stands at {found['vout']:.4g} V after "
+                                    f"{flop.clear} is {done} with {flop.clock}={clock} {flop.data}={data}, "
+                                    f"where it holds 0")
+                window = found["window"]
+                leakage = -vdd * (found["idd0"] + found["idd1"]) / 2
+                energy[edge][row][index] = (-vdd * found["qdd"] - leakage * window) * 1e12
+                if row == row_cap:
+                    static = (found["iclr0"] + found["iclr1"]) / 2 * window
+                    charge = -(found["qclr"] - static)
+                    capacitance[edge][index] = (charge if edge == "rise" else -charge) / vdd * 1e12
+    found = {"states": [{flop.clock: clock, flop.data: data} for clock, data in states]}
+    for edge in EDGES:
+        value = sum(capacitance[edge]) / len(states)
+        if not value > 0:
+            raise RhbdError(f"{job.where()}: charge over swing gives {value:.4g} pF ({edge})")
+        found[f"{edge}_capacitance_pf"] = value
+        found[f"{edge}_energy_pj"] = [sum(values) / len(values) for values in energy[edge]]
+        found[f"{edge}_energy_states_pj"] = energy[edge]
+    return found
+
+
 RESULTS = {"table": table_results, "clock": clock_results, "data": data_results, "constraint": constraint_results,
-           "leakage": leakage_results}
+           "leakage": leakage_results, "clear": table_results, "clearpin": clearpin_results,
+           "release": constraint_results, "pulse": pulse_results}
 
 
 def locate(job):
@@ -589,10 +884,44 @@ def locate(job):
 
 
 def run(job, folder):
+    if job.kind == "clear" and job.side is None:
+        return run_clear(job, folder)
     folder = Path(folder) / job.stem
     state = held_state(job, folder) if job.held else None
     text = spice.run(DECKS[job.kind](job, state), folder, job.kind, job.where(), locate(job))
     return RESULTS[job.kind](job, text, folder / f"{job.kind}.log")
+
+
+def slowest_side(delays):
+    """The side state of the greatest delay; of equal ones, the first in SIDES."""
+    if not delays:
+        raise RhbdError("no side state to pick from")
+    return max(delays, key=lambda side: (delays[side], -SIDES.index(side)))
+
+
+def run_clear(job, folder):
+    """The clear arc's tables in the side state whose delay at the grid's centre is the greatest.
+
+    Each side state is first run at the centre point alone, from a held state of its own, and
+    only the slowest is run over the whole grid."""
+    flop, folder = job.flop, Path(folder) / job.stem
+    row, column = flop.grid.centre
+    probe = dataclasses.replace(flop, grid=Grid((flop.grid.transitions[row],), (flop.grid.loads[column],)))
+    states, delays = {}, {}
+    for side in SIDES:
+        place = folder / dataclasses.replace(job, side=side).stem
+        states[side] = held_state(dataclasses.replace(job, side=side), place)
+        trial = dataclasses.replace(job, flop=probe, side=side)
+        text = spice.run(table_deck(trial, states[side]), place, "clear", trial.where(), locate(trial))
+        delays[side] = table_results(trial, text, place / "clear.log")["cell_fall"][0][0]
+    side = slowest_side(delays)
+    chosen = dataclasses.replace(job, side=side)
+    text = spice.run(table_deck(chosen, states[side]), folder, "clear", chosen.where(), locate(chosen))
+    found = table_results(chosen, text, folder / "clear.log")
+    found["side"] = {flop.clock: side[0], flop.data: side[1]}
+    found["centre_delays_ns"] = [{flop.clock: clock, flop.data: data, "delay_ns": delays[(clock, data)]}
+                                 for clock, data in SIDES]
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -606,11 +935,15 @@ def state_deck(job):
     """The preset of a job's held state, saved over its last instants, once every node stands still."""
     flop, timing = job.flop, job.flop.timing
     stored, data = job.held
-    clock_points, data_points = _preset(flop, stored, data)
+    clock_after, clear = job.standing
+    clock_points, data_points = _preset(flop, stored, data, clock_after)
     stop = (_ready(flop) + timing.far_ns) * 1e-9
-    options, step = (timing.options, 0.1e-9) if job.kind == "constraint" else \
+    options, step = (timing.options, 0.1e-9) if job.kind in ("constraint", "release", "pulse") else \
         (timing.table_options, timing.table_step_ns * 1e-9)
-    lines = _opening(flop, job, {flop.clock: 0, flop.data: 0}, options)
+    inputs = {flop.clock: 0, flop.data: 0}
+    if flop.clear:
+        inputs[flop.clear] = flop.corner.vdd * clear
+    lines = _opening(flop, job, inputs, options)
     lines += ["set filetype=ascii",
               f"alter @v{node(flop.clock)}[pwl] = {_pwl(clock_points)}",
               f"alter @v{node(flop.data)}[pwl] = {_pwl(data_points)}",
@@ -667,11 +1000,11 @@ def _mean_clock(levels):
 def record(item, found):
     """The record of one flip-flop at one corner from the results of its jobs, keyed by job."""
     flop, corner, grid = item.flop, item.corner, item.grid
-    results = {(job.kind, job.constraint, job.edge, job.level): value for job, value in found.items()}
-    clock = _mean_clock([results[("clock", "", "", level)] for level in (0, 1)])
+    results = {(job.kind, job.constraint, job.edge, job.level, job.side): value for job, value in found.items()}
+    clock = _mean_clock([results[("clock", "", "", level, None)] for level in (0, 1)])
     arc = {"input": flop.clock, "output": flop.output, "type": "rising_edge", "sense": "non_unate"}
     for edge in EDGES:
-        tables = results[("table", "", edge, None)]
+        tables = results[("table", "", edge, None, None)]
         arc[f"cell_{edge}"] = tables[f"cell_{edge}"]
         arc[f"{edge}_transition"] = tables[f"{edge}_transition"]
 
@@ -683,10 +1016,10 @@ def record(item, found):
     for kind in KINDS:
         entry = {"pin": flop.data, "related": flop.clock, "type": f"{kind}_rising"}
         for edge in EDGES:
-            entry[f"{edge}_constraint"] = results[("constraint", kind, edge, None)]
+            entry[f"{edge}_constraint"] = results[("constraint", kind, edge, None, None)]
         constraints.append(entry)
     row = grid.capacitance_point[0]
-    return {
+    content = {
         "cell": flop.cell, "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
         "index_transition_ns": list(grid.transitions), "index_load_pf": list(grid.loads),
         "constraint_transition_ns": list(flop.timing.constraints),
@@ -695,12 +1028,57 @@ def record(item, found):
             flop.clock: {"clock": True, "rise_capacitance_pf": clock["capacitance"]["rise"][row],
                          "fall_capacitance_pf": clock["capacitance"]["fall"][row],
                          "rise_energy_pj": clock["energy"]["rise"], "fall_energy_pj": clock["energy"]["fall"]},
-            flop.data: results[("data", "", "", None)],
+            flop.data: results[("data", "", "", None, None)],
         },
         "outputs": {flop.output: {"function": "IQ"}},
         "arcs": [arc],
         "constraints": constraints,
-        "leakage": results[("leakage", "", "", None)],
+        "leakage": results[("leakage", "", "", None, None)],
         "setup_hold_definition": f"least time at which the output takes the data with at most "
                                  f"{flop.timing.pushout:.0%} more clock-to-output delay than with the data far away",
     }
+    if flop.clear:
+        _add_clear(content, flop, results)
+    return content
+
+
+def _add_clear(content, flop, results):
+    """The clear pin, its arc to the output, recovery, removal and pulse width, added to a record."""
+    timing = flop.timing
+    release, asserted = ("rise", "fall") if flop.idle else ("fall", "rise")
+    pin = results[("clearpin", "", "", None, None)]
+    tables = results[("clear", "", "fall", None, None)]
+    content["ff"]["clear"] = flop.clear_function
+    content["inputs"][flop.clear] = {
+        "clear": True,
+        "rise_capacitance_pf": pin["rise_capacitance_pf"], "fall_capacitance_pf": pin["fall_capacitance_pf"],
+        "rise_energy_pj": pin["rise_energy_pj"], "fall_energy_pj": pin["fall_energy_pj"],
+        "energy_states": pin["states"], "rise_energy_states_pj": pin["rise_energy_states_pj"],
+        "fall_energy_states_pj": pin["fall_energy_states_pj"]}
+
+    # As on the clock arc, the clear pin's own energy is the pin's, so the arc holds what the output adds
+    own = pin[f"{asserted}_energy_pj"]
+    content["arcs"].append({
+        "input": flop.clear, "output": flop.output, "type": "clear",
+        "sense": "positive_unate" if flop.idle else "negative_unate",
+        "side_state": tables["side"], "centre_delays_ns": tables["centre_delays_ns"],
+        "cell_fall": tables["cell_fall"], "fall_transition": tables["fall_transition"],
+        "fall_energy_pj": [[value - own[row] for value in values]
+                           for row, values in enumerate(tables["fall_energy_pj"])]})
+    for kind in RELEASES:
+        content["constraints"].append({"pin": flop.clear, "related": flop.clock, "type": f"{kind}_rising",
+                                       f"{release}_constraint": results[("release", kind, "", None, None)]})
+    pulses = {side: results[("pulse", "", "", None, side)] for side in SIDES}
+    content["constraints"].append({
+        "pin": flop.clear, "related": flop.clear, "type": "min_pulse_width",
+        f"{asserted}_constraint": [max(values) for values in zip(*pulses.values())],
+        "states": [{flop.clock: clock, flop.data: data, "pulse_ns": pulses[(clock, data)]} for clock, data in SIDES]})
+    content["recovery_removal_definition"] = (
+        f"recovery: least time from the release of {flop.clear} to the clock edge at which the output takes "
+        f"{flop.data} = 1 with at most {timing.pushout:.0%} more clock-to-output delay than with the release far "
+        f"before; removal: least time from the clock edge to the release at which the output stays within "
+        f"{timing.level:.0%} of the supply from 0 throughout")
+    content["pulse_definition"] = (
+        f"least {asserted}-going pulse of {flop.clear}, 50 % to 50 %, that leaves a stored 1 cleared, the output "
+        f"within {timing.level:.0%} of the supply from 0 {timing.settle_ns:g} ns after the longest pulse ends; "
+        f"the greatest over the four {flop.clock} and {flop.data} states")
