@@ -577,6 +577,51 @@ ramp and a load of 0.3 pF, where the Q rise and fall delays differ by 12 to 14 %
 both with the typical Liberty table within 5 %, so a swapped edge and a factor of 2 are caught.
 At 0.0234 pF the two delays lie only 2.5 % apart, which is why the larger load is used.
 
+A flip-flop whose recipe names a clear pin (``clear = "!RESET_B"``) gets the further items below,
+read by ``rhbd.characterise`` and written into its Liberty cell as the ``clear`` of the ``ff``
+group, the RESET_B pin and the clear arc on Q.
+
+.. list-table:: Characterisation of an asynchronous clear
+   :header-rows: 1
+   :widths: 25 60
+
+   * - Item
+     - Method
+   * - RESET_B to Q
+     - Q falling from a held Q = 1, fall delay and transition on the 7 x 7 grid. Each CLK and D
+       level is run first at the grid centre, and the slowest (CLK high on both cells tried) is
+       run over the grid
+   * - Recovery and removal
+     - release of RESET_B against the rising CLK edge on the 3 x 3 grid, D at 1, from a held
+       state with RESET_B asserted, 10 halvings as for setup and hold. Recovery passes when Q
+       takes the 1 with a CLK to Q delay at most 10 % longer than with the release 2 ns before
+       the edge, removal when Q stays within 10 % of 0 V throughout
+   * - Pulse width
+     - the least low pulse of RESET_B, 50 % to 50 %, that clears a stored 1 (Q within 10 % of
+       0 V 1.5 ns after the pulse) in every CLK and D level, at the three constraint transitions,
+       written as a ``min_pulse_width`` timing group so that signoff's arcs check runs it
+   * - RESET_B pin
+     - capacitance and energy from assert and release with Q already at 0, the mean of the four
+       CLK and D levels
+   * - Leakage
+     - three states (RESET_B with Q at 0 and at 1, and RESET_B asserted), each held 10 us and read
+       at its end, because a node passed high through an NMOS decays for longer than the 6 ns
+       segments of the plain flip-flops
+   * - Verilog
+     - ``always @(posedge CLK or negedge RESET_B)``, the clear path delay, ``$recovery``,
+       ``$removal`` and ``$width`` from the typical tables at 0.0966 ns
+
+The method is checked on the kit's sg13g2_dfrbp_1, extracted by ``signoff extract`` from the
+kit's layout and characterised at tt (``tests/test_reset_kit.py``, in ``make test``). At 0.0186 ns
+and 0.001 pF its RESET_B to Q delay is 240.1 ps against the kit Liberty's 242.1 ps, within the
+test's 10 %, which the kit's own CLK to Q fall (29 % apart) and a factor of 2 would miss. Its
+recovery and setup both come out about 50 ps above the kit's, because the kit ends its
+constraint searches by another criterion, so the test holds recovery less setup to the kit's
+within 10 ps (6.9 ps against 7.3 ps). Its removal is -118.8 ps against -102.7 ps, within 25 %.
+The run took 337 s of CPU on 8 cores. In a run of signoff's arcs and liberty checks on that
+cell, made with a scratch configuration of kind models, its recovery, removal, pulse width,
+clear arc, leakage states and RESET_B pin passed.
+
 7. Kit comparison
 =================
 

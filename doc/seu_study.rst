@@ -209,12 +209,42 @@ strikes the same netlist with six charges at 0.875 to 1.125 of the value in 5 % 
 upset must fall between the two charges around the value. A value of half or twice the right one
 fails this check, which tests/test_qcrit.py shows on rhbd_inv_x1.
 
-The searches of both corners take about an hour of one core each, more than CI can afford on two
-cores, so ``make study`` runs them and copies their tables to doc/study/qcrit_tt.csv and
-doc/study/qcrit_ss.csv. Each table carries the sha256 digest of every netlist it was made from.
+Each corner takes 264 searches and 1716 ngspice runs. ``make study`` at commit 9787d9f, which
+also measures the spacing and runs the screen, took 60 minutes of CPU and 20 minutes on 8 cores
+that other jobs shared, more than CI can afford on two cores. ``make study`` therefore runs the
+searches and copies their tables to doc/study/qcrit_tt.csv and doc/study/qcrit_ss.csv. Each table carries the sha256 digest of every netlist it was made from.
 ``make study-check`` fails when a digest differs from the netlist just extracted, and it runs the
 gate searches again, which are cheap, and compares them with the table to the digit.
 
 The tables below were written by ``make study`` at |qcrit_run|.
 
 .. include:: seu_qcrit.rst
+
+No single strike of up to 1000 fC on a storage node upsets either DICE flip-flop at tt or ss,
+while the kit's sg13g2_dfrbp_1 upsets from 12.6 fC at tt and 9.56 fC at ss. A DICE latch is upset
+only by charge on two of its nodes. A sensitive pair struck together upsets it from 20.2 fC at
+tt, and a neighbouring pair struck in opposite senses from 12.6 fC, each node taking that
+charge. Only one sense of each neighbouring pair upsets the latch: the node at 1 pulled down
+through its NMOS drain while the node before it, at 0, is pulled up through its PMOS drain. The
+other sense holds at 1000 fC. Strikes on the master with CLK low hold at 1000 fC as well,
+because the open write gates restore the master from D. The shared clock inverters are the
+weakest single nodes of both DICE flip-flops, from 71.7 fC at tt and 53.3 fC at ss, against
+43.3 fC and 30.5 fC on the kit's clock nodes. Just below each critical charge Q hardly moves,
+because the latch holds until the charge is enough to flip it.
+
+The two DICE flip-flops have the same circuit, so their critical charges differ only through
+the capacitance of their wiring. Case by case, rhbd_dffdicecom_x1 needs 4 % less to 11 % more
+charge than rhbd_dffdice_x1 at tt, and 6 % less to 13 % more at ss. A current source on one node is what the circuit
+simulation can model. It cannot show how the charge of one particle track spreads between
+adjacent drains, which is the mechanism by which one particle strikes both nodes of a pair, and
+which the separation topology works against. That is a layout effect, and the drain spacing of
+Section 2 stands for it: the sensitive pairs of rhbd_dffdice_x1 lie 3.94 um apart against
+1.07 um to 1.32 um in rhbd_dffdicecom_x1. The reference study measured the effect with heavy
+ions on a 65 nm process (Impact of adjacent transistors on the SEU sensitivity of DICE
+flip-flop, Sections 3 and 4), and its figures are context only.
+
+The rhbd gates need up to 9 % more charge on their output than their kit matches at tt and up
+to 21 % more at ss (rhbd_tiehi), mostly from the capacitance of their longer wiring. Only rhbd_tielo takes less than its kit
+match, 2 % at tt. The least charge of each output lies in the input state with the weakest path
+holding it: one of two parallel devices (a NAND2 output at 1 with one input low) or a series
+stack (a NOR2 output at 1 through both PMOS).
