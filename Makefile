@@ -98,7 +98,7 @@ study: venv kit-extract
 study-check: venv kit-extract
 	$(PYTHON) -m rhbd.spacing $(DICE_CELLS)
 	$(PYTHON) -m rhbd.seu $(DICE_CELLS) --netlist build/extracted/rhbd_dffdicecom_x1.spice --corner tt --corner ss
-	$(PYTHON) -m rhbd.qcrit $(CELLS) --corner tt --check doc/study
+	$(PYTHON) -m rhbd.qcrit $(CELLS) --corner tt --corner ss --check doc/study
 	$(PYTHON) -m rhbd.study --check
 
 # Template proofs: cells at the extremes of the row template, in the kit's
