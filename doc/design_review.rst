@@ -367,3 +367,66 @@ covers it.
        the target ``block-check`` that ``make test`` runs (``tests/test_blockcheck.py``). The
        block built from the tree of commit 9181477 holds 16 rhbd_dffdice_x1, none named, and
        16 rhbd_dffdicecom_x1, all named (the datasheet, Section 8).
+
+5. Review of the flip-flop variants
+===================================
+
+The plan's parts for the next release were reviewed with the built library beside them, on
+schematic decks of rhbd_dffdice_x1 with the reset and set schemes at tt and ss and on a scratch
+copy of the routed block. The three findings on the variants that the reset flip-flop answers
+are listed below with what covers each. rhbd_dffdicer_x1 has no layout yet, so the parts that
+need one are held open under ``library:cell:dff_variants``.
+
+.. list-table:: Findings on the flip-flop variants
+   :header-rows: 1
+   :widths: 6 7 35 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - VR-1
+     - high
+     - A set flip-flop whose first data buffer is a NOR2 (PMOS 1.12/0.13 um) leaves d_n at
+       0.31 V (tt) and 0.34 V (ss) with D falling and CLK low, because two series PMOS lose to
+       the 0.42/0.42 um storage NMOS of mn2 and mn4 through the open write gates.
+     - The data gating's series stack fights a storage PMOS, never a storage NMOS. For reset
+       the first data buffer is a NAND2 of D and the buffered RESET_B.
+     - The schematic of rhbd_dffdicer_x1 gates d_n with a NAND2 whose series NMOS (0.74 um
+       each) writes the 0 against the storage PMOS. The write bench takes every first edge on
+       that schematic at tt and ss, with D driven by the extracted rhbd_inv_x1, and a write of
+       1 right after release (``tests/test_write_bench.py``,
+       test_reset_schematic_takes_every_first_edge and
+       test_reset_schematic_takes_every_first_edge_at_ss). The set variant is not drawn.
+   * - VR-2
+     - high
+     - The rule table named only rhbd_dffdice_x1 in its separation and sharing lists and only
+       the two present flip-flops in flipflop_cells, so a variant would get no Metal2, no
+       spacing figure and no rule keeping its reset pulls apart.
+     - The variants join all three lists, the spacing figure is the least over every
+       separation-topology flip-flop, the benches name the variants, and a planted fault puts
+       two pull devices of one pair side by side.
+     - rhbd_dffdicer_x1 stands in flipflop_cells, sharing_rule_cells and separation_cells of
+       ``rules/rhbd.toml``. ``rhbd.spacing`` prints the least pair over the separation cells
+       it is given and counts a pull device's drain as a drain of its node
+       (``tests/test_spacing.py``, test_least_over_the_separation_cells_is_picked_in_either_order
+       and test_drawn_pull_drain_sets_the_pair_spacing). The write bench and the screen take a
+       flip-flop with RESET_B. The planted fault and the benches' run on the cell wait for its
+       layout (``library:cell:dff_variants``).
+   * - VR-5
+     - medium
+     - 100 fC on one inverted RESET_B net that reaches both halves of every pair clears a stored
+       1 with CLK high and low.
+     - PMOS pull-ups gated by RESET_B itself, the NMOS pulls of mn1 and sn1 on one inverter and
+       those of mn3 and sn3 on another, and the data gating on a buffer of its own. The screen
+       strikes these nets and counts them.
+     - The schematic of rhbd_dffdicer_x1 has that split, and no net of RESET_B reaches both
+       nodes of a pair (``tests/test_reset_schematic.py``,
+       test_no_reset_net_reaches_both_nodes_of_a_pair, which also finds a planted shared net).
+       Each pull overrides its node's storage device at tt and ss
+       (test_every_pull_overrides_its_storage_device). The screen strikes rst_a, rst_b, rb_n and
+       rb_d in four conditions and counts them (``tests/test_seu.py``,
+       test_one_strike_on_each_reset_net_holds_a_stored_one, and
+       test_reset_net_reaching_both_nodes_of_a_pair_is_counted on a patched copy with the mn3
+       and sn3 pulls on rst_a).
