@@ -115,19 +115,8 @@ def figures(cell_group):
     for name in inputs:
         result[f"{name} capacitance (fF)"] = float(pins[name].attributes["capacitance"]) * 1000
     for name in inputs:
-        for timing_type, label in CONSTRAINTS:
-            groups = [timing for timing in pins[name].children("timing")
-                      if timing.attributes.get("timing_type") == timing_type]
-            if not groups:
-                continue
-            where = f"{cell} {label} of {name}"
-            if len(groups) != 1:
-                raise RhbdError(f"{where}: expected one {timing_type} group, found {len(groups)}")
-            related = groups[0].attributes.get("related_pin")
-            for group, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-                value = lookup(_single(groups[0], group, where), where, CONSTRAINT_POINT)
-                result[f"{name} {label} to {related}, {name} {edge} (ps)"] = value * 1000
-        for timing_type, label in RELEASES:
+        for timing_type, label, required in [(kind, label, True) for kind, label in CONSTRAINTS] + \
+                [(kind, label, False) for kind, label in RELEASES]:
             groups = [timing for timing in pins[name].children("timing")
                       if timing.attributes.get("timing_type") == timing_type]
             if not groups:
@@ -137,7 +126,7 @@ def figures(cell_group):
                 raise RhbdError(f"{where}: expected one {timing_type} group, found {len(groups)}")
             related = groups[0].attributes.get("related_pin")
             tables = [(group, edge) for group, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall"))
-                      if groups[0].children(group)]
+                      if required or groups[0].children(group)]
             if not tables:
                 raise RhbdError(f"{where}: no rise_constraint or fall_constraint")
             for group, edge in tables:
