@@ -353,6 +353,16 @@ def _square(record, what, table, size):
     return table
 
 
+def _pin_energy(record, pin, caps, energy, index):
+    """The internal_power group of an input pin, one energy per input transition."""
+    lines = ["      internal_power () {"]
+    for group, key in ENERGIES:
+        values = _vector(record, f"pin {pin} {key}", caps.get(key), len(index[0]))
+        lines += [f"        {group} ({energy}) {{", f'          index_1 ("{_row(index[0])}");',
+                  f'          values ("{_row(values)}");', "        }"]
+    return lines + ["      }"]
+
+
 def flop_lines(record, area, index, flags=()):
     """A rising-edge flip-flop: its ff group, clock, data and clear pins with their constraints, and the output."""
     cell = record["cell"]
@@ -409,12 +419,7 @@ def flop_lines(record, area, index, flags=()):
         except (KeyError, TypeError, ValueError) as error:
             raise RhbdError(f"{where}: input {pin} capacitance is garbled ({error})") from None
         if pin == clock:
-            lines.append("      internal_power () {")
-            for group, key in ENERGIES:
-                values = _vector(record, f"pin {pin} {key}", caps.get(key), len(index[0]))
-                lines += [f"        {group} ({energy}) {{", f'          index_1 ("{_row(index[0])}");',
-                          f'          values ("{_row(values)}");', "        }"]
-            lines.append("      }")
+            lines += _pin_energy(record, pin, caps, energy, index)
         else:
             for kind in ("setup_rising", "hold_rising"):
                 found = [entry for entry in record.get("constraints", []) if isinstance(entry, dict)
@@ -488,12 +493,7 @@ def _clear_pin_lines(record, pin, low, clock, templates, index, where):
                  f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};"]
     except (KeyError, TypeError, ValueError) as error:
         raise RhbdError(f"{where}: input {pin} capacitance is garbled ({error})") from None
-    lines.append("      internal_power () {")
-    for group, key in ENERGIES:
-        values = _vector(record, f"pin {pin} {key}", caps.get(key), len(index[0]))
-        lines += [f"        {group} ({energy}) {{", f'          index_1 ("{_row(index[0])}");',
-                  f'          values ("{_row(values)}");', "        }"]
-    lines.append("      }")
+    lines += _pin_energy(record, pin, caps, energy, index)
 
     for kind in RELEASES + ("min_pulse_width",):
         found = [entry for entry in record.get("constraints", []) if isinstance(entry, dict)
