@@ -441,6 +441,79 @@ gate is held by a diode-connected 0.30 um transistor of the other type, so no ga
 is joined to the output pin. In signoff's logic check L_HI stands at the supply and L_LO within
 8 nV of ground at tt and ss.
 
+rhbd_dffdicer_x1, the DICE flip-flop with an asynchronous active-low reset, has its schematic and
+recipe in cells/rhbd_dffdicer_x1 but no layout yet, so it is not in the library. Its core is
+that of rhbd_dffdice_x1 with the same devices and sizes. The PMOS pull-ups of mn2, mn4, sn2 and
+sn4 are gated by RESET_B itself, the NMOS pulls of mn1 and sn1 hang on one inverter of RESET_B
+(rst_a) and those of mn3 and sn3 on another (rst_b), and the first data buffer is a NAND2 of D
+and a buffer of RESET_B of its own (rb_n, rb_d). Every device is X1. The schematic's own testbench
+(``tests/test_reset_schematic.py``) forces all eight storage nodes and Q with RESET_B low at tt
+and ss, for both clock levels and both stored values, and writes a 1 on the first edge after
+release. Each pull overrides the storage device of its node, and a copy with pulls of
+0.15/2.0 um fails the same bench. The write bench takes every first edge of the schematic at tt
+and ss, including a write right after release.
+
+Its 76 transistors, each on an island of its own, have not routed in the row template. The
+generator's router negotiates overlaps for up to 40 rounds, and rhbd_dffdice_x1 is free of
+overlaps after 14 rounds (176 s of one core). The attempts on rhbd_dffdicer_x1 are listed below,
+each with the state of its last round. Only the last ran to the router's limit of 40 rounds,
+where the generator stopped with RESET_B unrouted. The others were stopped earlier. The placements keep each pull device
+beside its own node's write gate and storage device, so that the pair spacing of the plain cell
+holds. Placement A puts the reset and data-gating inverters at the left end, placement B puts
+rst_a and rst_b between the master and the slave, and placement C splits the NMOS pulls over four
+inverters, each beside its pull, which is not the circuit of the plan and was tried to see whether
+the two long reset nets are what blocks the router.
+
+.. list-table:: Routing attempts of rhbd_dffdicer_x1 (generator and rule table of commit 9787d9f)
+   :header-rows: 1
+   :widths: 30 12 12 14 16
+
+   * - Placement
+     - Island gap (um)
+     - Rounds
+     - Nets overlapping
+     - Overlap points
+   * - A
+     - 0.45
+     - 20
+     - 19 of 31
+     - not recorded
+   * - A
+     - 0.60
+     - unfinished after about 50 minutes
+     - not recorded
+     - not recorded
+   * - B
+     - 0.45
+     - 19
+     - 19 of 31
+     - 2589
+   * - B
+     - 0.60
+     - 11
+     - 22 of 31
+     - not recorded
+   * - B, long nets routed first
+     - 0.45
+     - 24
+     - 22 of 31
+     - 4983
+   * - C
+     - 0.45
+     - 22
+     - 18 of 33
+     - 1423
+   * - C, long nets routed first
+     - 0.45
+     - 40 (the generator's limit)
+     - 17 of 33
+     - 1116
+
+Every attempt ends with most nets of the cell overlapping, the clock, data, slave-buffer and
+storage nets as well as the reset nets, and the overlap falls slowly or not at all from round to
+round, while that of rhbd_dffdice_x1 falls from 4287 points to 639 in four rounds. The reset
+variant adds RESET_B, which must reach both latches, to nets that already fill the row's tracks.
+
 6. Characterisation
 ===================
 
