@@ -430,3 +430,79 @@ need one are held open under ``library:cell:dff_variants``.
        test_one_strike_on_each_reset_net_holds_a_stored_one, and
        test_reset_net_reaching_both_nodes_of_a_pair_is_counted on a patched copy with the mn3
        and sn3 pulls on rst_a).
+
+6. Review of the reset flip-flop's pull inverters
+=================================================
+
+The reset flip-flop did not route in the row template (the datasheet, Section 5), so a change
+was put to review: four inverters of RESET_B, each beside and driving one NMOS pull, in place
+of the plan's two inverters that each reach one master and one slave node across the cell. The
+reviewer had the plan, the specification's limits and both schematics, and ran schematic decks
+at tt and ss (1248 single strikes of 1000 fC, 48 reset and release runs, skew and slow-release
+sweeps). The change was not taken, because placement C of the datasheet, which uses it, did not
+route either. The findings are listed below.
+
+.. list-table:: Findings on the reset flip-flop's pull inverters
+   :header-rows: 1
+   :widths: 6 7 35 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RR-1
+     - high
+     - A strike on the PMOS drain of a reset inverter raises its net, and the NMOS pull then
+       drags its storage node down, so that drain acts as a pull-down drain of mn1, mn3, sn1 or
+       sn3 in the PMOS row. Beside the pull-up of the neighbouring node (XP_rst_b next to
+       XP_rst_mn2, 0.45 um apart in placement C), a strike shared by both drains upsets the
+       held master from 43 fC each at tt and 26 fC at ss. The two-inverter circuit has the same
+       hazard (rst_b with mn2 from 45 fC at tt).
+     - Count a reset inverter's PMOS drain as a pull-down drain of its node in the pair rule and
+       the neighbouring-pair report, and place it away from the pull-up drains of its node's
+       neighbours, or drop the NMOS pulls.
+     - Open with the reset flip-flop (``library:cell:dff_variants``). ``rhbd.spacing`` counts
+       only drains on storage nodes.
+   * - RR-2
+     - medium
+     - Four inverters load RESET_B with 24.9 fF at tt against 17.6 fF for two, and add two nets
+       to the router.
+     - State the pin load, or reset through the PMOS pull-ups alone (below).
+     - The change was not taken.
+   * - RR-3
+     - medium
+     - rb_n and rb_d reach all four master nodes through d_n, d_b and the open write gates while
+       CLK is low. One 1000 fC strike on rb_d between 700 ps and 100 ps before the capturing edge
+       (tt, D at 1 over a stored 0) makes the flip-flop capture 0, and on rb_n between 600 ps and
+       350 ps. The same holds for both circuits.
+     - Treat rb_n and rb_d as data-path nets and report their capture window.
+     - The screen strikes rb_d 100 ps and 300 ps before the rising edge with D opposite to Q,
+       reports each run and does not count it (``tests/test_seu.py``,
+       test_data_gating_strike_before_the_edge_is_reported_and_not_counted). rb_n is not
+       struck before the edge.
+   * - RR-4
+     - low
+     - The proposal's schematic comment and recipe kept the two-inverter wording and dropped
+       the recipe's notes, and the plan's set and scan variants mirror the reset scheme, whose
+       set inverters would carry RR-1 in mirror form.
+     - Change the reset, set and scan text of the plan together.
+     - The change was not taken.
+   * - RR-5
+     - high
+     - Outside the change, in rhbd_dffdice_x1 as well: a strike on d_n or d_b while CLK is high
+       drives the net past a rail, opens the write gates that CLK holds shut and upsets the held
+       master, from 190 fC on d_n and 133 fC on d_b at tt. d_n feeds mn2 and mn4, and d_b feeds
+       mn1 and mn3. 1000 fC on d_b upsets the extracted rhbd_dffdice_x1 in both stored values.
+     - One data buffer for each master write gate, as the slave has one buffer for each node.
+     - Listed miss ``library:miss:data_net_strike`` (``tests/test_seu.py``,
+       test_strike_on_the_master_data_net_with_clk_high_holds, xfail). The screen strikes no
+       data net.
+
+The reviewer also ran a reset through the PMOS pull-ups alone, without the NMOS pulls and their
+inverters. Forcing mn2 and mn4 (and sn2 and sn4) forces both nodes of a pair, which flips each
+latch. On the schematic at tt and ss it reset and released correctly in every case, and no
+single 1000 fC strike of 480 upset it. It has 68 devices instead of 76 and no reset net across
+the cell, and it loads RESET_B with 10.1 fF. Its least RESET_B pulse is about three times
+longer (148 ps against 56 ps at tt, CLK high) and RESET_B to Q is 40 ps to 50 ps slower. It is
+a change of the plan's circuit, and it is the next layout to try.

@@ -447,3 +447,17 @@ def test_netlist_of_the_first_cell_can_be_given(tmp_path, capsys):
     assert seu.main(argv + ["--netlist", str(tmp_path / "other.spice")], environment={}) == 1
     assert "1 cells but 2 netlists" in capsys.readouterr().err
     assert not list(tmp_path.glob("screen_*.csv"))
+
+
+# ----------------------------------------------------------------------------
+# Listed miss: the shared data nets of the master
+# ----------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, reason="listed miss data_net_strike: d_b feeds the write gates of mn1 and mn3, and "
+                                       "a strike that drives it past a rail opens the gate that CLK holds shut")
+@pytest.mark.parametrize("stored", [0, 1])
+def test_strike_on_the_master_data_net_with_clk_high_holds(tmp_path, stored):
+    cell = flop_cell()
+    strike = seu.Strike("d_b", "down" if stored else "up")
+    results = seu.run_cell(cell, [seu.Run(FLOP, "storage", stored, 1, stored, (strike,))], HEADER, VDD, tmp_path)
+    assert not results[0].upset
