@@ -456,13 +456,16 @@ and ss, including a write right after release.
 Its 76 transistors, each on an island of its own, have not routed in the row template. The
 generator's router negotiates overlaps for up to 40 rounds, and rhbd_dffdice_x1 is free of
 overlaps after 14 rounds (176 s of one core). The attempts on rhbd_dffdicer_x1 are listed below,
-each with the state of its last round. Only the last ran to the router's limit of 40 rounds,
-where the generator stopped with RESET_B unrouted. The others were stopped earlier. The placements keep each pull device
+each with the state of its last round. C with long nets first and D ran to the router's limit
+of 40 rounds, where the generator stopped with RESET_B and sw1 unrouted. The others were stopped
+earlier. The placements keep each pull device
 beside its own node's write gate and storage device, so that the pair spacing of the plain cell
 holds. Placement A puts the reset and data-gating inverters at the left end, placement B puts
 rst_a and rst_b between the master and the slave, and placement C splits the NMOS pulls over four
-inverters, each beside its pull, which is not the circuit of the plan and was tried to see whether
-the two long reset nets are what blocks the router.
+inverters, each beside its pull. Placement D drops the NMOS pulls and their inverters and resets
+each latch through its PMOS pull-ups alone (68 transistors), as the rhbd design review
+(Section 6) proposed. C and D are not the circuit of the plan and were tried to see
+whether the long reset nets are what blocks the router.
 
 .. list-table:: Routing attempts of rhbd_dffdicer_x1 (generator and rule table of commit 9787d9f)
    :header-rows: 1
@@ -508,6 +511,11 @@ the two long reset nets are what blocks the router.
      - 40 (the generator's limit)
      - 17 of 33
      - 1116
+   * - D, reset through the PMOS pull-ups alone
+     - 0.45
+     - 40 (the generator's limit)
+     - 16 of 29
+     - 1022
 
 Every attempt ends with most nets of the cell overlapping, the clock, data, slave-buffer and
 storage nets as well as the reset nets, and the overlap falls slowly or not at all from round to
@@ -808,106 +816,115 @@ rhbd_dffdicecom_x1.
 ==============
 
 ``bash .ci/run`` was run on fresh clones with an empty HOME, on this 8-core machine and under
-``taskset -c 0,1``. The steps are the make targets that ``make test`` calls, in its order, and
+``taskset -c 0,1``. The run of commit ce12de2 ran under ``taskset -c 1-7``, because a layout
+generator held the eighth core at the time. The steps are the make targets that ``make test`` calls, in its order, and
 each step's time is taken from the time stamps of the run's output, from the first command of
-the step to the first command of the next. The columns of commit 1ea5e70 are the runs before the
-flip-flop's characterisation was reworked, those of commit ee544b2 the runs after it. The last
-two columns are the runs of the present library: commit 4acd37f on 8 cores and commit 9d201fa,
-which differs from it only by a shared helper of the netlist readers, by the pending list and by
-documents, under ``taskset -c 0,1``. A dash marks a step that the commit did not have.
+the step to the first command of the next. The columns of commit ee544b2 are the runs after the
+flip-flop's characterisation was reworked, those of commits 4acd37f and 9d201fa the runs that
+added rhbd_dffdicecom_x1, the second cell group, the spacing and screen benches, the two faults
+and the study check. The last two columns are the runs of the present library, which adds the
+critical-charge check of the study, the kit cells it extracts, the routed block's flip-flop
+check and the unit tests of the clear characterisation and the reset flip-flop's schematic. A
+dash marks a step that the commit did not have.
 
 .. list-table:: CI steps (seconds)
    :header-rows: 1
    :widths: 34 11 11 11 11 11 11
 
    * - Step
-     - 1ea5e70, 8 cores
-     - 1ea5e70, 2 cores
      - ee544b2, 8 cores
      - ee544b2, 2 cores
      - 4acd37f, 8 cores
      - 9d201fa, 2 cores
+     - ce12de2, 7 cores
+     - f079543, 2 cores
    * - Python environment (``make venv``)
-     - 21.8
-     - 23.7
      - 19.3
      - 21.7
      - 20.9
      - 18.1
+     - 17.4
+     - 15.9
    * - Unit tests (``make unit``)
-     - 82.5
-     - 125.0
      - 130.4
      - 123.8
      - 135.3
      - 147.8
+     - 272.3
+     - 296.0
    * - Cells (``make cells``)
-     - 141.5
-     - 174.5
      - 216.9
      - 186.8
      - 262.2
      - 198.7
+     - 226.9
+     - 195.7
    * - Template proofs (``make proofs``)
-     - 17.3
-     - 20.1
      - 15.4
      - 19.8
      - 16.4
      - 15.9
+     - 13.2
+     - 18.3
    * - Extraction, characterisation, Liberty and Verilog (``make lib``)
-     - 373.5
-     - 1471.1
      - 122.7
      - 365.5
      - 227.2
      - 765.9
+     - 242.5
+     - 731.5
    * - Routed block (``make block``)
-     - 167.5
-     - 262.1
      - 218.6
      - 235.8
      - 204.4
      - 261.5
+     - 285.8
+     - 321.9
    * - Sign-off (``signoff run signoff/rhbd.toml``)
-     - 72.5
-     - 231.6
      - 97.9
      - 165.6
      - 418.2
      - 551.2
+     - 418.3
+     - 725.8
+   * - Routed block's flip-flop check (``make block-check``)
+     - -
+     - -
+     - -
+     - -
+     - 0.4
+     - 0.3
    * - Flip-flop hand check (``make hand``)
-     - 17.9
-     - 24.8
      - 15.8
      - 18.8
      - 20.4
      - 16.5
-   * - Study tables check (``make study-check``)
-     - -
-     - -
+     - 23.2
+     - 16.4
+   * - Kit cells and study check (``make study-check``)
      - -
      - -
      - 97.9
      - 147.0
+     - 204.2
+     - 345.5
    * - ``bash .ci/run`` as a whole
-     - 894.7
-     - 2333.7
      - 837.0
      - 1137.8
      - 1402.9
      - 2122.6
+     - 1704.2
+     - 2667.3
 
-At commit ee544b2 the whole run took 19.0 minutes under ``taskset -c 0,1``, against 38.9 minutes
-before, and the library step fell from 63 % of the run to 32 %. The present library adds
-rhbd_dffdicecom_x1, the second cell group, the spacing and screen benches, the two faults and the
-study check. Its run took 35.4 minutes under ``taskset -c 0,1``, within the 60 minutes allowed,
-and 23.4 minutes on 8 cores. On two cores the library step is the largest (766 s, 36 % of the
-run), most of it the characterisation of the two flip-flops. The sign-off step follows (551 s).
-Its checks share the cores, abutment and the spec rows (with the screen at both corners) ending
-after about 5 minutes, and the two faults, which rebuild the layouts of rhbd_dffdice_x1 and
-rhbd_aoi21_x1 in copies of the project, take 3 minutes more. The study check runs the screen at
-both corners again, for the report's tables.
+The run of the present library took 44.5 minutes under ``taskset -c 0,1``, within the 60 minutes
+allowed, and 28.4 minutes on 7 cores. Commit ce12de2 differs from commit f079543 by two
+refactorings that leave the Liberty files as they were, one listed-miss test and documents. Against commit 9d201fa on two cores the unit tests take
+twice as long (296 s), most of it the simulations of the reset flip-flop's schematic bench, the
+clear characterisation of sg13g2_dfrbp_1 and the critical-charge engine's own checks. The study
+check grows by 199 s, the gate searches run again at tt and ss and the sweeps of one value of
+each kind, and sign-off by 175 s. The library step is still the largest (732 s, 27 % of the
+run), most of it the characterisation of the two flip-flops. The critical-charge searches
+themselves run outside CI (the study report, Section 4).
 
 The characterisation of rhbd_dffdice_x1 at both corners was timed alone with
 ``/usr/bin/time`` on the extracted netlist of the 8-core CI run. Most of the saving comes from

@@ -505,4 +505,5 @@ latch. On the schematic at tt and ss it reset and released correctly in every ca
 single 1000 fC strike of 480 upset it. It has 68 devices instead of 76 and no reset net across
 the cell, and it loads RESET_B with 10.1 fF. Its least RESET_B pulse is about three times
 longer (148 ps against 56 ps at tt, CLK high) and RESET_B to Q is 40 ps to 50 ps slower. It is
-a change of the plan's circuit, and it is the next layout to try.
+a change of the plan's circuit. Placement D of the datasheet (Section 5) tried its layout, which
+did not route either: 16 of 29 nets still overlapped after the router's 40 rounds.
