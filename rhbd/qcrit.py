@@ -373,9 +373,8 @@ def kit_flop(name, netlist):
 
 
 def levels(flop, stored):
-    """{node: level} of every storage node while Q = stored; the nodes of each latch alternate."""
-    return {node: stored if index % 2 == 0 else 1 - stored
-            for latch in flop.latches for index, node in enumerate(latch)}
+    """{node: level} of every storage node of flop while Q = stored."""
+    return {node: level for latch in flop.latches for node, level in seu.levels(latch, stored).items()}
 
 
 def _strike(node, level):

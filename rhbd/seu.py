@@ -166,9 +166,9 @@ def levels(latch, stored):
     """{node: level} of a latch holding the value that gives Q = stored.
 
     Q is driven by an inverter from the second slave node, so sn2 holds !Q, sn4 the same and
-    sn1 and sn3 the other value. The master holds the same pattern once the slave has taken it."""
-    second = 1 - stored
-    return {latch[0]: stored, latch[1]: second, latch[2]: stored, latch[3]: second}
+    sn1 and sn3 the other value. The master holds the same pattern once the slave has taken it.
+    The nodes of a latch alternate, so a two-node latch takes the same rule."""
+    return {node: stored if index % 2 == 0 else 1 - stored for index, node in enumerate(latch)}
 
 
 def inline(text, cell, where, ports=PORTS):
