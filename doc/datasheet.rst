@@ -517,10 +517,77 @@ whether the long reset nets are what blocks the router.
      - 16 of 29
      - 1022
 
+A second series of placements was run on the generator and rule table of commit 8fbb9c0, each
+stopped after the number of rounds given. Placement E keeps one column order in both rows: each
+NMOS pull stands in the column of a PMOS pull, right after the storage device of its node, so the
+drains of every column are joined straight across. Placement F is E with rst_a and rst_b moved
+between the master and the slave. Placement G puts the master's pulls after its last storage
+device, with rst_a, rst_b and rb_n between them, and keeps the slave's pulls as in E. Every one of
+them holds the pair spacing rule (least pair 3.9 to 4.2 um).
+
+.. list-table:: Second series of routing attempts of rhbd_dffdicer_x1 (commit 8fbb9c0)
+   :header-rows: 1
+   :widths: 30 12 12 14 16
+
+   * - Placement
+     - Island gap (um)
+     - Rounds
+     - Nets overlapping
+     - Overlap points
+   * - A
+     - 0.90
+     - 25
+     - 21 of 31
+     - not recorded
+   * - A
+     - 1.20
+     - unfinished after 50 minutes
+     - not recorded
+     - not recorded
+   * - E
+     - 0.45
+     - 25
+     - 17 of 31
+     - not recorded
+   * - E
+     - 0.60
+     - 25
+     - 17 of 31
+     - not recorded
+   * - E, long nets routed first
+     - 0.45
+     - 10
+     - 22 of 31
+     - 3583
+   * - F
+     - 0.45
+     - 25
+     - 22 of 31
+     - not recorded
+   * - G
+     - 0.45
+     - 14
+     - 20 of 31
+     - 3013
+   * - G
+     - 0.60
+     - 15
+     - 18 of 31
+     - 2760
+
 Every attempt ends with most nets of the cell overlapping, the clock, data, slave-buffer and
 storage nets as well as the reset nets, and the overlap falls slowly or not at all from round to
 round, while that of rhbd_dffdice_x1 falls from 4287 points to 639 in four rounds. The reset
 variant adds RESET_B, which must reach both latches, to nets that already fill the row's tracks.
+Wider island gaps do not help, so the lack is not in the Metal1 columns between islands. Cuts
+across the routed rhbd_dffdice_x1 hold at most 10 Metal2 wires, against 14 Metal2 tracks at the
+least pitch across the row, and the reset variant adds three nets (RESET_B, rst_a and rst_b) to every cut
+through the slave buffers, where the plain cell's last overlaps were already found. A trial
+router that drew RESET_B, rst_a and rst_b as fixed Metal2 spines along the row before the
+negotiation (placement E, spines beside the gate pads or over the rails) still left 22 to 24
+nets overlapping after 4 to 6 rounds, and was not kept. The layout of the reset variant waits
+for a router that plans the tracks of every net of the cell before the local wiring; a third
+routing layer inside the cell is not allowed by the plan.
 
 6. Characterisation
 ===================
