@@ -344,6 +344,16 @@ def test_aoi21_arcs():
     assert boolean.parse("Y = !((A1 & A2) | B1)").output_function("Y") == "!((A1&A2)|B1)"
 
 
+def test_three_input_arcs():
+    assert arcs_of("Y = !(A & B & C)") == {("A", "Y"): ("negative_unate", [{"B": 1, "C": 1}]),
+                                           ("B", "Y"): ("negative_unate", [{"A": 1, "C": 1}]),
+                                           ("C", "Y"): ("negative_unate", [{"A": 1, "B": 1}])}
+    assert arcs_of("Y = !(A | B | C)") == {("A", "Y"): ("negative_unate", [{"B": 0, "C": 0}]),
+                                           ("B", "Y"): ("negative_unate", [{"A": 0, "C": 0}]),
+                                           ("C", "Y"): ("negative_unate", [{"A": 0, "B": 0}])}
+    assert boolean.parse("Y = !(A | B | C)").output_function("Y") == "!(A|B|C)"
+
+
 def test_xor_arcs():
     assert arcs_of("X = A ^ B") == {("A", "X"): ("non_unate", [{"B": 0}, {"B": 1}]),
                                     ("B", "X"): ("non_unate", [{"A": 0}, {"A": 1}])}
