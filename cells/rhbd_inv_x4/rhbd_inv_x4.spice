@@ -1,10 +1,10 @@
 * rhbd_inv_x4  inverter, kit X4 device sizes in four fingers
 .subckt rhbd_inv_x4 A Y VDD VSS
-XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XN0 VSS A Y VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN2 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XN3 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+XP0 VDD A Y VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XP2 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XP3 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
