@@ -3,7 +3,7 @@
 .. ----------------------------------------------------------------------------
 .. Do not edit: doc/study/qcrit_CORNER.csv, written by rhbd.qcrit, is the source.
 
-.. |qcrit_run| replace:: commit 9787d9f
+.. |qcrit_run| replace:: commit 9787d9f, with the gate searches of rhbd_inv_x2, rhbd_inv_x4, rhbd_buf_x4 and their kit matches run again at commit c0a1839
 
 The least critical charge of each kind of strike on the three flip-flops, over both stored
 values and both clock levels, is given below in fC. In parentheses is the time Q spent on the
@@ -790,6 +790,22 @@ The tables below give every search at tt.
      - 79.1
      - a=0
      - 1.04
+   * - rhbd_buf_x4
+     - 1, pulled down
+     - 119
+     - a=1
+     - sg13g2_buf_4
+     - 115
+     - a=1
+     - 1.03
+   * - rhbd_buf_x4
+     - 0, pulled up
+     - 158
+     - a=0
+     - sg13g2_buf_4
+     - 154
+     - a=0
+     - 1.03
    * - rhbd_inv_x1
      - 1, pulled down
      - 30.2
@@ -806,22 +822,38 @@ The tables below give every search at tt.
      - 38.2
      - a=1
      - 1.01
+   * - rhbd_inv_x2
+     - 1, pulled down
+     - 56.2
+     - a=0
+     - sg13g2_inv_2
+     - 55.7
+     - a=0
+     - 1.01
+   * - rhbd_inv_x2
+     - 0, pulled up
+     - 73.0
+     - a=1
+     - sg13g2_inv_2
+     - 72.3
+     - a=1
+     - 1.01
    * - rhbd_inv_x4
      - 1, pulled down
-     - 110
+     - 109
      - a=0
      - sg13g2_inv_4
      - 108
      - a=0
-     - 1.02
+     - 1.01
    * - rhbd_inv_x4
      - 0, pulled up
-     - 143
+     - 142
      - a=1
      - sg13g2_inv_4
      - 141
      - a=1
-     - 1.02
+     - 1.01
    * - rhbd_nand2_x1
      - 1, pulled down
      - 31.9
@@ -1619,6 +1651,22 @@ The tables below give every search at ss.
      - 46.6
      - a=0
      - 1.05
+   * - rhbd_buf_x4
+     - 1, pulled down
+     - 75.0
+     - a=1
+     - sg13g2_buf_4
+     - 72.3
+     - a=1
+     - 1.04
+   * - rhbd_buf_x4
+     - 0, pulled up
+     - 93.1
+     - a=0
+     - sg13g2_buf_4
+     - 89.8
+     - a=0
+     - 1.04
    * - rhbd_inv_x1
      - 1, pulled down
      - 19.1
@@ -1635,22 +1683,38 @@ The tables below give every search at ss.
      - 22.5
      - a=1
      - 1.01
+   * - rhbd_inv_x2
+     - 1, pulled down
+     - 34.9
+     - a=0
+     - sg13g2_inv_2
+     - 34.3
+     - a=0
+     - 1.02
+   * - rhbd_inv_x2
+     - 0, pulled up
+     - 42.2
+     - a=1
+     - sg13g2_inv_2
+     - 41.4
+     - a=1
+     - 1.02
    * - rhbd_inv_x4
      - 1, pulled down
-     - 68.5
+     - 66.7
      - a=0
      - sg13g2_inv_4
      - 66.1
      - a=0
-     - 1.04
+     - 1.01
    * - rhbd_inv_x4
      - 0, pulled up
-     - 82.8
+     - 81.3
      - a=1
      - sg13g2_inv_4
      - 79.9
      - a=1
-     - 1.04
+     - 1.02
    * - rhbd_nand2_x1
      - 1, pulled down
      - 20.7
