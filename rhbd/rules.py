@@ -22,7 +22,8 @@ REQUIRED = {
     "wells": ["nwell_y", "nwell_overhang", "psd_lower_y", "psd_upper_y", "psd_side_x",
               "psd_pmos_y", "psd_pmos_inset"],
     "pins": ["min_width", "min_length", "band_y"],
-    "metal": ["signal_layers", "flipflop_layers", "flipflop_cells", "wire_width", "route_grid"],
+    "metal": ["signal_layers", "flipflop_layers", "flipflop_cells", "two_layer_cells", "wire_width",
+              "route_grid"],
     "hardening": ["device_to_ring", "gate_pitch_contacted", "gate_space_stacked",
                   "gate_pad_to_activ", "contact_to_gate", "ring_tie_reach"],
     "topology": ["sharing_rule_cells", "separation_cells", "pair_spacing_spec"],
@@ -164,6 +165,9 @@ def load(path=None, kit_path=None, limits_path=LIMITS, params_path=None):
         names = table["metal"][key]
         if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
             raise RhbdError(f"rule table {path}: metal.{key} must be a list of names")
+    names = table["metal"]["two_layer_cells"]
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise RhbdError(f"rule table {path}: metal.two_layer_cells must be a list of names")
 
     spacing = read_pair_spacing(limits_path, table["topology"]["pair_spacing_spec"])
     return Rules(table=table, kit=kit, hard=hard, pair_spacing=spacing, source=path)

@@ -2,12 +2,13 @@
 # test_route_layers.py  long gates and two-layer routing
 # ----------------------------------------------------------------------------
 import json
+import shutil
 
 import klayout.db as db
 import numpy
 import pytest
 
-from rhbd import RhbdError, rules
+from rhbd import ROOT, RhbdError, rules
 from rhbd.layers import LAYERS
 from rhbd.layout import generate, route
 from rhbd.layout.draw import Drawing
@@ -158,6 +159,24 @@ def test_garbled_flipflop_cells_fail(rule_copy):
         rules.load(rule_copy(FLIPFLOPS, 'flipflop_cells  = "rhbd_dffdice_x1"'))
 
 
+TWO_LAYER_CELLS = 'two_layer_cells = ["rhbd_mux2_x1", "rhbd_xnor2_x1", "rhbd_xor2_x1"]'
+
+
+def test_rule_table_without_two_layer_cells_fails(rule_copy):
+    with pytest.raises(RhbdError, match="missing key metal.two_layer_cells"):
+        rules.load(rule_copy(TWO_LAYER_CELLS + "\n", ""))
+
+
+@pytest.mark.parametrize("value", ['"rhbd_xor2_x1"', "[1]", '["rhbd_xor2_x1", 2]'])
+def test_garbled_two_layer_cells_fail(rule_copy, value):
+    with pytest.raises(RhbdError, match="metal.two_layer_cells must be a list of names"):
+        rules.load(rule_copy(TWO_LAYER_CELLS, f"two_layer_cells = {value}"))
+
+
+def test_empty_two_layer_cells_load(rule_copy):
+    assert rules.load(rule_copy(TWO_LAYER_CELLS, "two_layer_cells = []"))["metal"]["two_layer_cells"] == []
+
+
 def test_kit_parameters_without_the_metal2_endcap_fail(tmp_path):
     path = tmp_path / "params.json"
     path.write_text(json.dumps({"techParams": {"Mn_c": 0.005}}))
@@ -174,12 +193,38 @@ def test_missing_kit_parameters_fail(tmp_path):
 # Two-layer routing
 # ----------------------------------------------------------------------------
 
-@pytest.fixture(params=["case_nand2_metal2", "case_dice_metal2"])
-def routed(request, case_root, rule_copy):
+LIBRARY_TWO_LAYER = ["rhbd_mux2_x1", "rhbd_xnor2_x1", "rhbd_xor2_x1"]
+
+
+@pytest.fixture(params=["case_nand2_metal2", "case_dice_metal2"] + LIBRARY_TWO_LAYER)
+def routed(request, case_root, rule_copy, tmp_path):
     cell = request.param
+    if cell in LIBRARY_TWO_LAYER:
+        table = rules.load()
+        root = tmp_path / "project"
+        shutil.copytree(ROOT / "cells" / cell, root / "cells" / cell)
+        return build(root, cell, table), table, root
     table = listed(rule_copy, cell)
     root = case_root(cell, source=cell)
     return build(root, cell, table), table, root
+
+
+# A logic cell listed under two_layer_cells takes Metal2 as a flip-flop does,
+# and stays out of the flip-flop list that the block check counts.
+def test_two_layer_cell_routes_in_metal1_and_metal2(case_root, rule_copy):
+    names = '"rhbd_mux2_x1", "case_nand2_metal2"'
+    table = rules.load(rule_copy(TWO_LAYER_CELLS, f"two_layer_cells = [{names}]"))
+    assert "case_nand2_metal2" not in table["metal"]["flipflop_cells"]
+    paths = build(case_root("case_nand2_metal2", source="case_nand2_metal2"), "case_nand2_metal2", table)
+    assert record(paths)["route_layers"] == ["Metal1", "Metal2"]
+
+
+def test_two_layer_cell_dropped_from_the_list_is_refused(case_root, rule_copy):
+    table = rules.load(rule_copy(TWO_LAYER_CELLS, 'two_layer_cells = ["rhbd_mux2_x1"]'))
+    root = case_root("rhbd_xor2_x1_copy", source="case_nand2_metal2")
+    with pytest.raises(RhbdError, match="rhbd_xor2_x1_copy: recipe route.layers Metal1, Metal2 is allowed only "
+                                        "in the cells of metal.flipflop_cells and metal.two_layer_cells"):
+        build(root, "rhbd_xor2_x1_copy", table)
 
 
 def test_crossed_pins_route_in_metal1_and_metal2(case_root, rule_copy):

@@ -46,9 +46,9 @@ def layers(rules, recipe):
     elif set(recipe.layers) == set(metal["signal_layers"]):
         chosen = list(recipe.layers)
     elif set(recipe.layers) == set(metal["flipflop_layers"]):
-        if cell not in metal["flipflop_cells"]:
+        if cell not in metal["flipflop_cells"] and cell not in metal["two_layer_cells"]:
             raise RhbdError(f"{cell}: recipe route.layers {', '.join(recipe.layers)} is allowed only in "
-                            "the cells of metal.flipflop_cells in the rule table")
+                            "the cells of metal.flipflop_cells and metal.two_layer_cells in the rule table")
         chosen = list(recipe.layers)
     else:
         raise RhbdError(f"{cell}: recipe route.layers {', '.join(recipe.layers)} is neither "
