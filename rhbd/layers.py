@@ -15,5 +15,6 @@ LAYERS = {
     "pSD":          (14, 0),
     "Via1":         (19, 0),
     "NWell":        (31, 0),
+    "Recog.diode":  (99, 31),
     "prBoundary":   (189, 4),
 }

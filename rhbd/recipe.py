@@ -8,7 +8,7 @@ from pathlib import Path
 from rhbd import RhbdError
 
 POWER = ("VDD", "VSS")
-CLASSES = ("core", "welltap", "tiehigh", "tielow", "fill")
+CLASSES = ("core", "welltap", "tiehigh", "tielow", "fill", "antenna")
 ANCHORS = ("outer", "inner", "centre")
 
 
@@ -56,6 +56,9 @@ def read(path, cell, subckt):
     if cell_class not in CLASSES:
         raise RhbdError(f"{cell}: recipe class '{cell_class}' is not one of {', '.join(CLASSES)}")
     barred = dont_use(head, cell, path)
+
+    if (cell_class == "antenna") != bool(subckt.diodes) or (cell_class == "antenna" and subckt.devices):
+        raise RhbdError(f"{cell}: a cell of class antenna holds diodes and no transistor, and only it holds diodes")
 
     nets = subckt.nets()
     names = {device.name: device for device in subckt.devices}

@@ -209,6 +209,40 @@ def devices(drawing, rules, placement):
                                       region.centre + half, start + used + endcap), "diffusion")
 
 
+def junctions(drawing, rules, placement):
+    kit = rules.kit
+    size, space, enclosure = nm(kit["Cnt_a"]), nm(kit["Cnt_b"]), nm(kit["Cnt_c"])
+    endcap = nm(kit["M1_c1"])
+    margin = GRID
+
+    # The recognition layer reaches one grid step past the Activ, as in the
+    # kit's own diode cells, so that both LVS decks see the whole junction.
+    for junction in placement.junctions:
+        box = (junction.x0, junction.y0, junction.x1, junction.y1)
+        drawing.add("Activ", box)
+        drawing.add("Recog.diode", (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin))
+
+        # contact array, centred on the 5 nm grid
+        columns, rows = [], []
+        for low, high, found in ((box[0], box[2], columns), (box[1], box[3], rows)):
+            room = high - low - 2 * enclosure
+            count = (room + space) // (size + space)
+            if count < 1:
+                raise RhbdError(f"{drawing.cell}: {junction.diode}: no room for a contact")
+            used = count * size + (count - 1) * space
+            start = low + enclosure + ((room - used) // 10) * 5
+            found += [start + index * (size + space) for index in range(count)]
+        for x in columns:
+            for y in rows:
+                drawing.add("Cont", (x, y, x + size, y + size))
+
+        # The plate covers the array with the end-cap enclosure on every side,
+        # widened to the route grid.
+        plate = ((columns[0] - endcap) // GRID * GRID, (rows[0] - endcap) // GRID * GRID,
+                 up(columns[-1] + size + endcap), up(rows[-1] + size + endcap))
+        drawing.wire(junction.net, plate, "diffusion")
+
+
 def pins(drawing, rules, recipe):
     site = rules["site"]
     pin = rules["pins"]
@@ -228,8 +262,10 @@ def draw(rules, placement, recipe):
     drawing = Drawing(cell=placement.cell, width=placement.width, height=height)
     drawing.add("prBoundary", (0, 0, placement.width, height))
     rings(drawing, rules, placement)
-    wells(drawing, rules, any(island.kind == "pmos" for island in placement.islands))
+    wells(drawing, rules, any(island.kind == "pmos" for island in placement.islands)
+          or any(junction.kind == "pdiode" for junction in placement.junctions))
     rails(drawing, rules)
     devices(drawing, rules, placement)
+    junctions(drawing, rules, placement)
     pins(drawing, rules, recipe)
     return drawing

@@ -51,11 +51,23 @@ class Island:
 
 
 @dataclass
+class Junction:
+    diode: str
+    kind: str
+    net: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+
+@dataclass
 class Placement:
     cell: str
     width: int
     islands: list
     pad_clearance: int = 0
+    junctions: list = field(default_factory=list)
 
 
 def _orient(cell, chain, devices):
@@ -220,9 +232,32 @@ def place(rules, subckt, recipe):
         if previous is not None:
             row_ends.append((last_cross, previous))
 
+    # Diodes stand after the islands of their row, NMOS zone for the n+
+    # diode and PMOS zone for the p+ one, each on one Activ rectangle. The
+    # kit's diodes, and Magic, take w across the row and l up it.
+    junctions = []
+    ends = {island.kind: island.x1 + island_gap for island in islands}
+    for diode in subckt.diodes:
+        row = "nmos" if diode.kind == "ndiode" else "pmos"
+        zone_low, zone_high = (nm(value) for value in zones[f"{row}_y"])
+        length, height = nm(diode.width), nm(diode.length)
+        if height > zone_high - zone_low or height % GRID or length % GRID:
+            raise RhbdError(f"{cell}: {diode.name}: {diode.width:.3f} x {diode.length:.3f} um does not fit "
+                            f"the {row} zone on the {GRID} nm grid")
+        if recipe.anchor == "inner":
+            y0 = zone_high - height if row == "nmos" else zone_low
+        elif recipe.anchor == "centre":
+            y0 = zone_low + ((zone_high - zone_low - height) // (2 * GRID)) * GRID
+        else:
+            y0 = zone_low if row == "nmos" else zone_high - height
+        x0 = max(first, ends.get(row, first))
+        junctions.append(Junction(diode.name, diode.kind, diode.signal, x0, y0, x0 + length, y0 + height))
+        ends[row] = x0 + length + island_gap
+        right_edge = max(right_edge, x0 + length)
+
     site = nm(rules["site"]["width"])
     ring = nm(rules["rings"]["side_inset"])
-    needed = right_edge + clear + ring if islands else site
+    needed = right_edge + clear + ring if islands or junctions else site
     sites = max(1, -(-needed // site))
 
     # A row whose last cross segment lies out of reach of the right edge needs
@@ -239,4 +274,5 @@ def place(rules, subckt, recipe):
         if recipe.sites < sites:
             raise RhbdError(f"{cell}: recipe asks for {recipe.sites} sites, but the devices need {sites}")
         sites = recipe.sites
-    return Placement(cell=cell, width=sites * site, islands=islands, pad_clearance=pad_clearance)
+    return Placement(cell=cell, width=sites * site, islands=islands, pad_clearance=pad_clearance,
+                     junctions=junctions)
