@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
+from rhbd import RhbdError
+
 HEADER = """VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -13,7 +15,7 @@ PIN_LAYER = "Metal1"
 
 CLASSES = {
     "core": "CORE", "welltap": "CORE WELLTAP", "tiehigh": "CORE TIEHIGH",
-    "tielow": "CORE TIELOW", "fill": "CORE SPACER",
+    "tielow": "CORE TIELOW", "fill": "CORE SPACER", "antenna": "CORE ANTENNACELL",
 }
 
 
@@ -40,7 +42,25 @@ def direction(net, subckt):
     return "OUTPUT" if driven else "INPUT"
 
 
-def macro(drawing, subckt, recipe, rules, path):
+def diffusion_areas(placement):
+    """Activ area in um2 of each net, over every contacted or shared region and every diode."""
+    areas = {}
+    for island in placement.islands:
+        height = island.y1 - island.y0
+        edges = [island.x0] + [x for finger in island.fingers for x in (finger.x0, finger.x1)] + [island.x1]
+        if len(island.regions) != len(island.fingers) + 1:
+            raise RhbdError(f"{placement.cell}: island at x = {island.x0 / 1000:.2f} um has "
+                            f"{len(island.regions)} regions for {len(island.fingers)} fingers")
+        for region, left, right in zip(island.regions, edges[0::2], edges[1::2]):
+            if right <= left or height <= 0:
+                raise RhbdError(f"{placement.cell}: region of net {region.net} is empty")
+            areas[region.net] = areas.get(region.net, 0) + (right - left) * height
+    for junction in placement.junctions:
+        areas[junction.net] = areas.get(junction.net, 0) + (junction.x1 - junction.x0) * (junction.y1 - junction.y0)
+    return {net: area / 1e6 for net, area in areas.items()}
+
+
+def macro(drawing, subckt, recipe, rules, path, diffusion):
     name = drawing.cell
     lines = [HEADER, f"MACRO {name}", f"  CLASS {CLASSES[recipe.cell_class]} ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;", f"  SIZE {um(drawing.width)} BY {um(drawing.height)} ;",
@@ -61,6 +81,14 @@ def macro(drawing, subckt, recipe, rules, path):
             area = sum(d.width * d.length for d in subckt.devices if d.gate == port)
             if area:
                 lines.append(f"    ANTENNAGATEAREA {area:.4f} ;")
+
+            # An output, or the diode pin, needs its drain area, without which
+            # the router takes every net for one with no diffusion.
+            drain = diffusion.get(port, 0.0)
+            if drain:
+                lines.append(f"    ANTENNADIFFAREA {drain:.4f} ;")
+            elif kind == "OUTPUT" or any(port == diode.signal for diode in subckt.diodes):
+                raise RhbdError(f"{name}: pin {port} has no drain area in the layout")
         lines.append("    PORT")
         for layer, boxes in sorted(metal.get(port, {}).items()):
             if layer != PIN_LAYER:

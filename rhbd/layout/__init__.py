@@ -37,6 +37,6 @@ def generate(cell, root=ROOT, build=None, rules=None, source=None):
         spacing = pairs.spacing(placement, recipe, rules.pair_spacing)
 
     write.gds(drawing, paths["gds"])
-    lef.macro(drawing, subckt, recipe, rules, paths["lef"])
+    lef.macro(drawing, subckt, recipe, rules, paths["lef"], lef.diffusion_areas(placement))
     write.record(drawing, placement, subckt, recipe, ENGINE, reach, spacing, paths["record"])
     return paths
