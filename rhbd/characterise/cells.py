@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rhbd import ROOT, RhbdError, rules
-from rhbd.characterise import function as boolean, sequential, spice, tables
+from rhbd.characterise import function as boolean, pins, sequential, spice, tables
 from rhbd.characterise.spice import node
 from rhbd.characterise.tables import Grid, Settings, Table
 
@@ -29,6 +29,7 @@ class Cell:
     next_state: str = None
     clear: str = None    # e.g. "!RESET_B"
     output: str = None   # the output characterised where the netlist has several; the rest are loaded only
+    passive: bool = False  # no output: input capacitance and leakage only
 
     @property
     def sequential(self):
@@ -57,6 +58,7 @@ class Plan:
     leakage: Leakage
     folder: Path
     grid: Grid
+    swings: list = None
 
 
 # ----------------------------------------------------------------------------
@@ -72,6 +74,10 @@ def project_cell(name, build, source=None):
     if not isinstance(text, str):
         raise RhbdError(f"{name}: recipe {path} has no [cell] function")
     netlist = Path(build) / "extracted" / f"{name}.spice"
+    if table.get("class") == "antenna":
+        if text.strip():
+            raise RhbdError(f"{name}: recipe {path} gives the antenna cell a function")
+        return Cell(name, netlist, text, passive=True)
     if "clocked_on" in table or "next_state" in table:
         pins = [table.get(key) for key in ("clocked_on", "next_state")]
         if not all(isinstance(pin, str) and pin for pin in pins):
@@ -103,6 +109,8 @@ def plan(cell, corner, build, grid=Grid(), settings=Settings()):
     if missing:
         raise RhbdError(f"{where}: netlist {cell.netlist} has no port {missing[0]}")
     signals = [port for port in ports if port not in supplies]
+    if cell.passive:
+        return _passive_plan(cell, corner, build, grid, settings, ports, signals)
 
     function = boolean.parse(cell.function, f"{where}: function", order=signals)
     named = function.inputs + list(function.outputs)
@@ -121,6 +129,17 @@ def plan(cell, corner, build, grid=Grid(), settings=Settings()):
     leakage = Leakage(cell.name, corner, netlist, tuple(ports), function)
     folder = Path(build) / "char" / corner.name / "runs" / cell.name
     return Plan(cell, corner, function, arcs, jobs, leakage, folder, grid)
+
+
+def _passive_plan(cell, corner, build, grid, settings, ports, signals):
+    if not signals:
+        raise RhbdError(f"{cell.name} at {corner.name}: netlist {cell.netlist} has no signal port")
+    netlist = str(Path(cell.netlist).resolve())
+    function = boolean.Function("", {}, list(signals))
+    swings = [pins.Swing(cell.name, corner, netlist, tuple(ports), tuple(signals), pin, settings) for pin in signals]
+    leakage = Leakage(cell.name, corner, netlist, tuple(ports), function)
+    folder = Path(build) / "char" / corner.name / "runs" / cell.name
+    return Plan(cell, corner, function, [], [], leakage, folder, grid, swings)
 
 
 # ----------------------------------------------------------------------------
@@ -200,6 +219,7 @@ def _tasks(item):
     if isinstance(item, sequential.Plan):
         return [(job, sequential.run, (job, item.folder)) for job in item.jobs]
     return ([(table, _run_table, (table, item.folder)) for table in item.tables]
+            + [(swing, pins.run, (swing, item.folder)) for swing in item.swings or []]
             + [("leakage", _run_leakage, (item.leakage, item.folder))])
 
 
@@ -241,6 +261,8 @@ def _round(value):
 
 def _capacitances(item, found):
     """Charge over swing of each input, from the runs of its first arc under its first side state."""
+    if item.swings is not None:
+        return {swing.pin: found[swing] for swing in item.swings}
     listed = {}
     for pin in item.function.inputs:
         arc = next(arc for arc in item.arcs if arc.input == pin)
