@@ -1,5 +1,39 @@
 .. Written by rhbd.compare from lib/ and the kit's sg13g2_stdcell Liberty. Do not edit.
 
+rhbd_antenna beside sg13g2_antennanp.
+
+.. list-table:: rhbd_antenna and sg13g2_antennanp
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 11.3
+     - 5.44
+     - 2.07
+     - 11.3
+     - 5.44
+     - 2.07
+   * - Leakage (pW)
+     - 51
+     - 4.32
+     - 11.80
+     - 366
+     - 3.57
+     - 102.55
+   * - A capacitance (fF)
+     - 2.01
+     - 1.08
+     - 1.86
+     - 2.26
+     - 1.12
+     - 2.02
+
 rhbd_aoi21_x1 beside sg13g2_a21oi_1.
 
 .. list-table:: rhbd_aoi21_x1 and sg13g2_a21oi_1
