@@ -29,8 +29,9 @@ export GDS_FILES = $(sort $(wildcard $(RHBD_BUILD)/gds/rhbd_*.gds))
 export FILL_CELLS = rhbd_fill_x4 rhbd_fill_x2 rhbd_fill_x1
 
 # The common-topology flip-flop is the reference of the SEU study and is only
-# ever instantiated by name.
-export DONT_USE_CELLS = rhbd_tap rhbd_dffdicecom_x1 $(FILL_CELLS)
+# ever instantiated by name. The diode cell is placed by the antenna repair
+# alone.
+export DONT_USE_CELLS = rhbd_tap rhbd_dffdicecom_x1 rhbd_antenna $(FILL_CELLS)
 
 # ----------------------------------------------------------------------------
 # Synthesis
@@ -71,6 +72,12 @@ export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export PLACE_DENSITY ?= 0.65
 
 export CTS_BUF_LIST = rhbd_buf_x2
+
+# Global and detailed routing repair antennas with rhbd_antenna, and
+# diode.tcl stops the flow before global routing when it is not the only
+# diode cell of the libraries.
+export RHBD_DIODE_CELL       = rhbd_antenna
+export PRE_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/diode.tcl
 
 export MIN_ROUTING_LAYER ?= Metal2
 export MAX_ROUTING_LAYER ?= Metal5

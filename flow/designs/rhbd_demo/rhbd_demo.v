@@ -87,4 +87,16 @@ module rhbd_demo (
     rhbd_tiehi revision_high (.L_HI(revision[1]));
     rhbd_tielo revision_low  (.L_LO(revision[0]));
 
+    // ------------------------------------------------------------------------
+    // Clock port diode
+    // ------------------------------------------------------------------------
+    // No cell of the block drives the clock port's net, so only a diode
+    // discharges it while the metal above is made, wherever the pin lands.
+    // The antenna test case of the flow leaves it out (RHBD_NO_PORT_DIODE)
+    // so that the repair must place one.
+
+`ifndef RHBD_NO_PORT_DIODE
+    (* keep *) rhbd_antenna clock_diode (.A(clock));
+`endif
+
 endmodule
