@@ -14,7 +14,8 @@ TT_LIB   := build/lib/rhbd_tt_1p20V_25C.lib
 PROOFS   := proof_inv_full proof_inv_inner proof_ring
 LOCK_DIR ?= ../shared/lock
 
-.PHONY: all venv cells lib views compare placement proofs block block-check unit signoff hand kit-extract study study-check \
+.PHONY: all venv cells lib views compare placement proofs block block-check antenna-check unit signoff hand kit-extract \
+        study study-check \
         test lock lclayout-trial clean
 
 all: signoff
@@ -141,6 +142,11 @@ block-check: venv
 	$(PYTHON) -m rhbd.blockcheck --netlist $(BLOCK)/6_final.v --top rhbd_demo \
 	    $(wildcard $(dir $(BLOCK_DESIGN))*.v)
 
+# OpenROAD's check_antennas on the routed block, which signoff does not run.
+# It reads the block that is already built.
+antenna-check: venv
+	$(PYTHON) -m rhbd.antennacheck --odb $(BLOCK)/6_final.odb --out $(BLOCK)/antenna
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -155,7 +161,7 @@ signoff: lib block
 hand: lib
 	$(PYTHON) -m rhbd.handcheck
 
-test: unit proofs signoff block-check hand study-check
+test: unit proofs signoff block-check antenna-check hand study-check
 
 # The engine trial of the datasheet runs in a venv of its own, which CI never
 # builds. lclayout 0.0.18 stops in its notch filling under klayout 0.30.12,
