@@ -37,6 +37,9 @@ kit's own layouts),
 `make block-check` (every flip-flop of the routed block's netlist build/block/6_final.v is either
 instantiated by name in the design's source or a separation-topology cell of `separation_cells`
 in rules/rhbd.toml; it prints each flip-flop cell with its count and how many are named),
+`make antenna-check` (OpenROAD's check_antennas on the routed block build/block/6_final.odb, which
+fails on any net or pin violation, on a log without the check's two result lines and on a
+missing database),
 `make views` (copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ for commit),
 `make compare` (the kit comparison table of the datasheet, from lib/), `make block` (the routed
 block rhbd_demo, by OpenROAD-flow-scripts on a copy of the kit's platform with the rhbd overlay of
