@@ -29,7 +29,7 @@ class Cell:
     next_state: str = None
     clear: str = None    # e.g. "!RESET_B"
     output: str = None   # the output characterised where the netlist has several; the rest are loaded only
-    passive: bool = False  # no output: input capacitance and leakage only
+    passive: bool = False  # no output, so input capacitance and leakage only
 
     @property
     def sequential(self):
@@ -110,7 +110,7 @@ def plan(cell, corner, build, grid=Grid(), settings=Settings()):
         raise RhbdError(f"{where}: netlist {cell.netlist} has no port {missing[0]}")
     signals = [port for port in ports if port not in supplies]
     if cell.passive:
-        return _passive_plan(cell, corner, build, grid, settings, ports, signals)
+        return _passive_plan(cell, corner, build, grid, ports, signals)
 
     function = boolean.parse(cell.function, f"{where}: function", order=signals)
     named = function.inputs + list(function.outputs)
@@ -131,12 +131,12 @@ def plan(cell, corner, build, grid=Grid(), settings=Settings()):
     return Plan(cell, corner, function, arcs, jobs, leakage, folder, grid)
 
 
-def _passive_plan(cell, corner, build, grid, settings, ports, signals):
+def _passive_plan(cell, corner, build, grid, ports, signals):
     if not signals:
         raise RhbdError(f"{cell.name} at {corner.name}: netlist {cell.netlist} has no signal port")
     netlist = str(Path(cell.netlist).resolve())
     function = boolean.Function("", {}, list(signals))
-    swings = [pins.Swing(cell.name, corner, netlist, tuple(ports), tuple(signals), pin, settings) for pin in signals]
+    swings = [pins.Swing(cell.name, corner, netlist, tuple(ports), tuple(signals), pin) for pin in signals]
     leakage = Leakage(cell.name, corner, netlist, tuple(ports), function)
     folder = Path(build) / "char" / corner.name / "runs" / cell.name
     return Plan(cell, corner, function, [], [], leakage, folder, grid, swings)

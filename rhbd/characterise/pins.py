@@ -22,7 +22,6 @@ class Swing:
     ports: tuple
     inputs: tuple
     pin: str
-    settings: object = None
 
     @property
     def stem(self):
