@@ -244,8 +244,8 @@ cutting the pair's gate pads off from the first stage. Its PMOS contact strips h
 instead of three as a result.
 
 Gates longer than 0.13 um are drawn as wider straight stripes, with the hardening pitches held
-between stripe edges. In the cells that the rule table lists under ``metal.flipflop_cells``, and
-only where the recipe asks for it (``[route] layers``), nets are joined on Metal1 and Metal2 with
+between stripe edges. In the cells that the rule table lists under ``metal.flipflop_cells`` or
+``metal.two_layer_cells`` (the logic cells that Metal1 alone cannot route), and only where the recipe asks for it (``[route] layers``), nets are joined on Metal1 and Metal2 with
 Via1, Metal2 on the 0.48 um tracks and across them, by a router that negotiates shared grid points
 between nets over a fixed count of rounds. Every Metal2 shape is OBS in the LEF, and the Metal2
 track above each pin is kept free over the pin's length. A copy of the NAND2 case whose pins
@@ -275,8 +275,11 @@ rhbd_inv_x1, rhbd_nand2_x1 and rhbd_tap on a fresh clone of commit 3ef3214, thos
 in ``bash .ci/run`` on a fresh clone of commit ec9477c, that of rhbd_dffdicecom_x1 in a run of
 ``signoff run signoff/rhbd.toml --only drc,abutment,lvs,pex,lef,original`` on the tree that added
 it, those of rhbd_inv_x4, rhbd_nor2_x1, rhbd_aoi21_x1 and rhbd_oai21_x1 in ``signoff run
-signoff/rhbd.toml`` on the tree that added them, the others in the CI step timing of Section 8),
-and the kit's area is the one in its typical Liberty file.
+signoff/rhbd.toml`` on the tree that added them, those of the third group and the redrawn
+rhbd_inv_x4 in ``signoff run signoff/rhbd.toml --only
+drc,abutment,lvs,pex,lef,liberty,logic,arcs,original,rebuilt`` on the trees that added them, the
+others in the CI step timing of Section 8), and the kit's area is the one in its typical Liberty
+file.
 
 .. list-table:: Cell areas
    :header-rows: 1
@@ -288,6 +291,12 @@ and the kit's area is the one in its typical Liberty file.
      - Kit match
      - Kit area (um2)
      - Ratio
+   * - rhbd_antenna
+     - 1.92
+     - 11.29
+     - sg13g2_antennanp
+     - 5.44
+     - 2.07
    * - rhbd_aoi21_x1
      - 3.84
      - 22.58
@@ -300,6 +309,12 @@ and the kit's area is the one in its typical Liberty file.
      - sg13g2_buf_2
      - 9.07
      - 2.49
+   * - rhbd_buf_x4
+     - 5.76
+     - 33.87
+     - sg13g2_buf_4
+     - 14.52
+     - 2.33
    * - rhbd_dffdice_x1
      - 44.64
      - 262.48
@@ -336,24 +351,48 @@ and the kit's area is the one in its typical Liberty file.
      - sg13g2_inv_1
      - 5.44
      - 2.07
+   * - rhbd_inv_x2
+     - 2.88
+     - 16.93
+     - sg13g2_inv_2
+     - 7.26
+     - 2.33
    * - rhbd_inv_x4
-     - 4.32
-     - 25.40
+     - 3.84
+     - 22.58
      - sg13g2_inv_4
      - 10.89
-     - 2.33
+     - 2.07
+   * - rhbd_mux2_x1
+     - 5.76
+     - 33.87
+     - sg13g2_mux2_1
+     - 18.14
+     - 1.87
    * - rhbd_nand2_x1
      - 2.88
      - 16.93
      - sg13g2_nand2_1
      - 7.26
      - 2.33
+   * - rhbd_nand3_x1
+     - 3.84
+     - 22.58
+     - sg13g2_nand3_1
+     - 9.07
+     - 2.49
    * - rhbd_nor2_x1
      - 2.88
      - 16.93
      - sg13g2_nor2_1
      - 7.26
      - 2.33
+   * - rhbd_nor3_x1
+     - 3.84
+     - 22.58
+     - sg13g2_nor3_1
+     - 9.07
+     - 2.49
    * - rhbd_oai21_x1
      - 3.84
      - 22.58
@@ -378,20 +417,153 @@ and the kit's area is the one in its typical Liberty file.
      - sg13g2_tielo
      - 7.26
      - 1.56
+   * - rhbd_xnor2_x1
+     - 4.80
+     - 28.22
+     - sg13g2_xnor2_1
+     - 14.52
+     - 1.94
+   * - rhbd_xor2_x1
+     - 4.80
+     - 28.22
+     - sg13g2_xor2_1
+     - 14.52
+     - 1.94
 
 rhbd_nand2_x1 has its NMOS series stack and its parallel PMOS pair on one island each, B's
 gates on the left. Its B pin takes the left track and A the right, because pins across the gate
 order leave one gate net walled in by the other (a listed miss of the generator).
 
 The second group adds rhbd_inv_x4, rhbd_nor2_x1, rhbd_aoi21_x1 and rhbd_oai21_x1 with the kit's
-device sizes, including the 0.15 um gates of sg13g2_o21ai_1. rhbd_inv_x4 has its four fingers of
-each type on two islands, so that Y stands at island ends only. rhbd_nor2_x1 is the mirror of
+device sizes, including the 0.15 um gates of sg13g2_o21ai_1. rhbd_nor2_x1 is the mirror of
 rhbd_nand2_x1. In rhbd_aoi21_x1 and rhbd_oai21_x1 the series stack is placed in the order of the
 pins (A1, A2, then B1 from the left in both rows), because pins across the gate order leave a
 gate net walled in, the listed miss of the generator. The B1 devices of rhbd_oai21_x1 and the PMOS B1
 device of rhbd_aoi21_x1 stand on islands of their own, so that the net each shares with the A1
 and A2 devices lies at island ends. Like rhbd_buf_x2, these cells and rhbd_inv_x4 keep a pad gap of 0.52 um, one Metal1
 track between the gate pads and the devices. All four routed on the first placement tried.
+
+The third group begins with rhbd_nand3_x1 and rhbd_nor3_x1 at the device sizes of
+sg13g2_nand3_1 and sg13g2_nor3_1, including the 0.77 um NMOS of the kit's NOR3. As in the kit,
+the A device of the NAND3 stack and the C device of the NOR3 stack stand next to Y. Each series
+stack is placed in the order of its pins, C, B and then A from the left in rhbd_nand3_x1 and A,
+B and then C in rhbd_nor3_x1. The parallel device of the last input stands on an island of its
+own, so that Y lies at island ends only, and both cells keep a pad gap of 0.52 um. Their pins
+stand on the tracks below. Both routed in Metal1 on the first placement and net order tried.
+
+.. list-table:: Pin tracks of the three-input gates
+   :header-rows: 1
+   :widths: 25 10 10 10 10
+
+   * - Cell
+     - A
+     - B
+     - C
+     - Y
+   * - rhbd_nand3_x1
+     - 4
+     - 2
+     - 1
+     - 5
+   * - rhbd_nor3_x1
+     - 1
+     - 2
+     - 4
+     - 5
+
+rhbd_inv_x2 and rhbd_buf_x4 take the device sizes of sg13g2_inv_2 and sg13g2_buf_4, and the
+first-stage PMOS of rhbd_buf_x4 (1.68 um) is drawn as two fingers of 0.84 um. The output fingers
+of each drive cell (rhbd_inv_x2, rhbd_inv_x4 and the output stage of rhbd_buf_x4) stand on one
+island per row with the supply at both ends, so that two fingers share each output drain as in
+the kit cells. The first finger of such an island names its supply as drain in the schematic and
+is turned in the recipe (``!XN0``), which puts the supply on the left. The output joins its inner
+drains on the Metal1 track of the 0.52 um pad gap. The first stage of rhbd_buf_x4 stands on
+islands of its own. ``tests/test_drives.py`` holds the pins and summed device widths of every
+drive cell to the kit's CDL and counts the output drains of each row in the placement. All three
+cells routed on the first placement tried. rhbd_inv_x4 had its fingers on two islands per row
+until this release, and why that made it slow is given in Section 7.
+
+rhbd_xor2_x1, rhbd_xnor2_x1 and rhbd_mux2_x1 take the topologies of sg13g2_xor2_1,
+sg13g2_xnor2_1 and sg13g2_mux2_1 with the kit's device sizes. Devices of unequal width stand on
+separate islands, and each cell keeps a pad gap of 0.52 um. None of the three was routed in Metal1
+alone. The generator left a net unrouted in every one of 128 island orders and orientations of
+rhbd_xor2_x1 and 64 of rhbd_xnor2_x1, each tried with one pin placement, so this does not prove
+that no Metal1 layout exists. In rhbd_mux2_x1 the kit's NMOS stacks pair A0 with the inverted
+select and A1 with S, while its PMOS stacks pair A0 with S and A1 with the inverted select, so the
+two rows cannot share one gate order. A pull-up of two parallel pairs in series keeps one order
+but was also left unrouted in Metal1, and is 6.24 um wide. The three cells are therefore listed
+under ``metal.two_layer_cells`` of the rule table and are routed in Metal1 and Metal2 under the
+flip-flops' rules, with every Metal2 shape OBS in the LEF and the Metal2 track above each pin kept
+free over the pin's length. The list is kept apart from ``metal.flipflop_cells`` because the
+block check counts every cell of that list as a flip-flop. Each routed in two rounds of the
+negotiating router. Their horizontal Metal2 (net1 of rhbd_xor2_x1 runs from x = 1.58 um to
+3.70 um) takes Metal2 tracks from the block router over the cell.
+
+.. list-table:: Two-layer logic cells
+   :header-rows: 1
+   :widths: 25 12 10 30
+
+   * - Cell
+     - Router rounds
+     - Via1
+     - Pin tracks
+   * - rhbd_xor2_x1
+     - 2
+     - 6
+     - X 1, A 5, B 7
+   * - rhbd_xnor2_x1
+     - 2
+     - 7
+     - A 1, B 3, Y 8
+   * - rhbd_mux2_x1
+     - 2
+     - 8
+     - S 1, A0 3, A1 6, X 9
+
+rhbd_antenna is the diode cell of the flow's antenna repair (LEF class CORE ANTENNACELL). Pin A
+joins an n+ diode to VSS (dantenna, 0.84 by 0.84 um) in the NMOS zone and a p+ diode to VDD
+(dpantenna, 0.84 by 1.30 um) in the PMOS zone. Both lie under the kit's diode recognition layer
+inside the cell's own rings and are joined in Metal1 only. It is the only cell whose schematic
+may hold the diode models. It has no logic, so signoff judges it by the clamp bench, which pushes
+1 uA past each rail and holds A at each rail on the extracted netlist. The bounds of its rows are
+the project's own, since the specification gives none for the diode cell. The values below are
+those of the run on the tree that added the cell (commit 4d289e0).
+
+.. list-table:: Clamp bench of rhbd_antenna
+   :header-rows: 1
+   :widths: 28 18 12 12
+
+   * - Row
+     - Bound
+     - tt
+     - ss
+   * - antenna_clamp_high
+     - at most 1.0 V
+     - 0.870 V
+     - 0.730 V
+   * - antenna_clamp_low
+     - at most 1.0 V
+     - 0.876 V
+     - 0.737 V
+   * - antenna_leakage_high
+     - at most 1000 pA
+     - 88.6 pA
+     - 680 pA
+   * - antenna_leakage_low
+     - at most 1000 pA
+     - 3.60 pA
+     - 3.26 pA
+
+The characteriser gives the cell only a pin capacitance and leakage. A transient edge on the kit's
+diode models stops with a time step too small, so the capacitance of A is the small-signal
+capacitance at 13 bias points integrated over the swing (2.01 fF at tt and 2.26 fF at ss,
+against 1.08 fF for the kit cell). Signoff does not simulate that capacitance again, because the
+clamp bench stands in for its arcs check. Its Liberty leakage (51 pW at tt, 366 pW at ss) is far
+above the kit cell's 4.32 pW and 3.57 pW, from the reverse current of the n+ diode with A high.
+
+Every output pin and the diode pin carry ANTENNADIFFAREA in the LEF, the Activ area of the drain
+regions on the net, which equals the drain area that signoff's extraction reports. Without it an
+inserted diode would repair nothing and every net would be judged at the no-diffusion ratio.
 
 The fill cells hold the rails and the ring segments only, with rail contacts on the outer ring
 segments. rhbd_fill_x1 and rhbd_fill_x2 are narrower than 1.08 um, so each of their rings is one
@@ -781,10 +953,171 @@ and hold of D are read at a D and a CLK transition of 0.0966 ns. The kit's sg13g
 asynchronous reset, which neither DICE flip-flop has. The tables are written by ``make compare``
 (module ``rhbd.compare``) from the committed ``lib/`` files and the kit's sg13g2_stdcell Liberty,
 and a unit test holds them equal to what the committed libraries give. ``lib/`` was last written
-for the commit that added the second cell group, and the CI runs of Section 9 rebuilt it within
+for the commit that added the third cell group, and the CI runs of Section 9 rebuilt it within
 the 1 % of the rebuilt check.
 
 .. include:: kit_comparison.rst
+
+The kit's Liberty tables of its X2 and X4 cells are indexed on loads two and four times those of
+its X1 cells (from 0.001 pF, then 0.0468 pF and 0.0936 pF and up), while the rhbd tables keep
+the X1 index. ``rhbd.compare`` therefore reads sg13g2_inv_4 at 0.0234 pF by linear
+interpolation between 1 fF and 93.6 fF, where the delay curve bends, and the value read lies
+below the cell's own. The figures of this part were made on the tree that redrew rhbd_inv_x4
+and added the drive cells (commit ccd19da). The table below gives sg13g2_inv_4, extracted by ``signoff extract`` from
+the kit's layout and characterised by ``rhbd.characterise`` at tt and 0.0966 ns, beside the
+kit's Liberty.
+
+.. list-table:: sg13g2_inv_4 simulated and read from the kit's table, tt
+   :header-rows: 1
+   :widths: 15 25 30
+
+   * - Load (pF)
+     - Simulated rise / fall (ps)
+     - Kit Liberty rise / fall (ps)
+   * - 0.001
+     - 31.3 / 31.4
+     - 31.1 / 32.0
+   * - 0.0234
+     - 62.9 / 59.4
+     - 54.2 / 52.7, interpolated
+   * - 0.0936
+     - 114.7 / 102.4
+     - 126.8 / 117.7
+
+At the least load the two agree within 2 %. At 0.0234 pF the interpolated kit value is 14 % and
+11 % below the cell's own delay, which accounts for a factor of 1.16 (rise) and 1.13 (fall) in
+the ratios of 1.21 and 1.17 that rhbd_inv_x4 had at tt with its fingers on two islands per row.
+The X1 gates are read at points of the kit's own index and carry no such factor. For X2 cells the
+same reading is up to 3.5 % low.
+
+The rest of the earlier ratio, 1.045 and 1.04, came from the layout. With two islands per row Y
+had four unshared drains against two shared ones in the kit cell. Parts of the extracted netlist
+were replaced by the kit cell's values, one at a time, and each copy was characterised at the
+comparison point at tt (the copies were not committed).
+
+.. list-table:: rhbd_inv_x4 against the extracted sg13g2_inv_4, tt, 0.0966 ns, 0.0234 pF
+   :header-rows: 1
+   :widths: 45 12 12 18
+
+   * - Netlist
+     - Rise (ps)
+     - Fall (ps)
+     - A capacitance (fF)
+   * - rhbd_inv_x4 on two islands per row
+     - 65.7
+     - 61.9
+     - 14.2
+   * - with the kit's Y drain areas and perimeters
+     - 64.6
+     - 60.9
+     - 14.2
+   * - and the kit's wiring capacitance
+     - 62.9
+     - 59.4
+     - 12.2
+   * - sg13g2_inv_4, extracted
+     - 62.9
+     - 59.4
+     - 12.2
+   * - rhbd_inv_x4 on one island per row
+     - 64.0
+     - 60.4
+     - 13.6
+
+Each unshared Y drain held 0.255 um2 of NMOS and 0.386 um2 of PMOS Activ, against 0.141 um2 and
+0.213 um2 per finger in the kit cell, so Y carried 1.82 times the kit's drain area, and the
+wiring added 2.60 fF to Y against 1.58 fF. Most of that difference is the A to Y coupling
+(1.23 fF against 0.47 fF). The extraction holds capacitance only, so wiring resistance plays no
+part. rhbd_inv_x4 now has one island of four fingers per row, ordered VSS, Y, VSS, Y, VSS. Y
+carries 1.24 times the kit's drain area and 2.02 fF of wiring, of which 0.95 fF couples to A, and
+the cell is 3.84 um wide instead of 4.32 um. It is 1.02 times the extracted kit cell at tt and ss,
+against 1.005 for rhbd_inv_x1. What remains is the coupling of the Y wire on the pad gap track
+to the gate pads of A. The interpolation factor of the kit's table is unchanged, so its ratios
+in the table above stay near 1.18 and 1.15 at tt.
+
+The drive cells against their kit matches, each extracted and characterised the same way at the
+comparison point, are given below as ratios of delay.
+
+.. list-table:: Drive cells against the extracted kit cells
+   :header-rows: 1
+   :widths: 25 12 12 12 12
+
+   * - Cell
+     - Rise tt
+     - Fall tt
+     - Rise ss
+     - Fall ss
+   * - rhbd_inv_x2
+     - 1.01
+     - 1.01
+     - 1.02
+     - 1.02
+   * - rhbd_inv_x4
+     - 1.02
+     - 1.02
+     - 1.02
+     - 1.02
+   * - rhbd_buf_x2
+     - 1.03
+     - 1.03
+     - 1.04
+     - 1.04
+   * - rhbd_buf_x4
+     - 1.05
+     - 1.05
+     - 1.07
+     - 1.06
+
+rhbd_buf_x4's output wire couples 1.11 fF onto net1, against 0.30 fF in the kit cell, and net1
+is driven by a first stage of one 0.74 um NMOS. With the kit's value of that one capacitor its
+tt delays fall from 121.8 ps and 109.8 ps to 116.8 ps and 105.2 ps, within 1.1 % of the kit cell.
+The coupling comes from the output wire on the one Metal1 track between the gate pads and the
+devices, where it runs beside net1's pad bar.
+
+rhbd_buf_x4 is the clock-tree buffer beside rhbd_buf_x2. The table below gives its input
+capacitance and its delay into the largest load of the tables (0.3 pF) at 0.0966 ns, from the
+Liberty files.
+
+.. list-table:: Clock-tree buffers into 0.3 pF
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - Figure
+     - rhbd_buf_x4 tt
+     - sg13g2_buf_4 tt
+     - rhbd_buf_x4 ss
+     - sg13g2_buf_4 ss
+     - rhbd_buf_x2 tt
+   * - A capacitance (fF)
+     - 4.28
+     - 3.70
+     - 4.13
+     - 3.46
+     - 3.07
+   * - Rise delay (ps)
+     - 316
+     - 334
+     - 475
+     - 498
+     - 507
+   * - Fall delay (ps)
+     - 266
+     - 281
+     - 412
+     - 430
+     - 432
+   * - Rise transition (ps)
+     - 312
+     - 314
+     - 484
+     - 485
+     - 612
+   * - Fall transition (ps)
+     - 235
+     - 238
+     - 389
+     - 392
+     - 459
 
 8. Routed block
 ===============

@@ -507,3 +507,49 @@ the cell, and it loads RESET_B with 10.1 fF. Its least RESET_B pulse is about th
 longer (148 ps against 56 ps at tt, CLK high) and RESET_B to Q is 40 ps to 50 ps slower. It is
 a change of the plan's circuit. Placement D of the datasheet (Section 5) tried its layout, which
 did not route either: 16 of 29 nets still overlapped after the router's 40 rounds.
+
+7. Third cell group
+===================
+
+The two findings of the shared review on the third cell group are listed below with what covers
+each in the library as built.
+
+.. list-table:: Findings on the third cell group
+   :header-rows: 1
+   :widths: 6 7 35 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - VR-3
+     - high
+     - The netlist reader refused every model but sg13_lv_nmos and sg13_lv_pmos, so no diode
+       cell could be generated, and the LEF writer wrote no ANTENNADIFFAREA, so an inserted diode
+       would repair nothing and every output was judged at the no-diffusion ratio.
+     - Admit the diode models for the antenna cell alone, draw them with the kit's diode
+       recognition layer, write ANTENNADIFFAREA on the diode pin and every output, give the cell
+       signoff's no-logic reason, and show the repair on a routed block with a long net.
+     - rhbd_antenna holds a dantenna and a dpantenna under the recognition layer, and the reader
+       refuses the diodes in any other cell (``tests/test_antenna_cell.py``). ``rhbd/lef.py``
+       writes ANTENNADIFFAREA from the drain Activ of each output net, held against a hand
+       calculation in the same tests. The clamp bench stands in for logic and arcs. ``make
+       antenna-check`` runs check_antennas on the routed block in ``make test``
+       (``tests/test_antennacheck.py`` parses a passing, a failing and a garbled log). The
+       repair inserted one rhbd_antenna on the clock net of a stretched floorplan of
+       rhbd_demo (``tests/cases/antenna_stretch``), where the net reached a ratio of 292.8
+       against 200 without it.
+   * - VR-4
+     - medium
+     - The kit's mux2 needs four series-stack adjacencies that form a cycle, which one row of
+       gate columns cannot keep, so one stack crosses the gate order and the router leaves it
+       unrouted. xor2 and xnor2 were not proved.
+     - Either the three cells use Metal2 under the flip-flops' OBS and pin rules, or their
+       topologies keep one gate order in both rows.
+     - None of the three routed in Metal1 alone (128 placements of rhbd_xor2_x1, 64 of
+       rhbd_xnor2_x1, the kit's and a series-pair topology of rhbd_mux2_x1). They keep the kit's
+       topologies and are listed under ``metal.two_layer_cells`` of the rule table, which
+       allows Metal1 and Metal2 under the flip-flops' rules (``tests/test_route_layers.py``
+       holds pins on Metal1 only, Metal2 and Via1 as OBS and the pin tracks free). The listed
+       miss ``library:miss:crossed_pins`` stays.

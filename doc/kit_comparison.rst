@@ -186,6 +186,75 @@ rhbd_buf_x2 beside sg13g2_buf_2.
      - 15.4
      - 1.20
 
+rhbd_buf_x4 beside sg13g2_buf_4.
+
+.. list-table:: rhbd_buf_x4 and sg13g2_buf_4
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 33.9
+     - 14.5
+     - 2.33
+     - 33.9
+     - 14.5
+     - 2.33
+   * - Leakage (pW)
+     - 310
+     - 337
+     - 0.92
+     - 1637
+     - 1653
+     - 0.99
+   * - A capacitance (fF)
+     - 4.28
+     - 3.7
+     - 1.16
+     - 4.13
+     - 3.46
+     - 1.19
+   * - A to X rise delay (ps)
+     - 122
+     - 131
+     - 0.93
+     - 172
+     - 183
+     - 0.94
+   * - A to X fall delay (ps)
+     - 110
+     - 116
+     - 0.95
+     - 152
+     - 159
+     - 0.96
+   * - A to X rise transition (ps)
+     - 39.8
+     - 43.2
+     - 0.92
+     - 62.3
+     - 64.5
+     - 0.97
+   * - A to X fall transition (ps)
+     - 33.6
+     - 35
+     - 0.96
+     - 53.7
+     - 53.4
+     - 1.01
+   * - A to X rise plus fall energy (fJ)
+     - 37
+     - 36.1
+     - 1.03
+     - 30
+     - 28.3
+     - 1.06
+
 rhbd_dffdice_x1 beside sg13g2_dfrbp_1.
 
 .. list-table:: rhbd_dffdice_x1 and sg13g2_dfrbp_1
@@ -463,6 +532,75 @@ rhbd_inv_x1 beside sg13g2_inv_1.
      - 2.97
      - 1.09
 
+rhbd_inv_x2 beside sg13g2_inv_2.
+
+.. list-table:: rhbd_inv_x2 and sg13g2_inv_2
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 16.9
+     - 7.26
+     - 2.33
+     - 16.9
+     - 7.26
+     - 2.33
+   * - Leakage (pW)
+     - 116
+     - 126
+     - 0.92
+     - 607
+     - 613
+     - 0.99
+   * - A capacitance (fF)
+     - 6.79
+     - 5.67
+     - 1.20
+     - 6.55
+     - 5.34
+     - 1.23
+   * - A to Y rise delay (ps)
+     - 83
+     - 79.2
+     - 1.05
+     - 109
+     - 108
+     - 1.01
+   * - A to Y fall delay (ps)
+     - 77
+     - 74.8
+     - 1.03
+     - 101
+     - 103
+     - 0.98
+   * - A to Y rise transition (ps)
+     - 60
+     - 66.4
+     - 0.90
+     - 84.2
+     - 92.3
+     - 0.91
+   * - A to Y fall transition (ps)
+     - 47.4
+     - 54.2
+     - 0.87
+     - 68
+     - 77.5
+     - 0.88
+   * - A to Y rise plus fall energy (fJ)
+     - 6.41
+     - 5.58
+     - 1.15
+     - 5.43
+     - 4.53
+     - 1.20
+
 rhbd_inv_x4 beside sg13g2_inv_4.
 
 .. list-table:: rhbd_inv_x4 and sg13g2_inv_4
@@ -476,12 +614,12 @@ rhbd_inv_x4 beside sg13g2_inv_4.
      - kit ss
      - ratio
    * - Area (um2)
-     - 25.4
+     - 22.6
      - 10.9
-     - 2.33
-     - 25.4
+     - 2.07
+     - 22.6
      - 10.9
-     - 2.33
+     - 2.07
    * - Leakage (pW)
      - 232
      - 252
@@ -490,47 +628,130 @@ rhbd_inv_x4 beside sg13g2_inv_4.
      - 1226
      - 0.99
    * - A capacitance (fF)
-     - 14.2
+     - 13.6
      - 11.2
-     - 1.26
-     - 13.7
-     - 10.6
-     - 1.30
-   * - A to Y rise delay (ps)
-     - 65.7
-     - 54.2
      - 1.21
-     - 85.1
-     - 75
-     - 1.13
-   * - A to Y fall delay (ps)
-     - 61.8
-     - 52.7
-     - 1.17
-     - 80.7
-     - 72.7
-     - 1.11
-   * - A to Y rise transition (ps)
-     - 44.1
-     - 44.3
-     - 0.99
-     - 54.6
-     - 59.3
-     - 0.92
-   * - A to Y fall transition (ps)
-     - 36.7
-     - 36.9
-     - 1.00
-     - 45.4
-     - 50.8
-     - 0.89
-   * - A to Y rise plus fall energy (fJ)
-     - 14.5
+     - 13.1
      - 10.6
-     - 1.36
+     - 1.24
+   * - A to Y rise delay (ps)
+     - 64
+     - 54.2
+     - 1.18
+     - 83
+     - 75
+     - 1.11
+   * - A to Y fall delay (ps)
+     - 60.4
+     - 52.7
+     - 1.15
+     - 78.8
+     - 72.7
+     - 1.08
+   * - A to Y rise transition (ps)
+     - 43.3
+     - 44.3
+     - 0.98
+     - 52.8
+     - 59.3
+     - 0.89
+   * - A to Y fall transition (ps)
+     - 36.1
+     - 36.9
+     - 0.98
+     - 44.1
+     - 50.8
+     - 0.87
+   * - A to Y rise plus fall energy (fJ)
      - 12.2
+     - 10.6
+     - 1.15
+     - 10.2
      - 8.27
-     - 1.48
+     - 1.23
+
+rhbd_mux2_x1 beside sg13g2_mux2_1.
+
+.. list-table:: rhbd_mux2_x1 and sg13g2_mux2_1
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 33.9
+     - 18.1
+     - 1.87
+     - 33.9
+     - 18.1
+     - 1.87
+   * - Leakage (pW)
+     - 225
+     - 246
+     - 0.91
+     - 1044
+     - 1057
+     - 0.99
+   * - A0 capacitance (fF)
+     - 3.52
+     - 2.78
+     - 1.26
+     - 3.4
+     - 2.59
+     - 1.31
+   * - A1 capacitance (fF)
+     - 3.5
+     - 2.88
+     - 1.21
+     - 3.39
+     - 2.7
+     - 1.26
+   * - S capacitance (fF)
+     - 6.42
+     - 5.05
+     - 1.27
+     - 6.2
+     - 4.64
+     - 1.34
+   * - A0 to X rise delay (ps)
+     - 177
+     - 183
+     - 0.97
+     - 264
+     - 268
+     - 0.98
+   * - A0 to X fall delay (ps)
+     - 199
+     - 204
+     - 0.97
+     - 301
+     - 302
+     - 1.00
+   * - A0 to X rise transition (ps)
+     - 108
+     - 107
+     - 1.01
+     - 168
+     - 165
+     - 1.02
+   * - A0 to X fall transition (ps)
+     - 92.6
+     - 93
+     - 1.00
+     - 151
+     - 150
+     - 1.01
+   * - A0 to X rise plus fall energy (fJ)
+     - 18.5
+     - 17.6
+     - 1.05
+     - 15.2
+     - 13.4
+     - 1.13
 
 rhbd_nand2_x1 beside sg13g2_nand2_1.
 
@@ -608,6 +829,89 @@ rhbd_nand2_x1 beside sg13g2_nand2_1.
      - 3.7
      - 1.53
 
+rhbd_nand3_x1 beside sg13g2_nand3_1.
+
+.. list-table:: rhbd_nand3_x1 and sg13g2_nand3_1
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 22.6
+     - 9.07
+     - 2.49
+     - 22.6
+     - 9.07
+     - 2.49
+   * - Leakage (pW)
+     - 77.7
+     - 87.2
+     - 0.89
+     - 246
+     - 251
+     - 0.98
+   * - A capacitance (fF)
+     - 3.98
+     - 2.88
+     - 1.38
+     - 3.87
+     - 2.72
+     - 1.42
+   * - B capacitance (fF)
+     - 3.48
+     - 3.01
+     - 1.16
+     - 3.36
+     - 2.82
+     - 1.19
+   * - C capacitance (fF)
+     - 3.39
+     - 2.98
+     - 1.14
+     - 3.26
+     - 2.79
+     - 1.17
+   * - A to Y rise delay (ps)
+     - 124
+     - 132
+     - 0.94
+     - 173
+     - 179
+     - 0.97
+   * - A to Y fall delay (ps)
+     - 211
+     - 217
+     - 0.97
+     - 331
+     - 329
+     - 1.00
+   * - A to Y rise transition (ps)
+     - 111
+     - 115
+     - 0.96
+     - 171
+     - 168
+     - 1.02
+   * - A to Y fall transition (ps)
+     - 218
+     - 214
+     - 1.02
+     - 361
+     - 348
+     - 1.04
+   * - A to Y rise plus fall energy (fJ)
+     - 7.47
+     - 5.71
+     - 1.31
+     - 6.33
+     - 4.8
+     - 1.32
+
 rhbd_nor2_x1 beside sg13g2_nor2_1.
 
 .. list-table:: rhbd_nor2_x1 and sg13g2_nor2_1
@@ -683,6 +987,89 @@ rhbd_nor2_x1 beside sg13g2_nor2_1.
      - 5.82
      - 5.13
      - 1.13
+
+rhbd_nor3_x1 beside sg13g2_nor3_1.
+
+.. list-table:: rhbd_nor3_x1 and sg13g2_nor3_1
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 22.6
+     - 9.07
+     - 2.49
+     - 22.6
+     - 9.07
+     - 2.49
+   * - Leakage (pW)
+     - 86.2
+     - 95.1
+     - 0.91
+     - 440
+     - 471
+     - 0.93
+   * - A capacitance (fF)
+     - 3.51
+     - 3.01
+     - 1.17
+     - 3.38
+     - 2.81
+     - 1.20
+   * - B capacitance (fF)
+     - 3.58
+     - 3.02
+     - 1.19
+     - 3.46
+     - 2.83
+     - 1.22
+   * - C capacitance (fF)
+     - 4.17
+     - 2.9
+     - 1.44
+     - 4.05
+     - 2.74
+     - 1.48
+   * - A to Y rise delay (ps)
+     - 299
+     - 303
+     - 0.99
+     - 460
+     - 461
+     - 1.00
+   * - A to Y fall delay (ps)
+     - 110
+     - 126
+     - 0.88
+     - 156
+     - 174
+     - 0.90
+   * - A to Y rise transition (ps)
+     - 335
+     - 323
+     - 1.04
+     - 522
+     - 502
+     - 1.04
+   * - A to Y fall transition (ps)
+     - 84.3
+     - 95.2
+     - 0.89
+     - 138
+     - 142
+     - 0.97
+   * - A to Y rise plus fall energy (fJ)
+     - 10.2
+     - 9.92
+     - 1.02
+     - 7.94
+     - 8.05
+     - 0.99
 
 rhbd_oai21_x1 beside sg13g2_o21ai_1.
 
@@ -820,3 +1207,155 @@ rhbd_tielo beside sg13g2_tielo.
      - 3.91
      - 12.6
      - 0.31
+
+rhbd_xnor2_x1 beside sg13g2_xnor2_1.
+
+.. list-table:: rhbd_xnor2_x1 and sg13g2_xnor2_1
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 28.2
+     - 14.5
+     - 1.94
+     - 28.2
+     - 14.5
+     - 1.94
+   * - Leakage (pW)
+     - 178
+     - 195
+     - 0.91
+     - 847
+     - 857
+     - 0.99
+   * - A capacitance (fF)
+     - 5.93
+     - 5.62
+     - 1.06
+     - 5.71
+     - 5.2
+     - 1.10
+   * - B capacitance (fF)
+     - 5.55
+     - 5.09
+     - 1.09
+     - 5.38
+     - 4.79
+     - 1.12
+   * - A to Y rise delay (ps)
+     - 210
+     - 219
+     - 0.96
+     - 315
+     - 324
+     - 0.97
+   * - A to Y fall delay (ps)
+     - 205
+     - 181
+     - 1.14
+     - 311
+     - 270
+     - 1.15
+   * - A to Y rise transition (ps)
+     - 222
+     - 221
+     - 1.01
+     - 345
+     - 342
+     - 1.01
+   * - A to Y fall transition (ps)
+     - 150
+     - 155
+     - 0.97
+     - 248
+     - 248
+     - 1.00
+   * - A to Y rise plus fall energy (fJ)
+     - 21.2
+     - 15.2
+     - 1.40
+     - 16.9
+     - 12.1
+     - 1.39
+
+rhbd_xor2_x1 beside sg13g2_xor2_1.
+
+.. list-table:: rhbd_xor2_x1 and sg13g2_xor2_1
+   :header-rows: 1
+
+   * - Figure
+     - rhbd tt
+     - kit tt
+     - ratio
+     - rhbd ss
+     - kit ss
+     - ratio
+   * - Area (um2)
+     - 28.2
+     - 14.5
+     - 1.94
+     - 28.2
+     - 14.5
+     - 1.94
+   * - Leakage (pW)
+     - 167
+     - 185
+     - 0.90
+     - 851
+     - 862
+     - 0.99
+   * - A capacitance (fF)
+     - 6.53
+     - 5.75
+     - 1.14
+     - 6.31
+     - 5.31
+     - 1.19
+   * - B capacitance (fF)
+     - 5.62
+     - 5.14
+     - 1.09
+     - 5.47
+     - 4.84
+     - 1.13
+   * - A to X rise delay (ps)
+     - 249
+     - 224
+     - 1.11
+     - 374
+     - 331
+     - 1.13
+   * - A to X fall delay (ps)
+     - 189
+     - 176
+     - 1.07
+     - 289
+     - 264
+     - 1.10
+   * - A to X rise transition (ps)
+     - 224
+     - 220
+     - 1.02
+     - 348
+     - 338
+     - 1.03
+   * - A to X fall transition (ps)
+     - 154
+     - 153
+     - 1.00
+     - 254
+     - 247
+     - 1.03
+   * - A to X rise plus fall energy (fJ)
+     - 25.3
+     - 15.6
+     - 1.62
+     - 20.2
+     - 12.5
+     - 1.61

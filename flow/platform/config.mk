@@ -71,7 +71,12 @@ export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 
 export PLACE_DENSITY ?= 0.65
 
-export CTS_BUF_LIST = rhbd_buf_x2
+# The clock tree takes the library's own buffers and no kit cell. Left to
+# itself CTS roots the tree in rhbd_buf_x2, so the root is named here and the
+# X4 drives the trunk.
+export CTS_BUF_LIST = rhbd_buf_x2 rhbd_buf_x4
+export CTS_ARGS     = -sink_clustering_enable -repair_clock_nets -root_buf rhbd_buf_x4 \
+                      -buf_list {$(CTS_BUF_LIST)}
 
 # Global and detailed routing repair antennas with rhbd_antenna, and
 # diode.tcl stops the flow before global routing when it is not the only

@@ -6,6 +6,8 @@ module rhbd_demo (
     input  wire        clock,
     output wire [15:0] difference,
     output wire        mismatch,
+    output wire [7:0]  count,
+    output wire        parity,
     output wire [3:0]  status,
     output wire [1:0]  revision
 );
@@ -67,6 +69,23 @@ module rhbd_demo (
     endgenerate
 
     assign mismatch = |difference;
+
+    // ------------------------------------------------------------------------
+    // Sequence tally
+    // ------------------------------------------------------------------------
+    // The counter loads the low byte of the LFSR whenever the three top bits
+    // are set and counts up otherwise, and parity is that of the whole state.
+    // Synthesis builds them from the XOR, multiplexer and three-input gates.
+    // The counter needs no reset, because the first load sets it.
+
+    reg  [7:0] tally;
+    wire       load = &state[15:13];
+
+    always @(posedge clock)
+        tally <= load ? state[7:0] : tally + 8'd1;
+
+    assign count  = tally;
+    assign parity = ^state;
 
     // ------------------------------------------------------------------------
     // Status

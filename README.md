@@ -14,7 +14,7 @@ Two commands do all of the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make` | makes the Python environment in build/venv, builds every cell and view into build/ and runs the sign-off |
-| `make test` | runs the unit tests, rebuilds every cell and view from source (layout, extraction, characterisation, Liberty and Verilog), runs the template proofs, runs `signoff run signoff/rhbd.toml`, the routed block's flip-flop check, the flip-flop's hand check and the study check |
+| `make test` | runs the unit tests, rebuilds every cell and view from source (layout, extraction, characterisation, Liberty and Verilog), runs the template proofs, runs `signoff run signoff/rhbd.toml`, the routed block's flip-flop and antenna checks, the flip-flop's hand check and the study check |
 
 `make test` is the test command of this project, and `.ci/run` calls it. Every target runs from
 the project root. The library built by
