@@ -1146,8 +1146,11 @@ settings are listed below.
    * - Fill
      - rhbd_fill_x4, _x2 and _x1
    * - Ties and buffers
-     - rhbd_tiehi, rhbd_tielo; rhbd_buf_x2 as the minimum buffer, the ABC driver and the clock
-       buffer
+     - rhbd_tiehi, rhbd_tielo; rhbd_buf_x2 as the minimum buffer and the ABC driver;
+       rhbd_buf_x2 and rhbd_buf_x4 as clock buffers, with rhbd_buf_x4 named as the root buffer
+   * - Antenna repair
+     - rhbd_antenna as the diode cell of the repair after global and after detailed routing,
+       kept out of synthesis and resizing
    * - Libraries
      - rhbd tt as the typical and rhbd ss as the slow Liberty; no kit cell
    * - Rail vias
@@ -1167,9 +1170,14 @@ shows at once, and ``mismatch`` is their OR. Two revision bits are driven by rhb
 rhbd_tielo, instantiated by name. The block is timed at tt against a 10 ns clock on its clock
 port. Four status outputs are driven by rhbd_nor2_x1, rhbd_aoi21_x1, rhbd_oai21_x1 and
 rhbd_inv_x4, instantiated by name from bits of ``difference`` and ``mismatch``, so that the block
-holds every gate whatever synthesis picks. The figures below come from ``make block`` on the
-tree of the commit that added the second cell group, read from the final database and the
-flow's logs, except the flow stage time, which comes from the 8-core CI run of Section 9.
+holds every gate whatever synthesis picks. An 8-bit counter loads the low byte of the LFSR
+whenever its three top bits are set and counts up otherwise (``count``), and ``parity`` is the
+parity of the LFSR. Synthesis builds them from the third group's XOR, multiplexer and
+three-input gates, none of which is named in the source. One rhbd_antenna is placed by name on
+the clock port (``clock_diode``), because no net of the block breaks an antenna ratio, so the
+repair inserts none, and signoff's routed check asks for every row cell in the block. The figures
+below come from ``make block`` on the tree of commit 79db2cd, read from the final database and
+the flow's logs, except the flow stage time, which comes from the 8-core CI run of Section 9.
 
 .. list-table:: rhbd_demo
    :header-rows: 1
@@ -1178,29 +1186,60 @@ flow's logs, except the flow stage time, which comes from the 8-core CI run of S
    * - Figure
      - Value
    * - Flip-flops
-     - 16 rhbd_dffdice_x1 and 16 rhbd_dffdicecom_x1
+     - 24 rhbd_dffdice_x1 and 16 rhbd_dffdicecom_x1
    * - Logic cells
-     - 506 (192 rhbd_nand2_x1, 177 rhbd_nor2_x1, 52 rhbd_inv_x1, 29 rhbd_aoi21_x1,
-       26 rhbd_buf_x2, 25 rhbd_oai21_x1, 3 rhbd_inv_x4, 1 rhbd_tiehi, 1 rhbd_tielo)
+     - 244 (67 rhbd_xnor2_x1, 30 rhbd_buf_x2, 25 rhbd_nor2_x1, 23 rhbd_xor2_x1,
+       20 rhbd_inv_x1, 19 rhbd_nor3_x1, 16 rhbd_nand2_x1, 14 rhbd_nand3_x1, 8 rhbd_buf_x4,
+       8 rhbd_mux2_x1, 5 rhbd_aoi21_x1, 3 rhbd_oai21_x1, 2 rhbd_inv_x4, 1 rhbd_inv_x2,
+       1 rhbd_antenna, 1 rhbd_tiehi, 1 rhbd_tielo)
    * - Clock tree
-     - 5 rhbd_buf_x2 (two on every clock path) and 3 dummy loads, counted in the logic cells
+     - 8 clock buffers, rhbd_buf_x4 at the root, and 3 clock inverters, counted in the logic
+       cells
    * - End caps and fill
-     - 62 rhbd_tap, 1331 rhbd_fill_x4, 178 rhbd_fill_x2, 157 rhbd_fill_x1
+     - 62 rhbd_tap and 1654 fill cells
    * - Die and core
      - 195.84 x 194.04 um, core 182.4 x 182.28 um in 31 rows
    * - Utilisation
-     - 50 % (16774 um2 of cells, 7858 um2 of them flip-flops)
+     - 48 % (15834 um2 of cells, 9957 um2 of them flip-flops)
    * - Worst setup slack at tt
-     - 5.44 ns
+     - 5.33 ns
+   * - Antenna check
+     - no net or pin violation (``make antenna-check``), no diode inserted by the repair
    * - Rail vias removed
-     - 60 stacks (180 vias)
+     - 78 stacks (234 vias)
    * - Flow stages
      - 155 s on 8 cores, summed over the stage logs from synthesis to the final database
 
 signoff's routed check passes on this block: every row cell is used as now drawn, and the block's
-GDS is clean in the kit's DRC decks and matches its netlist in LVS (3900 devices). That check
-judges neither timing, antennas nor density, and the flow's metal fill step is not run. The
-block is timed only at tt.
+GDS is clean in the kit's DRC decks and matches its netlist in LVS. That check judges neither
+timing, antennas nor density, and the flow's metal fill step is not run. The antenna rules are
+checked by ``make antenna-check`` on the routed database. The block is timed only at tt.
+
+The same source was also built with the library as it stood before the third group (the tree of
+commit 042b374 with this source applied, in a scratch clone). The table below sets the two
+blocks side by side, with the cell area summed over the final database without fill and end
+caps. The third group takes 23 % of the cell area off the block, mostly because synthesis maps the
+checker's XOR trees to rhbd_xnor2_x1 and rhbd_xor2_x1 instead of NAND2 and NOR2 networks.
+
+.. list-table:: rhbd_demo with and without the third group
+   :header-rows: 1
+   :widths: 40 25 25
+
+   * - Figure
+     - Library of commit 042b374
+     - Library of commit 79db2cd
+   * - Cell area without fill and end caps (um2)
+     - 20248
+     - 15659
+   * - Logic cells
+     - 603
+     - 244
+   * - rhbd_buf_x2 / rhbd_buf_x4
+     - 35 / none
+     - 30 / 8
+   * - rhbd_nand2_x1 / rhbd_nor2_x1
+     - 188 / 238
+     - 16 / 25
 
 rhbd_dffdicecom_x1 carries ``dont_use`` in both rhbd Liberty files, written by ``rhbd.liberty``
 from its recipe, as well as standing in the platform's DONT_USE_CELLS. The flow's floorplan step
@@ -1209,7 +1248,7 @@ and pins, so without the Liberty attribute a synthesised rhbd_dffdice_x1 can be 
 smaller reference. Instances named in the Verilog stay. ``make block-check`` reads the routed
 netlist (``6_final.v``) and the block's source, and fails when a flip-flop is neither
 instantiated by name in the source nor a cell of ``separation_cells`` in rules/rhbd.toml. On the
-block built from the tree of commit 9181477 it counts 16 rhbd_dffdice_x1, none named, and 16 named
+block built from the tree of commit 79db2cd it counts 24 rhbd_dffdice_x1, none named, and 16 named
 rhbd_dffdicecom_x1.
 
 9. CI run time

@@ -3,7 +3,7 @@
 .. ----------------------------------------------------------------------------
 .. Do not edit: doc/study/qcrit_CORNER.csv, written by rhbd.qcrit, is the source.
 
-.. |qcrit_run| replace:: commit 9787d9f, with the gate searches of rhbd_inv_x2, rhbd_inv_x4, rhbd_buf_x4 and their kit matches run again at commit c0a1839
+.. |qcrit_run| replace:: commit 79db2cd
 
 The least critical charge of each kind of strike on the three flip-flops, over both stored
 values and both clock levels, is given below in fC. In parentheses is the time Q spent on the
@@ -854,6 +854,22 @@ The tables below give every search at tt.
      - 141
      - a=1
      - 1.01
+   * - rhbd_mux2_x1
+     - 1, pulled down
+     - 31.6
+     - a0=0 s=1 a1=1
+     - sg13g2_mux2_1
+     - 31.1
+     - a0=0 s=1 a1=1
+     - 1.02
+   * - rhbd_mux2_x1
+     - 0, pulled up
+     - 42.2
+     - a0=0 s=0 a1=0
+     - sg13g2_mux2_1
+     - 41.0
+     - a0=0 s=0 a1=0
+     - 1.03
    * - rhbd_nand2_x1
      - 1, pulled down
      - 31.9
@@ -870,6 +886,22 @@ The tables below give every search at tt.
      - 24.4
      - a=1 b=1
      - 1.06
+   * - rhbd_nand3_x1
+     - 1, pulled down
+     - 32.5
+     - a=0 b=1 c=1
+     - sg13g2_nand3_1
+     - 31.6
+     - a=0 b=1 c=1
+     - 1.03
+   * - rhbd_nand3_x1
+     - 0, pulled up
+     - 20.5
+     - a=1 b=1 c=1
+     - sg13g2_nand3_1
+     - 19.8
+     - a=1 b=1 c=1
+     - 1.04
    * - rhbd_nor2_x1
      - 1, pulled down
      - 19.1
@@ -885,6 +917,22 @@ The tables below give every search at tt.
      - sg13g2_nor2_1
      - 38.9
      - a=0 b=1
+     - 1.03
+   * - rhbd_nor3_x1
+     - 1, pulled down
+     - 16.0
+     - a=0 b=0 c=0
+     - sg13g2_nor3_1
+     - 15.1
+     - a=0 b=0 c=0
+     - 1.06
+   * - rhbd_nor3_x1
+     - 0, pulled up
+     - 42.6
+     - a=0 b=0 c=1
+     - sg13g2_nor3_1
+     - 41.4
+     - a=0 b=0 c=1
      - 1.03
    * - rhbd_oai21_x1
      - 1, pulled down
@@ -918,6 +966,38 @@ The tables below give every search at tt.
      - 44.9
      - none
      - 0.98
+   * - rhbd_xnor2_x1
+     - 1, pulled down
+     - 19.1
+     - a=0 b=0
+     - sg13g2_xnor2_1
+     - 18.8
+     - a=0 b=0
+     - 1.02
+   * - rhbd_xnor2_x1
+     - 0, pulled up
+     - 25.7
+     - a=0 b=1
+     - sg13g2_xnor2_1
+     - 25.0
+     - a=0 b=1
+     - 1.03
+   * - rhbd_xor2_x1
+     - 1, pulled down
+     - 19.8
+     - a=1 b=0
+     - sg13g2_xor2_1
+     - 18.6
+     - a=1 b=0
+     - 1.06
+   * - rhbd_xor2_x1
+     - 0, pulled up
+     - 25.7
+     - a=1 b=1
+     - sg13g2_xor2_1
+     - 24.6
+     - a=1 b=1
+     - 1.05
 
 The tables below give every search at ss.
 
@@ -1715,6 +1795,22 @@ The tables below give every search at ss.
      - 79.9
      - a=1
      - 1.02
+   * - rhbd_mux2_x1
+     - 1, pulled down
+     - 20.4
+     - a0=0 s=1 a1=1
+     - sg13g2_mux2_1
+     - 19.8
+     - a0=1 s=1 a1=1
+     - 1.03
+   * - rhbd_mux2_x1
+     - 0, pulled up
+     - 25.0
+     - a0=0 s=0 a1=0
+     - sg13g2_mux2_1
+     - 24.4
+     - a0=0 s=0 a1=0
+     - 1.03
    * - rhbd_nand2_x1
      - 1, pulled down
      - 20.7
@@ -1731,6 +1827,22 @@ The tables below give every search at ss.
      - 15.1
      - a=1 b=1
      - 1.08
+   * - rhbd_nand3_x1
+     - 1, pulled down
+     - 21.3
+     - a=0 b=1 c=1
+     - sg13g2_nand3_1
+     - 20.4
+     - a=0 b=1 c=1
+     - 1.05
+   * - rhbd_nand3_x1
+     - 0, pulled up
+     - 13.6
+     - a=1 b=1 c=1
+     - sg13g2_nand3_1
+     - 12.9
+     - a=1 b=1 c=1
+     - 1.06
    * - rhbd_nor2_x1
      - 1, pulled down
      - 12.9
@@ -1747,6 +1859,22 @@ The tables below give every search at ss.
      - 23.1
      - a=0 b=1
      - 1.04
+   * - rhbd_nor3_x1
+     - 1, pulled down
+     - 11.2
+     - a=0 b=0 c=0
+     - sg13g2_nor3_1
+     - 10.5
+     - a=0 b=0 c=0
+     - 1.07
+   * - rhbd_nor3_x1
+     - 0, pulled up
+     - 25.9
+     - a=0 b=0 c=1
+     - sg13g2_nor3_1
+     - 24.8
+     - a=0 b=0 c=1
+     - 1.05
    * - rhbd_oai21_x1
      - 1, pulled down
      - 12.3
@@ -1779,3 +1907,35 @@ The tables below give every search at ss.
      - 26.2
      - none
      - 1.05
+   * - rhbd_xnor2_x1
+     - 1, pulled down
+     - 12.7
+     - a=0 b=0
+     - sg13g2_xnor2_1
+     - 12.3
+     - a=0 b=0
+     - 1.04
+   * - rhbd_xnor2_x1
+     - 0, pulled up
+     - 16.1
+     - a=0 b=1
+     - sg13g2_xnor2_1
+     - 15.7
+     - a=0 b=1
+     - 1.03
+   * - rhbd_xor2_x1
+     - 1, pulled down
+     - 13.5
+     - a=1 b=0
+     - sg13g2_xor2_1
+     - 12.5
+     - a=1 b=0
+     - 1.07
+   * - rhbd_xor2_x1
+     - 0, pulled up
+     - 16.3
+     - a=1 b=1
+     - sg13g2_xor2_1
+     - 15.3
+     - a=1 b=1
+     - 1.06

@@ -3,7 +3,7 @@
 .. ----------------------------------------------------------------------------
 .. Do not edit: build/study/screen_CORNER.csv, written by rhbd.seu, is the source.
 
-.. |screen_run| replace:: commit 9787d9f
+.. |screen_run| replace:: commit 79db2cd
 
 .. list-table:: Single strikes of 1000 fC, summary
    :header-rows: 1

@@ -3,7 +3,7 @@
 .. ----------------------------------------------------------------------------
 .. Do not edit: build/study/spacing_CELL.csv, written by rhbd.spacing from the GDS, is the source.
 
-.. |spacing_run| replace:: commit 9787d9f
+.. |spacing_run| replace:: commit 79db2cd
 
 .. list-table:: Least same-type drain spacing of each sensitive pair, measured on the GDS (um)
    :header-rows: 1

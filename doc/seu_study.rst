@@ -209,9 +209,10 @@ strikes the same netlist with six charges at 0.875 to 1.125 of the value in 5 % 
 upset must fall between the two charges around the value. A value of half or twice the right one
 fails this check, which tests/test_qcrit.py shows on rhbd_inv_x1.
 
-Each corner takes 272 searches and 1812 ngspice runs. ``make study`` at commit 9787d9f, with 264 searches and 1716 runs, which
-also measures the spacing and runs the screen, took 60 minutes of CPU and 20 minutes on 8 cores
-that other jobs shared, more than CI can afford on two cores. ``make study`` therefore runs the
+Each corner takes 336 searches and 2580 ngspice runs with the third cell group. ``make study`` at
+commit 9787d9f, with 264 searches and 1716 runs, which also measures the spacing and runs the
+screen, took 60 minutes of CPU and 20 minutes on 8 cores that other jobs shared, and at commit
+79db2cd it took 14 minutes on 8 cores that other jobs shared, more than CI can afford on two cores. ``make study`` therefore runs the
 searches and copies their tables to doc/study/qcrit_tt.csv and doc/study/qcrit_ss.csv. Each table carries the sha256 digest of every netlist it was made from.
 ``make study-check`` fails when a digest differs from the netlist just extracted, and it runs the
 gate searches again, which are cheap, and compares them with the table to the digit.
