@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from rhbd import ROOT, RhbdError, netlist, recipe as recipes
+from rhbd import ROOT, RhbdError, netlist, recipe as recipes, rules as rule_table
 
 CASES = ROOT / "tests" / "cases"
 
@@ -26,6 +26,8 @@ def crossings(subckt, recipe):
                 inner = set(left.diffusion) & set(right.diffusion) - set(subckt.ports)
                 if not inner or left.gate not in recipe.pins or right.gate not in recipe.pins:
                     continue
+                if left.gate == right.gate:
+                    continue
                 if recipe.pins[left.gate] >= recipe.pins[right.gate]:
                     found.append((left.name, right.name))
     return found
@@ -36,9 +38,25 @@ def library():
         return tomllib.load(handle)["library"]["cells"]
 
 
-@pytest.mark.parametrize("cell", library())
+def two_layer():
+    metal = rule_table.load()["metal"]
+    return set(metal["flipflop_cells"]) | set(metal["two_layer_cells"])
+
+
+# Cells routed in Metal1 and Metal2 may cross their pins over the gate order,
+# because Metal2 takes the crossing.
+@pytest.mark.parametrize("cell", [cell for cell in library() if cell not in two_layer()])
 def test_library_stacks_follow_their_pins(cell):
     assert crossings(*read(ROOT / "cells" / cell, cell)) == []
+
+
+def test_two_layer_xor_crosses_its_pins():
+    assert "rhbd_xor2_x1" in two_layer()
+    assert crossings(*read(ROOT / "cells" / "rhbd_xor2_x1", "rhbd_xor2_x1")) != []
+
+
+def test_fingers_of_one_gate_do_not_cross():
+    assert crossings(*read(ROOT / "cells" / "rhbd_buf_x4", "rhbd_buf_x4")) == []
 
 
 def test_crossed_case_is_found():
