@@ -151,8 +151,9 @@ antenna-check: venv
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
+# One test process per core
 unit: venv
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n $$(nproc) tests
 
 signoff: lib block
 	signoff run $(CONFIG)
