@@ -1258,112 +1258,120 @@ rhbd_dffdicecom_x1.
 ``taskset -c 0,1``. The run of commit ce12de2 ran under ``taskset -c 1-7``, because a layout
 generator held the eighth core at the time. The steps are the make targets that ``make test`` calls, in its order, and
 each step's time is taken from the time stamps of the run's output, from the first command of
-the step to the first command of the next. The columns of commit ee544b2 are the runs after the
-flip-flop's characterisation was reworked, those of commits 4acd37f and 9d201fa the runs that
-added rhbd_dffdicecom_x1, the second cell group, the spacing and screen benches, the two faults
-and the study check. The last two columns are the runs of the present library, which adds the
-critical-charge check of the study, the kit cells it extracts, the routed block's flip-flop
-check and the unit tests of the clear characterisation and the reset flip-flop's schematic. A
-dash marks a step that the commit did not have.
+the step to the first command of the next. The columns of commits 4acd37f and 9d201fa are the
+runs that added rhbd_dffdicecom_x1, the second cell group, the spacing and screen benches, the two
+faults and the study check, and those of commits ce12de2 and f079543 the runs that added the
+critical-charge check of the study, the kit cells it extracts, the routed block's flip-flop check
+and the unit tests of the clear characterisation and the reset flip-flop's schematic. The last
+two columns are the runs of the present library with the third cell group, the antenna check
+and a larger rhbd_demo. The run of commit e2504b9 on 6 cores ran under ``taskset -c 2-7`` beside
+the 2-core run. A dash marks a step that the commit did not have.
 
 .. list-table:: CI steps (seconds)
    :header-rows: 1
    :widths: 34 11 11 11 11 11 11
 
    * - Step
-     - ee544b2, 8 cores
-     - ee544b2, 2 cores
      - 4acd37f, 8 cores
      - 9d201fa, 2 cores
      - ce12de2, 7 cores
      - f079543, 2 cores
+     - e2504b9, 6 cores
+     - e2504b9, 2 cores
    * - Python environment (``make venv``)
-     - 19.3
-     - 21.7
      - 20.9
      - 18.1
      - 17.4
      - 15.9
+     - 15.5
+     - 15.6
    * - Unit tests (``make unit``)
-     - 130.4
-     - 123.8
      - 135.3
      - 147.8
      - 272.3
      - 296.0
+     - 315.7
+     - 345.9
    * - Cells (``make cells``)
-     - 216.9
-     - 186.8
      - 262.2
      - 198.7
      - 226.9
      - 195.7
+     - 216.7
+     - 255.3
    * - Template proofs (``make proofs``)
-     - 15.4
-     - 19.8
      - 16.4
      - 15.9
      - 13.2
      - 18.3
+     - 18.5
+     - 23.4
    * - Extraction, characterisation, Liberty and Verilog (``make lib``)
-     - 122.7
-     - 365.5
      - 227.2
      - 765.9
      - 242.5
      - 731.5
+     - 492.0
+     - 1266.5
    * - Routed block (``make block``)
-     - 218.6
-     - 235.8
      - 204.4
      - 261.5
      - 285.8
      - 321.9
+     - 192.7
+     - 297.1
    * - Sign-off (``signoff run signoff/rhbd.toml``)
-     - 97.9
-     - 165.6
      - 418.2
      - 551.2
      - 418.3
      - 725.8
+     - 361.0
+     - 589.2
    * - Routed block's flip-flop check (``make block-check``)
-     - -
-     - -
      - -
      - -
      - 0.4
      - 0.3
+     - 0.3
+     - 0.2
+   * - Routed block's antenna check (``make antenna-check``)
+     - -
+     - -
+     - -
+     - -
+     - 0.8
+     - 0.5
    * - Flip-flop hand check (``make hand``)
-     - 15.8
-     - 18.8
      - 20.4
      - 16.5
      - 23.2
      - 16.4
+     - 15.3
+     - 13.3
    * - Kit cells and study check (``make study-check``)
-     - -
-     - -
      - 97.9
      - 147.0
      - 204.2
      - 345.5
+     - 218.2
+     - 544.2
    * - ``bash .ci/run`` as a whole
-     - 837.0
-     - 1137.8
      - 1402.9
      - 2122.6
      - 1704.2
      - 2667.3
+     - 1846.8
+     - 3351.3
 
-The run of the present library took 44.5 minutes under ``taskset -c 0,1``, within the 60 minutes
-allowed, and 28.4 minutes on 7 cores. Commit ce12de2 differs from commit f079543 by two
-refactorings that leave the Liberty files as they were, one listed-miss test and documents. Against commit 9d201fa on two cores the unit tests take
-twice as long (296 s), most of it the simulations of the reset flip-flop's schematic bench, the
-clear characterisation of sg13g2_dfrbp_1 and the critical-charge engine's own checks. The study
-check grows by 199 s, the gate searches run again at tt and ss and the sweeps of one value of
-each kind, and sign-off by 175 s. The library step is still the largest (732 s, 27 % of the
-run), most of it the characterisation of the two flip-flops. The critical-charge searches
-themselves run outside CI (the study report, Section 4).
+The run of the present library took 55.9 minutes under ``taskset -c 0,1``, within the 60 minutes
+allowed, and 30.8 minutes on 6 cores. Against commit f079543 on two cores the library step grows
+by 535 s (1267 s, 38 % of the run), most of it the characterisation of rhbd_xor2_x1,
+rhbd_xnor2_x1 and rhbd_mux2_x1, whose arcs are each simulated in two side states. The study
+check grows by 199 s with the gate searches of the new cells at tt and ss. Sign-off took 589 s
+against 726 s, which these runs do not explain. The unit tests then ran in one process (346 s on two cores). From
+commit a6615c1 on they run one process per core (pytest-xdist), which took 176 s on two cores in
+its own run under ``taskset -c 2,3``. The critical-charge searches themselves run outside CI (the
+study report, Section 4).
 
 The characterisation of rhbd_dffdice_x1 at both corners was timed alone with
 ``/usr/bin/time`` on the extracted netlist of the 8-core CI run. Most of the saving comes from
