@@ -1368,10 +1368,11 @@ allowed, and 30.8 minutes on 6 cores. Against commit f079543 on two cores the li
 by 535 s (1267 s, 38 % of the run), most of it the characterisation of rhbd_xor2_x1,
 rhbd_xnor2_x1 and rhbd_mux2_x1, whose arcs are each simulated in two side states. The study
 check grows by 199 s with the gate searches of the new cells at tt and ss. Sign-off took 589 s
-against 726 s, which these runs do not explain. The unit tests then ran in one process (346 s on two cores). From
-commit a6615c1 on they run one process per core (pytest-xdist), which took 176 s on two cores in
-its own run under ``taskset -c 2,3``. The critical-charge searches themselves run outside CI (the
-study report, Section 4).
+against 726 s, which these runs do not explain. The unit tests run in one process (346 s on two cores). One process per
+core (pytest-xdist) took 176 s on two cores in a run of commit a6615c1, but a second run of it
+failed ``tests/test_copy.py``, which holds the project's build folder unchanged while other tests
+write into it, so the tests stay in one process. The critical-charge searches themselves run
+outside CI (the study report, Section 4).
 
 The characterisation of rhbd_dffdice_x1 at both corners was timed alone with
 ``/usr/bin/time`` on the extracted netlist of the 8-core CI run. Most of the saving comes from
