@@ -151,9 +151,8 @@ antenna-check: venv
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-# One test process per core
 unit: venv
-	$(PYTHON) -m pytest -q -p no:cacheprovider -n $$(nproc) tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: lib block
 	signoff run $(CONFIG)
