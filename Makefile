@@ -151,8 +151,11 @@ antenna-check: venv
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
+# tests/test_copy.py holds the build folder unchanged while it copies the
+# project, so it runs alone before the others run one process per core.
 unit: venv
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_copy.py
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n $$(nproc) --ignore=tests/test_copy.py tests
 
 signoff: lib block
 	signoff run $(CONFIG)
