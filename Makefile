@@ -79,7 +79,9 @@ placement: venv
 # tables into doc/study, while study-check holds those tables to the netlists
 # just extracted by their digests and checks one value of each kind again by
 # a sweep of charges around it.
-DICE_CELLS := rhbd_dffdice_x1 rhbd_dffdicecom_x1
+DICE_CELLS   := rhbd_dffdice_x1 rhbd_dffdicecom_x1
+SEU_NETLISTS := --netlist build/extracted/rhbd_dffdicecom_x1.spice
+SCREENS      := build/study/screen_tt.csv build/study/screen_ss.csv
 
 # The kit cells of the study: sg13g2_dfrbp_1, the kit matches of the gates and
 # their inverter load, extracted from the kit's own layouts
@@ -90,15 +92,20 @@ kit-extract: venv
 
 study: venv kit-extract
 	$(PYTHON) -m rhbd.spacing $(DICE_CELLS)
-	$(PYTHON) -m rhbd.seu $(DICE_CELLS) --netlist build/extracted/rhbd_dffdicecom_x1.spice --corner tt --corner ss
+	$(PYTHON) -m rhbd.seu $(DICE_CELLS) $(SEU_NETLISTS) --corner tt --corner ss
 	$(PYTHON) -m rhbd.qcrit $(CELLS) --corner tt --corner ss
 	mkdir -p doc/study
 	cp build/study/qcrit_tt.csv build/study/qcrit_ss.csv doc/study/
 	$(PYTHON) -m rhbd.study
 
-study-check: venv kit-extract
+# The screen bench of the sign-off configuration writes these same tables at
+# each corner in every sign-off run, so study-check screens again only when a
+# table is missing or older than a netlist or the code of the screen.
+$(SCREENS) &: $(DICE_CELLS:%=build/extracted/%.spice) rhbd/seu.py rhbd/characterise/spice.py | venv
+	$(PYTHON) -m rhbd.seu $(DICE_CELLS) $(SEU_NETLISTS) --corner tt --corner ss
+
+study-check: venv kit-extract $(SCREENS)
 	$(PYTHON) -m rhbd.spacing $(DICE_CELLS)
-	$(PYTHON) -m rhbd.seu $(DICE_CELLS) --netlist build/extracted/rhbd_dffdicecom_x1.spice --corner tt --corner ss
 	$(PYTHON) -m rhbd.qcrit $(CELLS) --corner tt --corner ss --check doc/study
 	$(PYTHON) -m rhbd.study --check
 

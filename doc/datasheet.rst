@@ -613,153 +613,83 @@ gate is held by a diode-connected 0.30 um transistor of the other type, so no ga
 is joined to the output pin. In signoff's logic check L_HI stands at the supply and L_LO within
 8 nV of ground at tt and ss.
 
-rhbd_dffdicer_x1, the DICE flip-flop with an asynchronous active-low reset, has its schematic and
-recipe in cells/rhbd_dffdicer_x1 but no layout yet, so it is not in the library. Its core is
-that of rhbd_dffdice_x1 with the same devices and sizes. The PMOS pull-ups of mn2, mn4, sn2 and
-sn4 are gated by RESET_B itself, the NMOS pulls of mn1 and sn1 hang on one inverter of RESET_B
-(rst_a) and those of mn3 and sn3 on another (rst_b), and the first data buffer is a NAND2 of D
-and a buffer of RESET_B of its own (rb_n, rb_d). Every device is X1. The schematic's own testbench
+rhbd_dffdicer_x1 is the DICE flip-flop with an asynchronous active-low reset. Its core is that of
+rhbd_dffdice_x1 with the same devices and sizes. The PMOS pull-ups of mn2, mn4, sn2 and sn4 are
+gated by RESET_B itself, the NMOS pulls of mn1 and sn1 hang on one inverter of RESET_B (rst_a) and
+those of mn3 and sn3 on another (rst_b), and the first data buffer is a NAND2 of D and a buffer of
+RESET_B of its own (rb_n, rb_d). Every device is X1. The schematic's own testbench
 (``tests/test_reset_schematic.py``) forces all eight storage nodes and Q with RESET_B low at tt
 and ss, for both clock levels and both stored values, and writes a 1 on the first edge after
 release. Each pull overrides the storage device of its node, and a copy with pulls of
 0.15/2.0 um fails the same bench. The write bench takes every first edge of the schematic at tt
 and ss, including a write right after release.
 
-Its 76 transistors, each on an island of its own, have not routed in the row template. The
-generator's router negotiates overlaps for up to 40 rounds, and rhbd_dffdice_x1 is free of
-overlaps after 14 rounds (176 s of one core). The attempts on rhbd_dffdicer_x1 are listed below,
-each with the state of its last round. C with long nets first and D ran to the router's limit
-of 40 rounds, where the generator stopped with RESET_B and sw1 unrouted. The others were stopped
-earlier. The placements keep each pull device
-beside its own node's write gate and storage device, so that the pair spacing of the plain cell
-holds. Placement A puts the reset and data-gating inverters at the left end, placement B puts
-rst_a and rst_b between the master and the slave, and placement C splits the NMOS pulls over four
-inverters, each beside its pull. Placement D drops the NMOS pulls and their inverters and resets
-each latch through its PMOS pull-ups alone (68 transistors), as the rhbd design review
-(Section 6) proposed. C and D are not the circuit of the plan and were tried to see
-whether the long reset nets are what blocks the router.
+Its 76 transistors stand on islands of their own, with island gaps of 0.90 um, and the drains of
+the pull devices count as drains of their nodes. The cell is 70.56 um wide, its least pair
+spacing is 4.82 um, and its pins CLK, D, RESET_B and Q stand on tracks 28, 5, 70 and 140. The
+generator of commit 86b877a routed it in Metal1 and Metal2 in 9 rounds of the router's
+negotiation, in 203 s of one core.
 
-.. list-table:: Routing attempts of rhbd_dffdicer_x1 (generator and rule table of commit 9787d9f)
+The cell is not in the library list of the sign-off configuration yet, so no build makes it.
+In a trial build with it in that list (commit 86b877a and its views, 7330fd7), it passed
+signoff's drc, lvs, pex, lef, original and abutment checks and, once characterised, its logic,
+liberty, arcs and rebuilt checks, and no single 1000 fC strike of the screen upset the
+extracted cell at tt or ss. Its characterisation took 1625 s of CPU for both corners, against a
+2-core CI run that already takes 55.9 minutes (Section 9), so it joins the library once the run
+has room for it.
+
+The column order is not a node-by-node order as in rhbd_dffdice_x1. Every placement of the
+earlier series below, which kept each latch together, had eleven nets crossing some vertical cut
+of the row, against eight in rhbd_dffdice_x1, because RESET_B, rst_a and rst_b run from the
+master to the slave beside the clocks. A scratch simulated-annealing search over the order of
+both rows (not kept in the project) lowered the greatest count to eight while holding the pair
+spacing rule, by mixing master and slave devices along the row. Its orders were then routed by
+the generator of commit 446ca00 with the island gaps below. The two orders named in the table
+come from different seeds of the search, each with its own pins.
+
+.. list-table:: Routing of annealed orders of rhbd_dffdicer_x1 (generator of commit 446ca00)
    :header-rows: 1
-   :widths: 30 12 12 14 16
+   :widths: 16 14 20 40
 
-   * - Placement
+   * - Order
      - Island gap (um)
-     - Rounds
-     - Nets overlapping
-     - Overlap points
-   * - A
+     - Rounds run
+     - Result
+   * - 1
      - 0.45
-     - 20
-     - 19 of 31
-     - not recorded
-   * - A
+     - 29, stopped
+     - 6 of 31 nets overlapping (master storage nets, d_b, clk_b)
+   * - 1
      - 0.60
-     - unfinished after about 50 minutes
-     - not recorded
-     - not recorded
-   * - B
+     - 21, stopped
+     - 4 of 31 nets overlapping
+   * - 2
      - 0.45
-     - 19
-     - 19 of 31
-     - 2589
-   * - B
+     - 11, stopped
+     - 10 of 31 nets overlapping
+   * - 2
      - 0.60
-     - 11
-     - 22 of 31
-     - not recorded
-   * - B, long nets routed first
-     - 0.45
-     - 24
-     - 22 of 31
-     - 4983
-   * - C
-     - 0.45
-     - 22
-     - 18 of 33
-     - 1423
-   * - C, long nets routed first
-     - 0.45
-     - 40 (the generator's limit)
-     - 17 of 33
-     - 1116
-   * - D, reset through the PMOS pull-ups alone
-     - 0.45
-     - 40 (the generator's limit)
-     - 16 of 29
-     - 1022
-
-A second series of placements was run on the generator and rule table of commit 8fbb9c0, each
-stopped after the number of rounds given. Placement E keeps one column order in both rows: each
-NMOS pull stands in the column of a PMOS pull, right after the storage device of its node, so the
-drains of every column are joined straight across. Placement F is E with rst_a and rst_b moved
-between the master and the slave. Placement G puts the master's pulls after its last storage
-device, with rst_a, rst_b and rb_n between them, and keeps the slave's pulls as in E. Every one of
-them holds the pair spacing rule (least pair 3.9 to 4.2 um).
-
-.. list-table:: Second series of routing attempts of rhbd_dffdicer_x1 (commit 8fbb9c0)
-   :header-rows: 1
-   :widths: 30 12 12 14 16
-
-   * - Placement
-     - Island gap (um)
-     - Rounds
-     - Nets overlapping
-     - Overlap points
-   * - A
+     - 30, stopped
+     - 2 of 31 nets overlapping (mn2 and mn4 on one track over VDD)
+   * - 2
+     - 0.75
+     - 40, the router's limit
+     - 4 of 31 nets overlapping
+   * - 2
      - 0.90
-     - 25
-     - 21 of 31
-     - not recorded
-   * - A
-     - 1.20
-     - unfinished after 50 minutes
-     - not recorded
-     - not recorded
-   * - E
-     - 0.45
-     - 25
-     - 17 of 31
-     - not recorded
-   * - E
-     - 0.60
-     - 25
-     - 17 of 31
-     - not recorded
-   * - E, long nets routed first
-     - 0.45
-     - 10
-     - 22 of 31
-     - 3583
-   * - F
-     - 0.45
-     - 25
-     - 22 of 31
-     - not recorded
-   * - G
-     - 0.45
-     - 14
-     - 20 of 31
-     - 3013
-   * - G
-     - 0.60
-     - 15
-     - 18 of 31
-     - 2760
+     - 8
+     - routed; with the pins moved to the tracks nearest their gates, routed in 9 rounds (the
+       cell's recipe)
 
-Every attempt ends with most nets of the cell overlapping, the clock, data, slave-buffer and
-storage nets as well as the reset nets, and the overlap falls slowly or not at all from round to
-round, while that of rhbd_dffdice_x1 falls from 4287 points to 639 in four rounds. The reset
-variant adds RESET_B, which must reach both latches, to nets that already fill the row's tracks.
-Wider island gaps do not help, so the lack is not in the Metal1 columns between islands. Cuts
-across the routed rhbd_dffdice_x1 hold at most 10 Metal2 wires, against 14 Metal2 tracks at the
-least pitch across the row, and the reset variant adds three nets (RESET_B, rst_a and rst_b) to every cut
-through the slave buffers, where the plain cell's last overlaps were already found. A trial
-router that drew RESET_B, rst_a and rst_b as fixed Metal2 spines along the row before the
-negotiation (placement E, spines beside the gate pads or over the rails) still left 22 to 24
-nets overlapping after 4 to 6 rounds, and was not kept. The layout of the reset variant waits
-for a router that plans the tracks of every net of the cell before the local wiring; a third
-routing layer inside the cell is not allowed by the plan.
+The earlier series kept each pull device beside its node's write gate and storage device, with
+the reset inverters at the left end, between master and slave, or split over four inverters,
+with island gaps from 0.45 um to 1.20 um and with the long nets routed first, and ran the
+generators of commits 9787d9f and 8fbb9c0. Every one of them still had 16 or more nets
+overlapping after 10 to 40 rounds. A trial router that drew RESET_B, rst_a and rst_b as fixed
+Metal2 spines left 22 to 24 nets overlapping after 4 to 6 rounds and was not kept. The wider
+island gap is what let order 2 finish. It leaves more Metal1 columns between the islands for
+the nets that change tracks, at the cost of 15 % more width than the same order at 0.60 um
+(61.44 um).
 
 6. Characterisation
 ===================

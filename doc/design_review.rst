@@ -374,8 +374,9 @@ covers it.
 The plan's parts for the next release were reviewed with the built library beside them, on
 schematic decks of rhbd_dffdice_x1 with the reset and set schemes at tt and ss and on a scratch
 copy of the routed block. The three findings on the variants that the reset flip-flop answers
-are listed below with what covers each. rhbd_dffdicer_x1 has no layout yet, so the parts that
-need one are held open under ``library:cell:dff_variants``.
+are listed below with what covers each. rhbd_dffdicer_x1 has a routed layout but is not in the
+library list yet, so the parts that need the built cell are held open under
+``library:cell:dff_variants``.
 
 .. list-table:: Findings on the flip-flop variants
    :header-rows: 1
@@ -462,8 +463,11 @@ route either. The findings are listed below.
      - Count a reset inverter's PMOS drain as a pull-down drain of its node in the pair rule and
        the neighbouring-pair report, and place it away from the pull-up drains of its node's
        neighbours, or drop the NMOS pulls.
-     - Open with the reset flip-flop (``library:cell:dff_variants``). ``rhbd.spacing`` counts
-       only drains on storage nodes.
+     - Open. In the placement of rhbd_dffdicer_x1 (its recipe at commit 86b877a) the PMOS drain
+       of XP_rst_b stands 2.90 um from the PMOS drains of sn2, the PMOS drain of XP_rst_a
+       12.65 um from those of mn4, and the other two distances are over 27 um. 2.90 um is above
+       the 2.5 um pair rule, but ``rhbd.spacing`` counts only drains on storage nodes, so no
+       check holds it.
    * - RR-2
      - medium
      - Four inverters load RESET_B with 24.9 fF at tt against 17.6 fF for two, and add two nets
