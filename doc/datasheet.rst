@@ -1186,123 +1186,131 @@ rhbd_dffdicecom_x1.
 
 ``bash .ci/run`` was run on fresh clones with an empty HOME, on this 8-core machine and under
 ``taskset -c 0,1``. The run of commit ce12de2 ran under ``taskset -c 1-7``, because a layout
-generator held the eighth core at the time. The steps are the make targets that ``make test`` calls, in its order, and
-each step's time is taken from the time stamps of the run's output, from the first command of
-the step to the first command of the next. The columns of commits 4acd37f and 9d201fa are the
-runs that added rhbd_dffdicecom_x1, the second cell group, the spacing and screen benches, the two
-faults and the study check, and those of commits ce12de2 and f079543 the runs that added the
-critical-charge check of the study, the kit cells it extracts, the routed block's flip-flop check
-and the unit tests of the clear characterisation and the reset flip-flop's schematic. The last
-two columns are the runs of the present library with the third cell group, the antenna check
-and a larger rhbd_demo. The run of commit e2504b9 on 6 cores ran under ``taskset -c 2-7`` beside
-the 2-core run. A dash marks a step that the commit did not have.
+generator held the eighth core at the time, and the 6-core runs ran under ``taskset -c 2-7``
+beside the 2-core run of the same commit. The steps are the make targets that ``make test``
+calls, in its order, and each step's time is taken from the time stamps of the run's output, from
+the first command of the step to the first command of the next. The columns of commits ce12de2
+and f079543 are the runs that added the critical-charge check of the study, the kit cells it
+extracts, the routed block's flip-flop check and the unit tests of the clear characterisation and
+the reset flip-flop's schematic. Those of commit e2504b9 added the third cell group, the antenna
+check and a larger rhbd_demo. Those of commit c1ae7d2 run the unit tests one process per core,
+let the study check take the screen tables of the sign-off run, and give the planted pair spacing
+fault of rhbd_dffdice_x1 an island gap that routes in fewer rounds. A dash marks a step that the
+commit did not have.
 
 .. list-table:: CI steps (seconds)
    :header-rows: 1
    :widths: 34 11 11 11 11 11 11
 
    * - Step
-     - 4acd37f, 8 cores
-     - 9d201fa, 2 cores
      - ce12de2, 7 cores
      - f079543, 2 cores
      - e2504b9, 6 cores
      - e2504b9, 2 cores
+     - c1ae7d2, 6 cores
+     - c1ae7d2, 2 cores
    * - Python environment (``make venv``)
-     - 20.9
-     - 18.1
      - 17.4
      - 15.9
      - 15.5
      - 15.6
+     - 14.5
+     - 17.0
    * - Unit tests (``make unit``)
-     - 135.3
-     - 147.8
      - 272.3
      - 296.0
      - 315.7
      - 345.9
+     - 110.5
+     - 220.6
    * - Cells (``make cells``)
-     - 262.2
-     - 198.7
      - 226.9
      - 195.7
      - 216.7
      - 255.3
+     - 242.4
+     - 243.3
    * - Template proofs (``make proofs``)
-     - 16.4
-     - 15.9
      - 13.2
      - 18.3
      - 18.5
      - 23.4
+     - 16.3
+     - 18.4
    * - Extraction, characterisation, Liberty and Verilog (``make lib``)
-     - 227.2
-     - 765.9
      - 242.5
      - 731.5
      - 492.0
      - 1266.5
+     - 453.9
+     - 1499.1
    * - Routed block (``make block``)
-     - 204.4
-     - 261.5
      - 285.8
      - 321.9
      - 192.7
      - 297.1
+     - 222.5
+     - 337.4
    * - Sign-off (``signoff run signoff/rhbd.toml``)
-     - 418.2
-     - 551.2
      - 418.3
      - 725.8
      - 361.0
      - 589.2
+     - 363.2
+     - 661.3
    * - Routed block's flip-flop check (``make block-check``)
-     - -
-     - -
      - 0.4
      - 0.3
      - 0.3
      - 0.2
+     - 0.3
+     - 0.3
    * - Routed block's antenna check (``make antenna-check``)
-     - -
-     - -
      - -
      - -
      - 0.8
      - 0.5
+     - 0.8
+     - 0.6
    * - Flip-flop hand check (``make hand``)
-     - 20.4
-     - 16.5
      - 23.2
      - 16.4
      - 15.3
      - 13.3
+     - 24.7
+     - 16.0
    * - Kit cells and study check (``make study-check``)
-     - 97.9
-     - 147.0
      - 204.2
      - 345.5
      - 218.2
      - 544.2
+     - 204.4
+     - 465.6
    * - ``bash .ci/run`` as a whole
-     - 1402.9
-     - 2122.6
      - 1704.2
      - 2667.3
      - 1846.8
      - 3351.3
+     - 1653.5
+     - 3479.6
 
-The run of the present library took 55.9 minutes under ``taskset -c 0,1``, within the 60 minutes
-allowed, and 30.8 minutes on 6 cores. Against commit f079543 on two cores the library step grows
-by 535 s (1267 s, 38 % of the run), most of it the characterisation of rhbd_xor2_x1,
-rhbd_xnor2_x1 and rhbd_mux2_x1, whose arcs are each simulated in two side states. The study
-check grows by 199 s with the gate searches of the new cells at tt and ss. Sign-off took 589 s
-against 726 s, which these runs do not explain. The unit tests run in one process (346 s on two cores). One process per
-core (pytest-xdist) took 176 s on two cores in a run of commit a6615c1, but a second run of it
-failed ``tests/test_copy.py``, which holds the project's build folder unchanged while other tests
-write into it, so the tests stay in one process. The critical-charge searches themselves run
-outside CI (the study report, Section 4).
+The run of commit c1ae7d2 took 58.0 minutes under ``taskset -c 0,1``, within the 60 minutes
+allowed, and 27.6 minutes on 6 cores. The unit tests run tests/test_copy.py alone, because it
+holds the project's build folder unchanged while it copies the project, and then the rest one
+process per core (pytest-xdist), which took 221 s on two cores against 346 s. The study check no
+longer runs the single-strike screen, because the sign-off run's screen bench writes the same
+tables at tt and ss. It screens again only when a table is missing or older than a netlist or
+the screen's code, and the tables written by the sign-off run of commit 446ca00 give the
+committed study report exactly. The gains are offset in this run by a library step 233 s longer
+than that of commit e2504b9, whose characterisation code and cells are the same, and these runs
+do not explain the difference. The 2-core run has about two minutes in hand.
+
+rhbd_dffdicer_x1 is not in the library yet for this reason. In a trial run of commit 62c270a
+under ``taskset -c 0,1``, with the cell, its views and its planted fault in the library but not
+in the benches or rhbd_demo, the library step took 2103 s and the cells step 377 s, and the run
+was stopped after the library step. With the screen of three flip-flops (413 s on two cores
+against about 146 s for two) and the rebuild of the new fault, the whole run would take about 75
+minutes. The critical-charge searches themselves run outside CI (the study report, Section 4).
 
 The characterisation of rhbd_dffdice_x1 at both corners was timed alone with
 ``/usr/bin/time`` on the extracted netlist of the 8-core CI run. Most of the saving comes from
