@@ -1303,7 +1303,10 @@ tables at tt and ss. It screens again only when a table is missing or older than
 the screen's code, and the tables written by the sign-off run of commit 446ca00 give the
 committed study report exactly. The gains are offset in this run by a library step 233 s longer
 than that of commit e2504b9, whose characterisation code and cells are the same, and these runs
-do not explain the difference. The 2-core run has about two minutes in hand.
+do not explain the difference. A later run of commit 5f831c0, which changes only this section,
+ran alone under ``taskset -c 0,1`` and took 61.0 minutes (library step 1620 s, sign-off 620 s,
+study check 446 s), over the 60 minutes allowed. The 2-core run has no margin for the spread of
+this machine, which ``signoff/pending`` holds open as ``library:ci:two_core_time``.
 
 rhbd_dffdicer_x1 is not in the library yet for this reason. In a trial run of commit 62c270a
 under ``taskset -c 0,1``, with the cell, its views and its planted fault in the library but not
