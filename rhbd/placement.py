@@ -95,7 +95,8 @@ def render(cell, placement, subckt, spacing, sensitive, held=True):
     return "\n".join(lines) + "\n"
 
 
-def _layout(cell, root, rules):
+def layout(cell, root=ROOT, rules=None):
+    """Placement, netlist, recipe, pair spacing and rule flag of one DICE cell, from its recipe."""
     root = Path(root)
     rules = rules or rule_table.load()
     folder = root / "cells" / cell
@@ -110,14 +111,14 @@ def _layout(cell, root, rules):
 
 
 def table(cell, root=ROOT, rules=None):
-    placement, subckt, recipe, spacing, held = _layout(cell, root, rules)
+    placement, subckt, recipe, spacing, held = layout(cell, root, rules)
     sensitive = {node for latch in recipe.sensitive_latches for node in latch}
     return render(cell, placement, subckt, spacing, sensitive, held)
 
 
 def comparison(cells, root=ROOT, rules=None):
     """The pair and neighbour spacings of several cells side by side."""
-    found = [(cell, *_layout(cell, root, rules)) for cell in cells]
+    found = [(cell, *layout(cell, root, rules)) for cell in cells]
     keys = [tuple(entry["pair"]) for entry in found[0][4]["pairs"]]
     neighbours = [(entry["nmos"], entry["pmos"]) for entry in found[0][4]["neighbours"]]
     for cell, _, _, _, spacing, _ in found[1:]:

@@ -552,8 +552,7 @@ def write_csv(results, path, corner):
     return path
 
 
-def main(argv=None, environment=None):
-    environment = os.environ if environment is None else environment
+def arguments():
     parser = argparse.ArgumentParser(prog="python -m rhbd.seu", description="1000 fC screen of the DICE flip-flops")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--netlist", action="append", default=[], metavar="PATH",
@@ -564,6 +563,12 @@ def main(argv=None, environment=None):
     parser.add_argument("--folder", metavar="DIR", help="run folders (default: $SIGNOFF_DIR, else build/seu/CORNER)")
     parser.add_argument("--tables", metavar="DIR", default=str(ROOT / "build" / "study"),
                         help="folder of the screen tables (default: build/study)")
+    return parser
+
+
+def main(argv=None, environment=None):
+    environment = os.environ if environment is None else environment
+    parser = arguments()
     args = parser.parse_args(argv)
     try:
         if environment.get("SIGNOFF_HEADER"):

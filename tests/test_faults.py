@@ -8,8 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from rhbd import ROOT, netlist, recipe as recipes, rules as rule_table
-from rhbd.layout import pairs, place
+from rhbd import ROOT, placement, rules as rule_table
 
 CONFIG = ROOT / "signoff" / "rhbd.toml"
 PAIR_FAULTS = {"tests/faults/pair_spacing.patch": "rhbd_dffdice_x1"}
@@ -20,19 +19,16 @@ def faults():
 
 
 def patched(tmp_path, patch):
-    """A copy of the cells folder with one fault patch applied."""
+    """A copy of the cells folder with one fault patch applied, under tmp_path."""
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     done = subprocess.run(["patch", "-p1", "--quiet", "-i", str(ROOT / patch)], cwd=tmp_path,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    return tmp_path / "cells"
+    return tmp_path
 
 
-def least_pair(source, cell):
-    rules = rule_table.load()
-    subckt = netlist.read(source / cell / f"{cell}.spice", cell)
-    recipe = recipes.read(source / cell / "cell.toml", cell, subckt)
-    return pairs.spacing(place.place(rules, subckt, recipe), recipe, rules.pair_spacing)["least_pair_um"]
+def least_pair(root, cell):
+    return placement.layout(cell, root)[3]["least_pair_um"]
 
 
 # ----------------------------------------------------------------------------
@@ -58,6 +54,6 @@ def test_every_pair_spacing_fault_is_listed():
 @pytest.mark.parametrize("patch, cell", PAIR_FAULTS.items(), ids=lambda value: Path(value).stem)
 def test_pair_spacing_fault_breaks_the_rule_that_the_cell_keeps(patch, cell, tmp_path):
     rule = rule_table.load().pair_spacing
-    assert least_pair(ROOT / "cells", cell) >= rule
+    assert least_pair(ROOT, cell) >= rule
     assert least_pair(patched(tmp_path, patch), cell) < rule
 

@@ -7,26 +7,19 @@ import tomllib
 
 import pytest
 
-from rhbd import ROOT
+from rhbd import ROOT, seu
 
 CONFIG   = ROOT / "signoff" / "rhbd.toml"
 MAKEFILE = ROOT / "Makefile"
 
 
 def screened(command):
-    """(cells, netlists) of one rhbd.seu command line."""
+    """(cells, netlists) of one rhbd.seu command line, read by the screen's own parser."""
     words = shlex.split(command)
     if "rhbd.seu" not in words:
         raise ValueError(f"not a screen command: {command}")
-    cells, netlists = [], []
-    rest = words[words.index("rhbd.seu") + 1:]
-    for index, word in enumerate(rest):
-        if word == "--netlist":
-            netlists.append(rest[index + 1])
-        elif not word.startswith("-") and (index == 0 or rest[index - 1] not in ("--netlist", "--corner",
-                                                                                 "--folder", "--tables")):
-            cells.append(word)
-    return cells, netlists
+    args = seu.arguments().parse_args(words[words.index("rhbd.seu") + 1:])
+    return args.cells, args.netlist
 
 
 def make_value(name, text=None):
