@@ -707,8 +707,11 @@ every run. The method is summarised below.
    * - Item
      - Method
    * - Corners
-     - tt (1.20 V, 25 C) and ss (1.08 V, 125 C), from the locked limits file, with the kit's
-       mos_tt and mos_ss model sections
+     - tt (1.20 V, 25 C) and ss (1.08 V, 125 C) only, from the locked limits file, with the
+       kit's mos_tt and mos_ss model sections. No other supply or temperature is characterised,
+       and the screen and the write bench run at these two corners alone. The ss tables are no
+       bound below 25 C, because at ss, 1.08 V, -40 C the D-fall setup of both flip-flops
+       exceeds the ss table
    * - Index grid
      - input transitions 0.0186 to 2.5074 ns and loads 0.001 to 0.3 pF, seven each, the grid of
        the kit's own Liberty, shared by every cell and corner

@@ -278,7 +278,7 @@ which test_stack_beside_wide_cell_metal keeps as a listed miss
 4. Findings on the built library
 ================================
 
-Five further findings were raised once both flip-flops were in the library. Each was measured
+Six further findings were raised once both flip-flops were in the library. Each was measured
 on the built library (its extracted cells, its own CI run or a design routed on its platform),
 not by reading, and came with a failing case. They are listed below with their fix and what
 covers it.
@@ -367,6 +367,12 @@ covers it.
        the target ``block-check`` that ``make test`` runs (``tests/test_blockcheck.py``). The
        block built from the tree of commit 9181477 holds 16 rhbd_dffdice_x1, none named, and
        16 rhbd_dffdicecom_x1, all named (the datasheet, Section 8).
+   * - LR-6
+     - high
+     - With CLK low, a master-node strike followed soon by the rising edge upsets both extracted
+       DICE flip-flops through d_b or d_n. At -40 C, ss setup exceeds the ss Liberty.
+     - Documents state the held clock and corners.
+     - ``library:miss:data_net_strike``
 
 5. Review of the flip-flop variants
 ===================================

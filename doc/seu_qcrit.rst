@@ -6,8 +6,9 @@
 .. |qcrit_run| replace:: commit 79db2cd
 
 The least critical charge of each kind of strike on the three flip-flops, over both stored
-values and both clock levels, is given below in fC. In parentheses is the time Q spent on the
-wrong side of half the supply at the greatest charge that did not upset the flip-flop.
+values, with CLK held high and held low, is given below in fC. In parentheses is the time Q
+spent on the wrong side of half the supply at the greatest charge that did not upset the
+flip-flop.
 
 .. list-table:: Least critical charge of the flip-flops (fC)
    :header-rows: 1

@@ -94,13 +94,15 @@ both cells keep the NMOS drain of node i and the PMOS drain of node i-1 in diffe
 =======================
 
 ``rhbd.seu`` strikes the netlists that ``signoff extract`` writes, with the kit's models at each
-corner. A strike is a double-exponential current (rise time constant 10 ps, fall time constant
-100 ps, equal delays), whose charge is I0 (tau_fall - tau_rise). It is drawn out of a node that
-holds 1 and driven into a node that holds 0. The time step is held at 5 ps or less for 1 ns after
-the strike by the corners of an idle source, and at 50 ps or less elsewhere. Each run loads the
-flip-flop through its pins: D at the value to store, a CLK rise that stores it, and for the
-strikes with CLK low a CLK fall 1 ns later. The strike comes 2.5 ns after the start, and the run
-goes on for 8 ns after it. The flip-flop's Q output carries 1 fF.
+corner. The screen runs at tt and ss only. At fs, 1.08 V, -40 C a strike on a master node with
+CLK high does upset both flip-flops. A strike is a double-exponential current (rise time
+constant 10 ps, fall time constant 100 ps, equal delays), whose charge is I0 (tau_fall -
+tau_rise). It is drawn out of a node that holds 1 and driven into a node that holds 0. The time
+step is held at 5 ps or less for 1 ns after the strike by the corners of an idle source, and at
+50 ps or less elsewhere. Each run loads the flip-flop through its pins: D at the value to store,
+a CLK rise that stores it, and for the strikes with CLK low a CLK fall 1 ns later. The strike
+comes 2.5 ns after the start, and the run goes on for 8 ns after it. The flip-flop's Q output
+carries 1 fF.
 
 A run is read once every storage node stands within 10 % of a rail. A node still outside at the
 end of the run fails the run, as does a Q output that stands between the bands. The flip-flop is
@@ -221,17 +223,20 @@ The tables below were written by ``make study`` at |qcrit_run|.
 
 .. include:: seu_qcrit.rst
 
-No single strike of up to 1000 fC on a storage node upsets either DICE flip-flop at tt or ss,
-while the kit's sg13g2_dfrbp_1 upsets from 12.6 fC at tt and 9.56 fC at ss. A DICE latch is upset
-only by charge on two of its nodes. A sensitive pair struck together upsets it from 20.2 fC at
-tt, and a neighbouring pair struck in opposite senses from 12.6 fC, each node taking that
-charge. Only one sense of each neighbouring pair upsets the latch: the node at 1 pulled down
-through its NMOS drain while the node before it, at 0, is pulled up through its PMOS drain. The
-other sense holds at 1000 fC. Strikes on the master with CLK low hold at 1000 fC as well,
-because the open write gates restore the master from D. The shared clock inverters are the
-weakest single nodes of both DICE flip-flops, from 71.7 fC at tt and 53.3 fC at ss, against
-43.3 fC and 30.5 fC on the kit's clock nodes. Just below each critical charge Q hardly moves,
-because the latch holds until the charge is enough to flip it.
+With CLK held high or held low, no single strike of up to 1000 fC on a storage node upsets
+either DICE flip-flop at tt or ss, while the kit's sg13g2_dfrbp_1 upsets from 12.6 fC at tt and
+9.56 fC at ss. A DICE latch is upset only by charge on two of its nodes. A sensitive pair struck
+together upsets it from 20.2 fC at tt, and a neighbouring pair struck in opposite senses from
+12.6 fC, each node taking that charge. Only one sense of each neighbouring pair upsets the
+latch: the node at 1 pulled down through its NMOS drain while the node before it, at 0, is
+pulled up through its PMOS drain. The other sense holds at 1000 fC. Strikes on the master with
+CLK low hold at 1000 fC while CLK stays low, because the open write gates restore the master
+from D. A strike on a master node with CLK low does upset both flip-flops when CLK rises soon
+after it, because the struck node pulls its shared data net (d_b or d_n) past a rail, and that
+net writes the other node of the pair. The shared clock inverters are the weakest single nodes
+of both DICE flip-flops, from 71.7 fC at tt and 53.3 fC at ss, against 43.3 fC and 30.5 fC on
+the kit's clock nodes. Just below each critical charge Q hardly moves, because the latch holds
+until the charge is enough to flip it.
 
 The two DICE flip-flops have the same circuit, so their critical charges differ only through
 the capacitance of their wiring. Case by case, rhbd_dffdicecom_x1 needs 4 % less to 11 % more

@@ -358,8 +358,9 @@ def render_qcrit(tables, matches, run):
                 entry.append(charge(least_row(chosen)) if chosen else "-")
             summary.append(entry)
     lines += ["The least critical charge of each kind of strike on the three flip-flops, over both stored",
-              "values and both clock levels, is given below in fC. In parentheses is the time Q spent on the",
-              "wrong side of half the supply at the greatest charge that did not upset the flip-flop.", ""]
+              "values, with CLK held high and held low, is given below in fC. In parentheses is the time Q",
+              "spent on the wrong side of half the supply at the greatest charge that did not upset the",
+              "flip-flop.", ""]
     lines += _block("Least critical charge of the flip-flops (fC)", header, summary)
 
     for corner in CORNERS:
