@@ -708,10 +708,9 @@ every run. The method is summarised below.
      - Method
    * - Corners
      - tt (1.20 V, 25 C) and ss (1.08 V, 125 C) only, from the locked limits file, with the
-       kit's mos_tt and mos_ss model sections. No other supply or temperature is characterised,
-       and the screen and the write bench run at these two corners alone. The ss tables are no
-       bound below 25 C, because at ss, 1.08 V, -40 C the D-fall setup of both flip-flops
-       exceeds the ss table
+       kit's mos_tt and mos_ss model sections. No other supply or temperature is characterised.
+       The ss tables are no bound below 25 C, because at ss, 1.08 V, -40 C the D-fall setup of
+       both flip-flops exceeds the ss table
    * - Index grid
      - input transitions 0.0186 to 2.5074 ns and loads 0.001 to 0.3 pF, seven each, the grid of
        the kit's own Liberty, shared by every cell and corner
@@ -817,8 +816,8 @@ its nets are shorter.
 Both flip-flops must be written by an X1 gate on their first clock edge. The write bench
 (``rhbd.write``, the bench ``write`` of signoff/rhbd.toml) drives D of each from the extracted
 rhbd_inv_x1, stores the opposite value first, and counts the captures missed on the first rising
-CLK edge, for both data values. In ``signoff run`` it misses none on either cell at tt and ss,
-so the specification row dice_write holds.
+CLK edge, for both data values. It runs at tt and ss only. In ``signoff run`` it misses none on
+either cell at either corner, so the specification row dice_write holds.
 
 signoff's arcs check runs the cell at the setup and hold of one grid point, which it draws
 itself, and 30 % short of them. The cell must work at the first and be disturbed at the second. A
